@@ -1,0 +1,1 @@
+"""phomap gain-cell eDRAM macro: tables, stimulus and measurement code."""

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Write the level netlists above the leaf blocks."""
+
+import pathlib
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROWS = 16
+COLUMNS = 16
+
+# wire estimates at 0.16 fF/um for metal1 and metal2 with neighbours on both sides
+BITLINE_WIRE = "* 55 um of metal2 down the column to the sense amplifier"
+WORDLINE_WIRE = "* 48 um of metal1 across 17 cells"
+REFBL_RUN = "* 80 um of metal3 across 16 sense-amplifier pitches"
+
+
+def bus(name, count=ROWS):
+    return " ".join(f"{name}{index}" for index in range(count))
+
+
+def banner(title):
+    return f"* {title}\n* written by spice/levels.py\n"
+
+
+def bitcolumn():
+    lines = [banner("data column"), f".subckt bitcolumn wbl rbl {bus('wwl')} {bus('rwl')} pre_b iso vdd vss"]
+    lines.append("* cells")
+    for row in range(ROWS):
+        lines.append(f"xcell{row} wbl rbl wwl{row} rwl{row} vss gc3t")
+    lines += [
+        "* precharge",
+        "xpre rbl pre_b vdd precharge",
+        "* the other 15 sense inputs that REFBL carries; one draw, harmless for a load",
+        "xdummy rbl iso vdd vss sa_load copies=15",
+        BITLINE_WIRE,
+        "crbl rbl vss 9f",
+        "cwbl wbl vss 9f",
+        "* the dummy inputs' run, mirroring REFBL's across 16 sense-amplifier pitches (80 um of metal3)",
+        "crun rbl vss 13f",
+        ".ends bitcolumn",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def refcolumn():
+    lines = [banner("replica column"), f".subckt refcolumn refbl {bus('rwl')} rwwl pre_b vdd vss"]
+    lines.append("* replica cells, rewritten to 1 in every write phase")
+    for row in range(ROWS):
+        lines.append(f"xref{row} refbl rwl{row} rwwl vdd vss gc3t_ref")
+    lines += [
+        "* precharge",
+        "xpre refbl pre_b vdd precharge",
+        BITLINE_WIRE,
+        "crefbl refbl vss 9f",
+        ".ends refcolumn",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def core():
+    ports = f"wbl rbl refbl {bus('wwl')} {bus('rwl')} rwwl pre_b iso sae q qb vdd vss"
+    lines = [banner("drawn core slice"), f".subckt phomap_core {ports}"]
+    lines += [
+        f"xcolumn wbl rbl {bus('wwl')} {bus('rwl')} pre_b iso vdd vss bitcolumn",
+        f"xreplica refbl {bus('rwl')} rwwl pre_b vdd vss refcolumn",
+        "xsense rbl refbl iso sae q qb vdd vss sense_amp",
+        "* the other 15 sense amplifiers' inputs on REFBL",
+    ]
+    for index in range(COLUMNS - 1):
+        lines.append(f"xload{index} refbl iso vdd vss sa_load")
+    lines += [REFBL_RUN, "crun refbl vss 13f", ".ends phomap_core"]
+    return "\n".join(lines) + "\n"
+
+
+def macro():
+    ports = f"clk re wb {bus('rsel')} {bus('wsel')} {bus('d', COLUMNS)} {bus('q', COLUMNS)} vdd vss"
+    lines = [banner("256-bit gain-cell macro"), f".subckt phomap {ports}"]
+    lines.append("* timing")
+    lines.append("xtiming clk re clkp clkn pre_b iso sae saed vdd vss timing")
+    lines.append("* wordline drivers")
+    for row in range(ROWS):
+        lines.append(f"xrwl{row} rsel{row} clkp saed rwl{row} vdd vss rwl_driver")
+        lines.append(f"xwwl{row} wsel{row} clkn wwl{row} vdd vss wwl_driver")
+    lines.append("xrwwl vdd clkn rwwl vdd vss wwl_driver")
+    lines.append(WORDLINE_WIRE)
+    for row in range(ROWS):
+        lines.append(f"crwl{row} rwl{row} vss 8f")
+        lines.append(f"cwwl{row} wwl{row} vss 8f")
+    lines.append("crwwl rwwl vss 8f")
+    lines.append("* columns")
+    for column in range(COLUMNS):
+        lines.append(f"xcolumn{column} wbl{column} rbl{column} {bus('wwl')} {bus('rwl')} pre_b iso vdd vss bitcolumn")
+        lines.append(f"xsense{column} rbl{column} refbl iso sae q{column} qb{column} vdd vss sense_amp")
+        lines.append(f"xwrite{column} d{column} q{column} wb clkp wbl{column} vdd vss write_driver")
+    lines.append("* replica column")
+    lines.append(f"xreplica refbl {bus('rwl')} rwwl pre_b vdd vss refcolumn")
+    lines += [REFBL_RUN, "crun refbl vss 13f", ".ends phomap"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for name, text in (("bitcolumn", bitcolumn()), ("refcolumn", refcolumn()),
+                       ("phomap_core", core()), ("phomap", macro())):
+        path = HERE / f"{name}.spice"
+        path.write_text(text)
+        print(f"wrote {path.relative_to(HERE.parent)}")
+
+
+if __name__ == "__main__":
+    main()

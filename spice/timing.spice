@@ -1,0 +1,67 @@
+* read and write timing
+.subckt timing clk re clkp clkn pre_b iso sae saed vdd vss
+
+* read-phase clock onto 16 rwl_driver and 16 write_driver inputs, about 90 fF
+xc1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2p clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc2n clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* write-phase clock onto 18 wwl_driver inputs, about 70 fF
+xn1p clkn clkp vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1n clkn clkp vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* precharge gate of 18 bitline pull-ups, about 50 fF, released before RWL rises
+xp1p pre_b clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1n pre_b clkb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica bitline: cells holding a fresh 1 on a copy of REFBL's load
+xdrwl re clkp saed drwl vdd vss rwl_driver
+xdwwl vdd clkn dwwl vdd vss wwl_driver
+xdpre dbl pre_b vdd precharge
+xdon0 dbl drwl dwwl vdd vss gc3t_ref
+xdon1 dbl drwl dwwl vdd vss gc3t_ref
+xdon2 dbl drwl dwwl vdd vss gc3t_ref
+xdon3 dbl drwl dwwl vdd vss gc3t_ref
+xdon4 dbl drwl dwwl vdd vss gc3t_ref
+xdon5 dbl drwl dwwl vdd vss gc3t_ref
+xdon6 dbl drwl dwwl vdd vss gc3t_ref
+xdon7 dbl drwl dwwl vdd vss gc3t_ref
+xdoff0 dbl vss dwwl vdd vss gc3t_ref
+xdoff1 dbl vss dwwl vdd vss gc3t_ref
+xdoff2 dbl vss dwwl vdd vss gc3t_ref
+xdoff3 dbl vss dwwl vdd vss gc3t_ref
+xdoff4 dbl vss dwwl vdd vss gc3t_ref
+xdoff5 dbl vss dwwl vdd vss gc3t_ref
+xdoff6 dbl vss dwwl vdd vss gc3t_ref
+xdoff7 dbl vss dwwl vdd vss gc3t_ref
+* sixteen sense inputs, as on REFBL; the copies share one mismatch draw, harmless for a load
+xdload dbl vss vdd vss sa_load copies=16
+* REFBL's wire estimate: 130 um of metal2 across the column and 16 sense-amplifier pitches
+cdbl dbl vss 20f
+
+* detect the replica bitline's fall, then isolate the inputs and fire the strobe
+xt1p trip dbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt1n trip dbl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1p isob trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n isob trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.58 ps=2.58
+* 32 isolation gates and their wire, about 60 fF
+xi2p iso isob vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi2n iso isob vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1p saeb iso vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1n saeb iso vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.58 ps=2.58
+* 16 latch tails and their wire, about 80 fF
+xs2p sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs2n sae saeb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* delayed strobe ends the read wordlines once the latches have decided
+xd1p sd1 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd1n sd1 sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2p sd2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd2n sd2 sd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3p sd3 sd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd3n sd3 sd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 17 rwl_driver inputs, about 40 fF
+xd4p saed sd3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4n saed sd3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends timing
