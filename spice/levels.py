@@ -42,10 +42,10 @@ def bitcolumn():
 
 
 def refcolumn():
-    lines = [banner("replica column"), f".subckt refcolumn refbl {bus('rwl')} rwwl pre_b vdd vss"]
+    lines = [banner("replica column"), f".subckt refcolumn refbl {bus('rwl')} rwwl rwbl pre_b vdd vss"]
     lines.append("* replica cells, rewritten to 1 in every write phase")
     for row in range(ROWS):
-        lines.append(f"xref{row} refbl rwl{row} rwwl vdd vss gc3t_ref")
+        lines.append(f"xref{row} refbl rwl{row} rwwl rwbl vss gc3t_ref")
     lines += [
         "* precharge",
         "xpre refbl pre_b vdd precharge",
@@ -57,11 +57,11 @@ def refcolumn():
 
 
 def core():
-    ports = f"wbl rbl refbl {bus('wwl')} {bus('rwl')} rwwl pre_b iso sae q qb vdd vss"
+    ports = f"wbl rbl refbl {bus('wwl')} {bus('rwl')} rwwl rwbl pre_b iso sae q qb vdd vss"
     lines = [banner("drawn core slice"), f".subckt phomap_core {ports}"]
     lines += [
         f"xcolumn wbl rbl {bus('wwl')} {bus('rwl')} pre_b iso vdd vss bitcolumn",
-        f"xreplica refbl {bus('rwl')} rwwl pre_b vdd vss refcolumn",
+        f"xreplica refbl {bus('rwl')} rwwl rwbl pre_b vdd vss refcolumn",
         "xsense rbl refbl iso sae q qb vdd vss sense_amp",
         "* the other 15 sense amplifiers' inputs on REFBL",
     ]
@@ -75,7 +75,7 @@ def macro():
     ports = f"clk re wb {bus('rsel')} {bus('wsel')} {bus('d', COLUMNS)} {bus('q', COLUMNS)} vdd vss"
     lines = [banner("256-bit gain-cell macro"), f".subckt phomap {ports}"]
     lines.append("* timing")
-    lines.append("xtiming clk re clkp clkn pre_b iso sae saed vdd vss timing")
+    lines.append("xtiming clk re clkp clkn pre_b rwbl iso sae saed vdd vss timing")
     lines.append("* wordline drivers")
     for row in range(ROWS):
         lines.append(f"xrwl{row} rsel{row} clkp saed rwl{row} vdd vss rwl_driver")
@@ -92,7 +92,7 @@ def macro():
         lines.append(f"xsense{column} rbl{column} refbl iso sae q{column} qb{column} vdd vss sense_amp")
         lines.append(f"xwrite{column} d{column} q{column} wb clkp wbl{column} vdd vss write_driver")
     lines.append("* replica column")
-    lines.append(f"xreplica refbl {bus('rwl')} rwwl pre_b vdd vss refcolumn")
+    lines.append(f"xreplica refbl {bus('rwl')} rwwl rwbl pre_b vdd vss refcolumn")
     lines += [REFBL_RUN, "crun refbl vss 13f", ".ends phomap"]
     return "\n".join(lines) + "\n"
 

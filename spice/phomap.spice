@@ -3,7 +3,7 @@
 
 .subckt phomap clk re wb rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss
 * timing
-xtiming clk re clkp clkn pre_b iso sae saed vdd vss timing
+xtiming clk re clkp clkn pre_b rwbl iso sae saed vdd vss timing
 * wordline drivers
 xrwl0 rsel0 clkp saed rwl0 vdd vss rwl_driver
 xwwl0 wsel0 clkn wwl0 vdd vss wwl_driver
@@ -122,7 +122,7 @@ xcolumn15 wbl15 rbl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 ww
 xsense15 rbl15 refbl iso sae q15 qb15 vdd vss sense_amp
 xwrite15 d15 q15 wb clkp wbl15 vdd vss write_driver
 * replica column
-xreplica refbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwwl pre_b vdd vss refcolumn
+xreplica refbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwwl rwbl pre_b vdd vss refcolumn
 * 80 um of metal3 across 16 sense-amplifier pitches
 crun refbl vss 13f
 .ends phomap

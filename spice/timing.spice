@@ -1,5 +1,5 @@
 * read and write timing
-.subckt timing clk re clkp clkn pre_b iso sae saed vdd vss
+.subckt timing clk re clkp clkn pre_b rwbl iso sae saed vdd vss
 
 * read-phase clock onto 16 rwl_driver and 16 write_driver inputs, about 90 fF
 xc1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,26 +15,45 @@ xn1n clkn clkp vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4
 xp1p pre_b clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp1n pre_b clkb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* replica write bitline: low for the first 2 ns of the write phase, which clears every replica SN
+* to 0 before the fresh 1, because a 1 rewritten over a 1 keeps climbing on the write nfet's subthreshold tail
+* slow inverters for the clearing pulse, 0.4 ns a stage at tt
+xw1p w1 clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw1n w1 clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw2p w2 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw2n w2 w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw3p w3 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw3n w3 w2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw4p w4 w3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw4n w4 w3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw5p w5 w4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw5n w5 w4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND of CLKN and its delayed inverse onto 32 replica write drains, about 20 fF
+xwnp1 rwbl clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwnp2 rwbl w5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwnn1 rwbl clkn wm vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwnn2 wm w5 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * replica bitline: cells holding a fresh 1 on a copy of REFBL's load
 xdrwl re clkp saed drwl vdd vss rwl_driver
 xdwwl vdd clkn dwwl vdd vss wwl_driver
 xdpre dbl pre_b vdd precharge
-xdon0 dbl drwl dwwl vdd vss gc3t_ref
-xdon1 dbl drwl dwwl vdd vss gc3t_ref
-xdon2 dbl drwl dwwl vdd vss gc3t_ref
-xdon3 dbl drwl dwwl vdd vss gc3t_ref
-xdon4 dbl drwl dwwl vdd vss gc3t_ref
-xdon5 dbl drwl dwwl vdd vss gc3t_ref
-xdon6 dbl drwl dwwl vdd vss gc3t_ref
-xdon7 dbl drwl dwwl vdd vss gc3t_ref
-xdoff0 dbl vss dwwl vdd vss gc3t_ref
-xdoff1 dbl vss dwwl vdd vss gc3t_ref
-xdoff2 dbl vss dwwl vdd vss gc3t_ref
-xdoff3 dbl vss dwwl vdd vss gc3t_ref
-xdoff4 dbl vss dwwl vdd vss gc3t_ref
-xdoff5 dbl vss dwwl vdd vss gc3t_ref
-xdoff6 dbl vss dwwl vdd vss gc3t_ref
-xdoff7 dbl vss dwwl vdd vss gc3t_ref
+xdon0 dbl drwl dwwl rwbl vss gc3t_ref
+xdon1 dbl drwl dwwl rwbl vss gc3t_ref
+xdon2 dbl drwl dwwl rwbl vss gc3t_ref
+xdon3 dbl drwl dwwl rwbl vss gc3t_ref
+xdon4 dbl drwl dwwl rwbl vss gc3t_ref
+xdon5 dbl drwl dwwl rwbl vss gc3t_ref
+xdoff8 dbl vss dwwl rwbl vss gc3t_ref
+xdoff9 dbl vss dwwl rwbl vss gc3t_ref
+xdoff0 dbl vss dwwl rwbl vss gc3t_ref
+xdoff1 dbl vss dwwl rwbl vss gc3t_ref
+xdoff2 dbl vss dwwl rwbl vss gc3t_ref
+xdoff3 dbl vss dwwl rwbl vss gc3t_ref
+xdoff4 dbl vss dwwl rwbl vss gc3t_ref
+xdoff5 dbl vss dwwl rwbl vss gc3t_ref
+xdoff6 dbl vss dwwl rwbl vss gc3t_ref
+xdoff7 dbl vss dwwl rwbl vss gc3t_ref
 * sixteen sense inputs, as on REFBL; the copies share one mismatch draw, harmless for a load
 xdload dbl vss vdd vss sa_load copies=16
 * REFBL's wire estimate: 130 um of metal2 across the column and 16 sense-amplifier pitches

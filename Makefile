@@ -1,0 +1,38 @@
+# phomap make targets
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+T ?= 70
+
+.PHONY: tables typ retention check test levels core model datasheet
+
+tables:
+	$(PYTHON) -m phomap.tables --out build/tables
+
+levels:
+	$(PYTHON) spice/levels.py
+
+typ:
+	signoff sim signoff/phomap.toml typ --corner tt
+
+CORNERS := tt ss ff fs sf
+
+retention:
+	@for corner in $(CORNERS); do \
+	  echo "retention at $$corner, $(T) C:"; \
+	  signoff sim signoff/phomap.toml retention --corner $$corner --at temp=$(T) | grep -E 'hold_us|dv_mv|retention' || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check:
+	@command -v ngspice >/dev/null || { echo "check: ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "check: signoff is not on PATH"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+core model datasheet:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1

@@ -1,0 +1,145 @@
+"""Access bench"""
+
+import sys
+
+from phomap import core_bench, macro_bench, stimulus
+from phomap.core_bench import ROW, node, require
+from phomap.macro_bench import BenchError, first_crossing, progress, value_at
+from phomap.stimulus import Cycle
+
+FROM_MV = 30.0
+TO_MV = 90.0
+OTHER_ROW = ROW - 1
+ONE, ZERO = 1, 0
+
+# cycle numbers of the two timed reads
+READ_ONE = 4
+READ_ZERO = 5
+
+CURRENT_DECK = """{title}
+.include {header}
+.include {netlist}
+.option num_threads=1 gmin=1e-15
+vsupply vdd 0 {vdd}
+vground vss 0 0
+* write a fresh 1 into both cells, then read with the bitlines held at VDD
+vwwl wwl 0 pwl(0 0 5n 0 5.2n {vdd} 45n {vdd} 45.2n 0)
+vrwl rwl 0 pwl(0 0 60n 0 60.2n {vdd})
+vrbl rbl 0 {vdd}
+vrefbl refbl 0 {vdd}
+vwbl wbl 0 {vdd}
+xcell wbl rbl wwl rwl vss gc3t
+xreplica refbl rwl wwl vdd vss gc3t_ref
+.control
+tran 0.1n 70n
+meas tran i_one find i(vrbl) at=69n
+meas tran i_ref find i(vrefbl) at=69n
+.endc
+.end
+"""
+
+
+def sequence():
+    """Return the cycles: write a 1 and a 0, read the 0, the 1, then the rewritten 0."""
+    return [
+        Cycle(),
+        Cycle(write=ROW, data=ONE),
+        Cycle(write=OTHER_ROW, data=ZERO),
+        Cycle(read=OTHER_ROW),
+        Cycle(read=ROW, write=ROW, data=ZERO),
+        Cycle(read=ROW),
+    ]
+
+
+SAVES = ["v(vdd)", "v(vss)", "v(q0)", node(f"rwl{ROW}"), node("refbl"), node("rbl"), node("iso")]
+
+
+def read_bit(waves, cycle):
+    time = stimulus.sample_time(cycle)
+    middle = (value_at(waves, "v(vdd)", time) + value_at(waves, "v(vss)", time)) / 2
+    return int(value_at(waves, "v(q0)", time) > middle)
+
+
+def access_time(waves, cycle, bit):
+    """Return the time in ns from the RWL edge to Q reaching the rail midpoint."""
+    start = stimulus.rising_edge(cycle)
+    stop = start + stimulus.PERIOD_NS / 2
+    times = waves["time"]
+    middle = [(supply + ground) / 2 for supply, ground in zip(waves["v(vdd)"], waves["v(vss)"])]
+    rwl = [value - level for value, level in zip(waves[node(f"rwl{ROW}")], middle)]
+    edge = first_crossing(times, rwl, 0.0, start, stop)
+    require(edge is not None, f"RWL does not rise in cycle {cycle}")
+    sign = 1 if bit else -1
+    q = [sign * (value - level) for value, level in zip(waves["v(q0)"], middle)]
+    settled = first_crossing(times, q, 0.0, edge, stop)
+    require(settled is not None, f"Q does not reach {bit} in cycle {cycle}")
+    return settled - edge
+
+
+def fall_time(waves, name, cycle):
+    """Return the time in ns that a bitline takes to fall from FROM_MV to TO_MV below v(vdd)."""
+    start = stimulus.rising_edge(cycle)
+    stop = start + stimulus.PERIOD_NS / 2
+    times = waves["time"]
+    drop = [1000 * (supply - line) for supply, line in zip(waves["v(vdd)"], waves[name])]
+    upper = first_crossing(times, drop, FROM_MV, start, stop)
+    lower = None if upper is None else first_crossing(times, drop, TO_MV, upper, stop)
+    require(lower is not None and lower > upper, f"{name} does not fall {TO_MV:g} mV in cycle {cycle}")
+    return lower - upper
+
+
+def measure(waves):
+    figures = {}
+    for cycle, bit in ((3, ZERO), (READ_ONE, ONE), (READ_ZERO, ZERO)):
+        got = read_bit(waves, cycle)
+        if got != bit:
+            raise BenchError(f"cycle {cycle} read {got}, expected {bit}")
+    figures["t_one_ns"] = access_time(waves, READ_ONE, ONE)
+    figures["t_zero_ns"] = access_time(waves, READ_ZERO, ZERO)
+    figures["t_ns"] = max(figures["t_one_ns"], figures["t_zero_ns"])
+
+    # a slower fall is a longer time, so the rate ratio is the inverse time ratio
+    figures["fall_ratio"] = fall_time(waves, node("rbl"), READ_ONE) / fall_time(waves, node("refbl"), READ_ONE)
+    figures["refbl_fall_mv_ns"] = (TO_MV - FROM_MV) / fall_time(waves, node("refbl"), READ_ONE)
+    return figures
+
+
+def current_ratio(log_text):
+    values = {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0] in ("i_one", "i_ref") and fields[1] == "=":
+            values[fields[0]] = float(fields[2])
+    require(set(values) == {"i_one", "i_ref"}, "the current deck printed no i_one or i_ref")
+    require(values["i_one"] < 0 and values["i_ref"] < 0, f"cell currents flow the wrong way: {values}")
+    return values["i_ref"] / values["i_one"]
+
+
+def main():
+    settings = macro_bench.settings_from_environment()
+    folder = settings["folder"]
+    title = f"phomap access bench, corner {settings['corner']}, vdd {settings['vdd']:g} V"
+
+    # start the core run and the current run side by side
+    deck = core_bench.write_deck(folder / "core", "access",
+                                 core_bench.deck_text(title, sequence(), settings, SAVES))
+    current = core_bench.write_deck(folder / "current", "current", CURRENT_DECK.format(
+        title=title + ", cell currents", header=settings["header"], netlist=settings["netlist"], vdd=settings["vdd"]))
+    runs = {"core": (macro_bench.start_run(deck), deck.parent),
+            "current": (macro_bench.start_run(current), current.parent)}
+    cpu = macro_bench.finish_all(runs)
+
+    waves = macro_bench.read_waves(deck.parent / core_bench.WAVES, SAVES)
+    figures = measure(waves)
+    figures["i_ratio"] = current_ratio((current.parent / macro_bench.LOG).read_text())
+    figures["cpu_s"] = sum(cpu.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"access: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+"""Core benches: phomap_core with its drivers, timing and a write driver"""
+
+import pathlib
+
+from phomap import kit, stimulus
+from phomap.macro_bench import BenchError, cell_instance, cell_pins
+from phomap.stimulus import ROWS
+
+LEVELS = ("bitcolumn.spice", "refcolumn.spice", "phomap_core.spice")
+WAVES = "waves.txt"
+STEP_NS = 1.0
+ROW = ROWS - 1
+
+# Loads that the macro's other 15 columns put on the shared nets, from the leaf sizes
+# (gate area at 8.5 fF/um2 plus 0.25 fF/um of overlap on each side).
+OTHER_COLUMNS = {
+    "rwl": ("11f", "15 read gates, 0.42/0.15 um, 0.75 fF each"),
+    "wwl": ("65f", "15 write gates, 0.6/0.8 um, 4.3 fF each"),
+    "clkp": ("45f", "15 write drivers' clock inverters and latch gates, 3 fF each"),
+    "iso": ("15f", "15 isolation pairs, 0.42/0.15 um, 1 fF a pair"),
+    "sae": ("40f", "15 latch tails and reset gates, 2.7 fF each"),
+}
+
+
+def fixture():
+    """Return the subcircuit that wraps phomap_core with the macro's drivers and timing."""
+    rows = range(ROWS)
+    ports = ["clk", "re", "wb"] + [f"rsel{row}" for row in rows] + [f"wsel{row}" for row in rows]
+    ports += ["d0", "q0", "vdd", "vss"]
+    lines = [".subckt core_fixture " + " ".join(ports)]
+    lines.append("xtiming clk re clkp clkn pre_b rwbl iso sae saed vdd vss timing")
+    for row in rows:
+        lines.append(f"xrwl{row} rsel{row} clkp saed rwl{row} vdd vss rwl_driver")
+        lines.append(f"xwwl{row} wsel{row} clkn wwl{row} vdd vss wwl_driver")
+    lines.append("xrwwl vdd clkn rwwl vdd vss wwl_driver")
+    lines.append("xwrite d0 q0 wb clkp wbl vdd vss write_driver")
+    wordlines = " ".join(f"wwl{row}" for row in rows) + " " + " ".join(f"rwl{row}" for row in rows)
+    lines.append(f"xcore wbl rbl refbl {wordlines} rwwl rwbl pre_b iso sae q0 qb vdd vss phomap_core")
+
+    # the row wire and the other columns' gates
+    lines.append("* 48 um of metal1 across 17 cells on every wordline")
+    for row in rows:
+        lines.append(f"crwlwire{row} rwl{row} vss 8f")
+        lines.append(f"cwwlwire{row} wwl{row} vss 8f")
+    lines.append("crwwlwire rwwl vss 8f")
+    for net, (value, reason) in OTHER_COLUMNS.items():
+        lines.append(f"* {reason}")
+        if net in ("rwl", "wwl"):
+            lines += [f"c{net}load{row} {net}{row} vss {value}" for row in rows]
+        else:
+            lines.append(f"c{net}load {net} vss {value}")
+    lines.append(".ends core_fixture")
+    return lines
+
+
+def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extra=()):
+    """Return a core deck that runs the cycles and writes the saved vectors to WAVES."""
+    stop = stimulus.stop_time(cycles)
+    vdd = settings["vdd"]
+    lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
+    lines += [f".include {kit.ROOT / 'spice' / level}" for level in LEVELS]
+    lines += [f".include {settings['cells']}", ".option num_threads=1", ""]
+    lines += fixture() + [""]
+
+    # rails
+    if collapse_ns is None:
+        lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    else:
+        supply, ground = stimulus.ripple_waves(vdd, collapse_ns, stop, shift)
+        lines += [f"* ripple collapsing {collapse_ns:g} ns after each rising edge"]
+        lines += [f"vsupply vdd 0 {stimulus.pwl(supply)}", f"vground vss 0 {stimulus.pwl(ground)}"]
+
+    # sources through standard-cell drivers
+    buffer_pins = cell_pins(settings["cells"], "sky130_fd_sc_hd__buf_2")
+    clock_pins = cell_pins(settings["cells"], "sky130_fd_sc_hd__buf_4")
+    load_pins = cell_pins(settings["cells"], "sky130_fd_sc_hd__inv_1")
+    inputs = ["clk", "re", "wb"] + [f"rsel{row}" for row in range(ROWS)]
+    inputs += [f"wsel{row}" for row in range(ROWS)] + ["d0"]
+    waves = stimulus.input_waves(cycles, vdd)
+    for name in inputs:
+        lines.append(f"v{name} {name}_in 0 {stimulus.pwl(waves[name])}")
+        if name == "clk":
+            lines.append(cell_instance("xdrive_clk", "sky130_fd_sc_hd__buf_4", clock_pins, "clk_in", "clk"))
+        else:
+            lines.append(cell_instance(f"xdrive_{name}", "sky130_fd_sc_hd__buf_2", buffer_pins, f"{name}_in", name))
+    lines.append("xdut " + " ".join(inputs) + " q0 vdd vss core_fixture")
+    lines.append(cell_instance("xloadq", "sky130_fd_sc_hd__inv_1", load_pins, "q0", "qload"))
+    lines += list(extra)
+
+    # analysis
+    lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    lines += [f".tran {STEP_NS:g}n {stop:g}n 0 {STEP_NS:g}n", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {WAVES} " + " ".join(saves), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write_deck(folder, name, text):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def node(name):
+    """Return the saved vector of a net inside the fixture."""
+    return f"v(xdut.{name})"
+
+
+def require(condition, message):
+    if not condition:
+        raise BenchError(message)

@@ -1,0 +1,404 @@
+"""Whole-macro benches"""
+
+import argparse
+import bisect
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from phomap import kit, stimulus
+from phomap.stimulus import COLUMNS
+
+LEVELS = ("bitcolumn.spice", "refcolumn.spice", "phomap.spice")
+WAVES = "waves.txt"
+LOG = "ngspice.log"
+STEP_NS = 1.0
+EDGE_SLACK_NS = 1e-3
+REFBL_FROM_MV = 30.0
+REFBL_TO_MV = 90.0
+MARCH_COLLAPSE_NS = 2.0
+CHECKER_COLLAPSE_NS = 88.0
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# Standard cells
+
+def cell_pins(path, cell):
+    """Return the pin order of a standard cell from its .subckt line."""
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+                return fields[2:]
+    raise BenchError(f"{path} defines no {cell}")
+
+
+def cell_instance(name, cell, pins, input_node, output_node):
+    nodes = {"A": input_node, "X": output_node, "Y": output_node,
+             "VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
+    unknown = [pin for pin in pins if pin not in nodes]
+    if unknown:
+        raise BenchError(f"{cell} has pins {unknown} that the bench cannot connect")
+    return f"{name} {' '.join(nodes[pin] for pin in pins)} {cell}"
+
+
+# Deck
+
+def saved_vectors(power):
+    vectors = ["v(vdd)", "v(vss)"] + [f"v(q{bit})" for bit in range(COLUMNS)]
+    if power:
+        vectors += ["i(vmacro)", "v(xdut.refbl)"]
+    return vectors
+
+
+def deck_text(title, cycles, header, netlist, cells, vdd, collapse_ns=None, power=False):
+    """Return a whole-macro deck that runs the cycles and writes the saved vectors to WAVES."""
+    stop = stimulus.stop_time(cycles)
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {kit.ROOT / 'spice' / level}" for level in LEVELS]
+    lines += [f".include {cells}", ".option num_threads=1", ""]
+
+    # rails
+    if collapse_ns is None:
+        lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    else:
+        supply, ground = stimulus.ripple_waves(vdd, collapse_ns, stop)
+        lines += [f"* ripple collapsing {collapse_ns:g} ns after each rising edge"]
+        lines += [f"vsupply vdd 0 {stimulus.pwl(supply)}", f"vground vss 0 {stimulus.pwl(ground)}"]
+
+    # macro supply apart from the drivers
+    lines += ["vmacro vdd vdd_macro 0", ""]
+
+    # sources and drivers
+    buffer_pins = cell_pins(cells, "sky130_fd_sc_hd__buf_2")
+    clock_pins = cell_pins(cells, "sky130_fd_sc_hd__buf_4")
+    for name, points in stimulus.input_waves(cycles, vdd).items():
+        lines.append(f"v{name} {name}_in 0 {stimulus.pwl(points)}")
+        if name == "clk":
+            lines.append(cell_instance("xdrive_clk", "sky130_fd_sc_hd__buf_4", clock_pins, "clk_in", "clk"))
+        else:
+            lines.append(cell_instance(f"xdrive_{name}", "sky130_fd_sc_hd__buf_2", buffer_pins, f"{name}_in", name))
+    lines.append("")
+
+    # macro and output loads
+    ports = ["clk", "re", "wb"]
+    ports += [f"rsel{row}" for row in range(stimulus.ROWS)]
+    ports += [f"wsel{row}" for row in range(stimulus.ROWS)]
+    ports += [f"d{bit}" for bit in range(COLUMNS)]
+    ports += [f"q{bit}" for bit in range(COLUMNS)]
+    lines.append("xdut " + " ".join(ports) + "\n+ vdd_macro vss phomap")
+    load_pins = cell_pins(cells, "sky130_fd_sc_hd__inv_1")
+    for bit in range(COLUMNS):
+        lines.append(cell_instance(f"xload{bit}", "sky130_fd_sc_hd__inv_1", load_pins, f"q{bit}", f"qb{bit}"))
+    lines.append("")
+
+    # analysis
+    vectors = saved_vectors(power)
+    lines += [".save " + " ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8)]
+    lines += [f".tran {STEP_NS:g}n {stop:g}n 0 {STEP_NS:g}n", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {WAVES} " + " ".join(vectors), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write_deck(folder, name, cycles, settings, collapse_ns=None, power=False):
+    folder.mkdir(parents=True, exist_ok=True)
+    title = f"phomap {name} bench, corner {settings['corner']}, vdd {settings['vdd']:g} V"
+    text = deck_text(title, cycles, settings["header"], settings["netlist"], settings["cells"],
+                     settings["vdd"], collapse_ns, power)
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+# Waveforms
+
+def read_waves(path, names):
+    """Return the columns of a wrdata file by vector name, with time in ns."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise BenchError(f"{path} has no header line")
+        missing = [name for name in names if name not in header]
+        if missing:
+            raise BenchError(f"{path} lacks {missing}")
+        columns = {name: [] for name in header}
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise BenchError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise BenchError(f"{path} line {number} is not numeric") from None
+            if not all(math.isfinite(value) for value in values):
+                raise BenchError(f"{path} line {number} holds a value that is not finite")
+            for name, value in zip(header, values):
+                columns[name].append(value)
+    times = [value * 1e9 for value in columns["time"]]
+    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{path} has too few points or time running backwards")
+    columns["time"] = times
+    return columns
+
+
+def interpolate(times, values, time, name="vector"):
+    """Interpolate linearly at a time in ns inside the run."""
+    if not times[0] - EDGE_SLACK_NS <= time <= times[-1] + EDGE_SLACK_NS:
+        raise BenchError(f"{name} has no sample at {time:g} ns (run spans {times[0]:g} to {times[-1]:g} ns)")
+    index = bisect.bisect_left(times, time)
+    if index == 0:
+        return values[0]
+    if index == len(times):
+        return values[-1]
+    before, after = times[index - 1], times[index]
+    share = (time - before) / (after - before) if after > before else 1.0
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def value_at(waves, name, time):
+    if name not in waves:
+        raise BenchError(f"no vector {name}")
+    return interpolate(waves["time"], waves[name], time, name)
+
+
+def first_crossing(times, values, level, start, stop):
+    """Return the first time in [start, stop] at which values reach level from below, or None."""
+    previous_time, previous_value = start, interpolate(times, values, start)
+    if previous_value >= level:
+        return start
+    for index in range(bisect.bisect_right(times, start), len(times)):
+        if times[index] > stop:
+            break
+        value = values[index]
+        if value >= level:
+            step = (level - previous_value) / (value - previous_value)
+            return previous_time + step * (times[index] - previous_time)
+        previous_time, previous_value = times[index], value
+    return None
+
+
+# Measurements
+
+def read_word(waves, cycle):
+    """Sample Q of a cycle's read against the rail midpoint."""
+    time = stimulus.sample_time(cycle)
+    middle = (value_at(waves, "v(vdd)", time) + value_at(waves, "v(vss)", time)) / 2
+    word = 0
+    for bit in range(COLUMNS):
+        if value_at(waves, f"v(q{bit})", time) > middle:
+            word |= 1 << bit
+    return word
+
+
+def check_reads(reads, waves):
+    """Return the bit errors, the bits compared and a line for each wrong read."""
+    if not reads:
+        raise BenchError("no read to check")
+    errors = 0
+    failures = []
+    for read in reads:
+        word = read_word(waves, read.cycle)
+        wrong = bin(word ^ read.word).count("1")
+        if wrong:
+            errors += wrong
+            failures.append(f"cycle {read.cycle} row {read.row}: read {word:#06x}, expected {read.word:#06x}")
+    return errors, COLUMNS * len(reads), failures
+
+
+def average_power(waves, start, stop):
+    """Return the mean of (v(vdd) - v(vss)) * i(vmacro) in W from start to stop in ns."""
+    if not stop > start:
+        raise BenchError("power window is empty")
+    times = waves["time"]
+    supply, ground, current = waves["v(vdd)"], waves["v(vss)"], waves["i(vmacro)"]
+    power = [(supply[index] - ground[index]) * current[index] for index in range(len(times))]
+
+    # integrate trapezoids between the interpolated ends
+    points = [(start, interpolate(times, power, start, "power"))]
+    points += [(times[index], power[index]) for index in range(bisect.bisect_right(times, start), len(times))
+               if times[index] < stop]
+    points.append((stop, interpolate(times, power, stop, "power")))
+    energy = sum((t1 - t0) * (p0 + p1) / 2 for (t0, p0), (t1, p1) in zip(points, points[1:]))
+    return energy / (stop - start)
+
+
+def refbl_fall_rate(waves, cycles):
+    """Return REFBL's mean fall rate in mV/ns below v(vdd) over the read phases of the cycles."""
+    times = waves["time"]
+    drop = [1000 * (supply - refbl) for supply, refbl in zip(waves["v(vdd)"], waves["v(xdut.refbl)"])]
+    rates = []
+    for cycle in cycles:
+        start = stimulus.rising_edge(cycle)
+        stop = start + stimulus.PERIOD_NS / 2
+        if interpolate(times, drop, start) >= REFBL_FROM_MV:
+            raise BenchError(f"REFBL starts cycle {cycle} more than {REFBL_FROM_MV:g} mV below v(vdd)")
+        upper = first_crossing(times, drop, REFBL_FROM_MV, start, stop)
+        lower = None if upper is None else first_crossing(times, drop, REFBL_TO_MV, upper, stop)
+        if lower is None or lower <= upper:
+            raise BenchError(f"REFBL does not fall {REFBL_TO_MV:g} mV in the read phase of cycle {cycle}")
+        rates.append((REFBL_TO_MV - REFBL_FROM_MV) / (lower - upper))
+    if not rates:
+        raise BenchError("no cycle for the REFBL fall rate")
+    return sum(rates) / len(rates)
+
+
+# Runs
+
+def settings_from_environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {missing}")
+    settings = {
+        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        "cells": kit.standard_cells(),
+    }
+    for key in ("header", "netlist"):
+        if not settings[key].is_file():
+            raise BenchError(f"missing {settings[key]}")
+    try:
+        settings["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from None
+    return settings
+
+
+# The kit's models are subcircuits with many parameters, and ngspice's default parser takes
+# time that grows with the square of the instance count (150 s for the macro). Its HSPICE
+# mode for library files parses the same netlist in 7 s.
+SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
+
+
+def start_run(deck):
+    progress(f"starting ngspice on {deck}")
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    with open(deck.parent / LOG, "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+
+def finish_run(process, folder):
+    """Wait for one ngspice run and return its CPU seconds, or raise when it failed."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    progress(f"ngspice in {folder} ended with code {process.returncode} after {cpu:.1f} s of CPU")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode}, see {folder / LOG}")
+    check_log(folder / LOG)
+    return cpu
+
+
+def check_log(path):
+    # ngspice exits 0 after most errors, so the log is searched as well
+    text = pathlib.Path(path).read_text(errors="replace")
+    for line in text.splitlines():
+        if re.search(r"error|abort|timestep too small", line, re.IGNORECASE):
+            raise BenchError(f"ngspice reported '{line.strip()}' in {path}")
+
+
+def finish_all(runs):
+    """Wait for every run, then raise the first failure."""
+    results, failure = {}, None
+    for name, (process, folder) in runs.items():
+        try:
+            results[name] = finish_run(process, folder)
+        except BenchError as error:
+            failure = failure or error
+    if failure:
+        raise failure
+    return results
+
+
+def measure(name, cycles, folder, power=False):
+    reads = stimulus.expected_reads(cycles)
+    waves = read_waves(folder / WAVES, saved_vectors(power))
+    errors, bits, failures = check_reads(reads, waves)
+    for line in failures:
+        progress(f"{name}: {line}")
+    progress(f"{name}: {len(reads)} reads, {bits} bits, {errors} wrong")
+    return waves, {"errors": errors, "bits_checked": bits, "cycles": len(cycles)}
+
+
+def run_typ(settings, dry_run):
+    cycles, window = stimulus.typ_sequence()
+    folder = settings["folder"]
+    deck = write_deck(folder, "typ", cycles, settings, power=True)
+    progress(f"typ: wrote {deck} ({len(cycles)} cycles)")
+    if dry_run:
+        return {}
+
+    cpu = finish_all({"typ": (start_run(deck), folder)})["typ"]
+    waves, figures = measure("typ", cycles, folder, power=True)
+    start, stop = stimulus.rising_edge(window.start), stimulus.rising_edge(window.stop)
+    figures["power_uw"] = 1e6 * average_power(waves, start, stop)
+    figures["refbl_fall_mv_ns"] = refbl_fall_rate(waves, window)
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def run_patterns(settings, dry_run):
+    plans = {"march": (stimulus.march_sequence(), MARCH_COLLAPSE_NS),
+             "checker": (stimulus.checker_sequence(), CHECKER_COLLAPSE_NS)}
+    decks = {}
+    for name, (cycles, collapse_ns) in plans.items():
+        decks[name] = write_deck(settings["folder"] / name, name, cycles, settings, collapse_ns)
+        progress(f"patterns: wrote {decks[name]} ({len(cycles)} cycles)")
+    if dry_run:
+        return {}
+
+    # run both side by side
+    runs = {}
+    try:
+        for name, deck in decks.items():
+            runs[name] = (start_run(deck), deck.parent)
+    except OSError:
+        finish_all(runs)
+        raise
+    cpu = finish_all(runs)
+
+    figures = {"errors": 0, "bits_checked": 0, "cycles": 0, "cpu_s": 0.0}
+    for name, (cycles, _) in plans.items():
+        _, own = measure(name, cycles, decks[name].parent)
+        own["cpu_s"] = cpu[name]
+        for key, value in own.items():
+            figures[key] += value
+            figures[f"{name}_{key}"] = value
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m phomap.macro_bench")
+    parser.add_argument("bench", choices=("typ", "patterns"))
+    parser.add_argument("--dry-run", action="store_true", help="write the decks and stop")
+    arguments = parser.parse_args(argv)
+    try:
+        settings = settings_from_environment()
+        run = run_typ if arguments.bench == "typ" else run_patterns
+        figures = run(settings, arguments.dry_run)
+    except (BenchError, ValueError, RuntimeError, OSError) as error:
+        progress(f"{arguments.bench}: failed: {error}")
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
