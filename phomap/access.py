@@ -71,6 +71,7 @@ def access_time(waves, cycle, bit):
     require(edge is not None, f"RWL does not rise in cycle {cycle}")
     sign = 1 if bit else -1
     q = [sign * (value - level) for value, level in zip(waves["v(q0)"], middle)]
+    require(value_at({"time": times, "q": q}, "q", edge) < 0, f"Q already holds {bit} at the RWL edge of cycle {cycle}")
     settled = first_crossing(times, q, 0.0, edge, stop)
     require(settled is not None, f"Q does not reach {bit} in cycle {cycle}")
     return settled - edge

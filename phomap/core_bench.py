@@ -18,7 +18,7 @@ OTHER_COLUMNS = {
     "wwl": ("65f", "15 write gates, 0.6/0.8 um, 4.3 fF each"),
     "clkp": ("45f", "15 write drivers' clock inverters and latch gates, 3 fF each"),
     "iso": ("15f", "15 isolation pairs, 0.42/0.15 um, 1 fF a pair"),
-    "sae": ("40f", "15 latch tails and reset gates, 2.7 fF each"),
+    "sae": ("150f", "15 latch tails, reset gates and gate boosts, 7.4 um of gate and 10 fF each"),
 }
 
 
@@ -59,7 +59,7 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     vdd = settings["vdd"]
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
     lines += [f".include {kit.ROOT / 'spice' / level}" for level in LEVELS]
-    lines += [f".include {settings['cells']}", ".option num_threads=1", ""]
+    lines += [f".include {settings['cells']}", ".option num_threads=1 klu", ""]
     lines += fixture() + [""]
 
     # rails

@@ -13,10 +13,9 @@ HOLD_CYCLES = 100
 WRITE_COLLAPSE_NS = 88.0
 HOLD_SHIFT_NS = 25.0
 OTHER_ROWS = ROW
-TRIP_STEPS = 7
-LADDER_LEVELS = 4
+LADDER_LEVELS = 3
 STEP_MV = 10.0
-STEP_WINDOW_NS = (2.0, 15.0)
+STEP_WINDOW_NS = (2.5, 7.5)
 COMPARE_MV = 5.0
 SN = node(f"xcore.xcolumn.xcell{ROW}.sn")
 NEIGHBOUR_SN = node(f"xcore.xcolumn.xcell{ROW - 1}.sn")
@@ -49,12 +48,9 @@ def written_sequence():
     return [Cycle(), Cycle(write=ROW, data=1), Cycle(write=ROW - 1, data=0), Cycle()]
 
 
-def held_sequence(bit, read):
-    """Access the other rows with WBL opposite to the bit, then read the held cell if asked."""
-    cycles = [Cycle()] + [Cycle(read=row, write=row, data=1 - bit) for row in (0, 1, 2)]
-    if read:
-        cycles.append(Cycle(read=ROW, write=0, data=1 - bit))
-    return cycles
+def held_sequence(bit):
+    """Access the other rows with WBL opposite to the bit."""
+    return [Cycle()] + [Cycle(read=row, write=row, data=1 - bit) for row in (0, 1, 2)]
 
 
 # Measurements
@@ -107,9 +103,47 @@ def hold_time(levels, currents, capacitances):
     return total
 
 
+def drift(levels, currents, capacitances, duration, steps=2000):
+    """Return how far SN moves in duration seconds from the first level, following the ladder.
+
+    Between two levels the current is exponential where both ends have the same sign and linear
+    where it changes sign, so SN stops at an equilibrium inside the ladder.
+    """
+    require(len(levels) == len(currents) == len(capacitances) >= 2, "ladder needs two levels or more")
+    order = sorted(range(len(levels)), key=lambda index: levels[index])
+    volts = [levels[index] for index in order]
+    amps = [currents[index] for index in order]
+    farads = [capacitances[index] for index in order]
+
+    def rate(value):
+        value = min(max(value, volts[0]), volts[-1])
+        for index in range(len(volts) - 1):
+            if volts[index] <= value <= volts[index + 1]:
+                share = (value - volts[index]) / (volts[index + 1] - volts[index])
+                first, second = amps[index], amps[index + 1]
+                if first * second > 0:
+                    current = first * (second / first) ** share
+                else:
+                    current = first + share * (second - first)
+                capacitance = farads[index] + share * (farads[index + 1] - farads[index])
+                return current / capacitance
+        raise BenchError(f"SN level {value:g} V lies outside the ladder")
+
+    value = levels[0]
+    step = duration / steps
+    for _ in range(steps):
+        value = min(max(value + rate(value) * step, volts[0]), volts[-1])
+    return value - levels[0]
+
+
 def step_capacitance(log_text):
-    """Return C = Q / dV from the charge step printed as step_charge."""
-    charge = printed(log_text, "step_charge")
+    """Return C = Q / dV from the charge step printed as step_charge.
+
+    The source delivers the step's charge out of its positive terminal, so ngspice integrates
+    a negative current.
+    """
+    charge = -printed(log_text, "step_charge")
+    require(charge > 0, f"the charge step moved {charge:g} C, the wrong way")
     return charge / (STEP_MV / 1000)
 
 
@@ -124,21 +158,68 @@ def printed(log_text, name):
     raise BenchError(f"ngspice printed no {name}")
 
 
+def worst_margin(margins):
+    """Return the smallest sense margin of the stored values."""
+    require(len(margins) == 2, f"expected a margin for 1 and for 0, got {margins}")
+    return min(margins)
+
+
 # Runs
 
-def held_lines(volts, bit, read, charge_step):
-    """Return the source that holds SN, and the measures of its charge and mean current."""
-    cycles = held_sequence(bit, read)
-    lines = []
-    if charge_step:
-        low = volts - STEP_MV / 1000
-        lines.append(f"vhold {SN[2:-1]} vss pwl(0 {low:.5f} 3n {low:.5f} 5n {volts:.5f})")
-    else:
-        lines.append(f"vhold {SN[2:-1]} vss {volts:.5f}")
+def held_lines(volts, bit):
+    """Return the source that holds SN, and the measures of its charge step and mean current.
+
+    The source starts at 0 V and reaches the level at 1 ns, because an operating point with SN
+    forced mid-way falls back on slow gmin stepping. The step comes before the first ripple
+    edge at 8 ns.
+    """
+    cycles = held_sequence(bit)
+    low = volts - STEP_MV / 1000
+    lines = [f"vhold {SN[2:-1]} vss pwl(0 0 1n {low:.5f} 3n {low:.5f} 4n {volts:.5f})"]
     start, stop = stimulus.rising_edge(2), stimulus.rising_edge(4)
     lines.append(f".meas tran step_charge integ i(vhold) from={STEP_WINDOW_NS[0]}n to={STEP_WINDOW_NS[1]}n")
     lines.append(f".meas tran mean_current avg i(vhold) from={start}n to={stop}n")
     return cycles, lines
+
+
+TRIP_DECK = """{title}
+.include {header}
+.include {netlist}
+.option num_threads=1 gmin=1e-15
+vsupply vdd 0 {vdd}
+vground vss 0 0
+* fresh 1 in the replica, then both read with the bitlines held at VDD while the data
+* cell's SN sweeps from its written 0 to its written 1
+vwwl wwl 0 pwl(0 0 5n 0 5.2n {vdd} 45n {vdd} 45.2n 0)
+vrwbl rwbl 0 pwl(0 0 5n 0 7n 0 7.2n {vdd})
+vrwl rwl 0 pwl(0 0 50n 0 50.2n {vdd})
+vrbl rbl 0 {vdd}
+vrefbl refbl 0 {vdd}
+vwbl wbl 0 0
+xcell wbl rbl vss rwl vss gc3t
+xreplica refbl rwl wwl rwbl vss gc3t_ref
+vsweep xcell.sn vss pwl(0 {low} 60n {low} 160n {high})
+.control
+tran 0.1n 160n
+let difference = i(vrbl) - i(vrefbl)
+meas tran i_ref find i(vrefbl) at=59n
+meas tran trip_time when difference=0 cross=1 from=60n
+.endc
+.end
+"""
+
+
+def trip_level(settings, low, high):
+    """Return the held SN level at which the data cell's read current equals the replica's."""
+    folder = settings["folder"] / "trip"
+    text = TRIP_DECK.format(title=f"phomap retention bench, trip level, corner {settings['corner']}",
+                            header=settings["header"], netlist=settings["netlist"], vdd=settings["vdd"],
+                            low=f"{low:.5f}", high=f"{high:.5f}")
+    deck = core_bench.write_deck(folder, "trip", text)
+    cpu = macro_bench.finish_run(macro_bench.start_run(deck), folder)
+    time = printed((folder / macro_bench.LOG).read_text(), "trip_time") * 1e9
+    require(60.0 <= time <= 160.0, f"trip crossing at {time:g} ns lies outside the sweep")
+    return low + (high - low) * (time - 60.0) / 100.0, cpu
 
 
 def run_decks(settings, jobs):
@@ -175,20 +256,9 @@ def main():
         zero_level = level(written, NEIGHBOUR_SN, write_close(2) + 5.0)
         progress(f"written levels: 1 at {one_level:.3f} V, 0 at {zero_level:.3f} V")
 
-        # trip level by bisection on the held level
-        low, high = zero_level, one_level
-        for step in range(TRIP_STEPS):
-            middle = (low + high) / 2
-            cycles, lines = held_lines(middle, 1, True, False)
-            (folder, used), = run_decks(settings, [(f"trip{step}", cycles, SAVES, lines)])
-            cpu += used
-            got = read_bit(macro_bench.read_waves(folder / core_bench.WAVES, SAVES), len(cycles) - 1)
-            progress(f"trip search: SN at {middle:.3f} V reads {got}")
-            if got:
-                high = middle
-            else:
-                low = middle
-        trip = (low + high) / 2
+        # trip level from a current sweep
+        trip, used = trip_level(settings, zero_level, one_level)
+        cpu += used
         progress(f"trip level {trip:.3f} V")
 
         # ladders from each written level to the trip level
@@ -197,8 +267,8 @@ def main():
             levels = [start + (trip - start) * index / (LADDER_LEVELS - 1) for index in range(LADDER_LEVELS)]
             jobs = []
             for index, volts in enumerate(levels):
-                cycles, lines = held_lines(volts, bit, False, True)
-                jobs.append((f"ladder{bit}_{index}", cycles, ["v(vdd)", "v(vss)"], lines))
+                cycles, lines = held_lines(volts, bit)
+                jobs.append((f"ladder{bit}_{index}", cycles, ["v(vdd)", "v(vss)", "i(vhold)"], lines))
             results = run_decks(settings, jobs)
             currents, capacitances = [], []
             for folder, used in results:
@@ -214,9 +284,12 @@ def main():
     figures = {}
     holds = {}
     for bit, (levels, currents, capacitances) in ladders.items():
-        holds[bit] = hold_time(levels, currents, capacitances) * 1e6
-    figures["hold_one_us"] = holds[1]
-    figures["hold_zero_us"] = holds[0]
+        hold = hold_time(levels, currents, capacitances) * 1e6
+        if math.isfinite(hold):
+            holds[bit] = figures[f"hold{bit}_us"] = hold
+        else:
+            progress(f"stored {bit} never reaches the trip level: its leakage turns back before it")
+    require(holds, "neither stored value reaches the trip level, so no hold time was found")
     figures["hold_us"] = min(holds.values())
     figures["trip_v"] = trip
 
@@ -233,8 +306,8 @@ def main():
         margins.append(hold_differential(waves, last, bit))
         start = level(waves, SN, stimulus.rising_edge(2) + 5.0)
         end = level(waves, SN, stimulus.rising_edge(last) - 5.0)
-        levels, currents, capacitances = ladders[bit]
-        predicted = currents[0] / capacitances[0] * (stimulus.rising_edge(last) - 5.0 - stimulus.rising_edge(2) - 5.0) * 1e-9
+        duration = (stimulus.rising_edge(last) - stimulus.rising_edge(2) - 10.0) * 1e-9
+        predicted = drift(*ladders[bit], duration)
         figures[f"droop{bit}_mv"] = 1000 * (end - start)
         figures[f"predicted{bit}_mv"] = 1000 * predicted
         if abs(end - start) * 1000 >= COMPARE_MV:
@@ -242,7 +315,7 @@ def main():
         else:
             progress(f"stored {bit}: droop {1000 * (end - start):.2f} mV is under {COMPARE_MV:g} mV, too small to compare")
         figures[f"dv{bit}_mv"] = margins[-1]
-    figures["dv_mv"] = min(margins)
+    figures["dv_mv"] = worst_margin(margins)
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -1,6 +1,7 @@
 * gain cell
 .subckt gc3t wbl rbl wwl rwl vss
-* standard-Vt write nfet, long channel: off-current under 5 pA at sf 70 C, sigma Vt 4.8 mV on the written 1
+* standard-Vt write nfet, long channel: off-current under 5 pA at sf 70 C; sigma Vt 8 mV on the written 1
+* (the kit scales nfet_01v8 mismatch up 1.64 times at this size)
 xwrite wbl wwl sn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * low-Vt storage gate: 0.36 V overdrive on a fresh 1 at fs 1.62 V 0 C (lvt table); 0.84 um2 gives
 * about 7 fF and sigma Vt 6 mV, and the long channel holds a fresh 1 to 14 uA at tt (2.5 ns of bitline at fs)
