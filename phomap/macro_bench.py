@@ -2,12 +2,14 @@
 
 import argparse
 import bisect
+import fcntl
 import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import time
 
 from phomap import kit, stimulus
 from phomap.stimulus import COLUMNS
@@ -287,17 +289,49 @@ def settings_from_environment():
 SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 
 
-def start_run(deck):
+# Every kit device instance costs ngspice about 0.7 MB, so a whole-macro run holds 1.9 GB and a
+# core run 0.65 GB. signoff starts eight benches at once and each may start several runs, so the
+# runs share numbered lock files and wait for a free one, which keeps the machine's 24 GB in hand.
+SLOTS = {"macro": 6, "core": 8}
+LOCKS = kit.ROOT / "build" / "locks"
+_held = {}
+
+
+def acquire(kind):
+    """Return an open lock file once one of the kind's slots is free."""
+    LOCKS.mkdir(parents=True, exist_ok=True)
+    waited = False
+    while True:
+        for index in range(SLOTS[kind]):
+            handle = open(LOCKS / f"{kind}{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        if not waited:
+            progress(f"waiting for a free {kind} slot")
+            waited = True
+        time.sleep(2)
+
+
+def start_run(deck, kind="core"):
+    slot = acquire(kind)
     progress(f"starting ngspice on {deck}")
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
     with open(deck.parent / LOG, "w") as log:
-        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    _held[process.pid] = slot
+    return process
 
 
 def finish_run(process, folder):
     """Wait for one ngspice run and return its CPU seconds, or raise when it failed."""
     _, status, usage = os.wait4(process.pid, 0)
+    slot = _held.pop(process.pid, None)
+    if slot:
+        slot.close()
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     progress(f"ngspice in {folder} ended with code {process.returncode} after {cpu:.1f} s of CPU")
@@ -346,7 +380,7 @@ def run_typ(settings, dry_run):
     if dry_run:
         return {}
 
-    cpu = finish_all({"typ": (start_run(deck), folder)})["typ"]
+    cpu = finish_all({"typ": (start_run(deck, "macro"), folder)})["typ"]
     waves, figures = measure("typ", cycles, folder, power=True)
     start, stop = stimulus.rising_edge(window.start), stimulus.rising_edge(window.stop)
     figures["power_uw"] = 1e6 * average_power(waves, start, stop)
@@ -369,7 +403,7 @@ def run_patterns(settings, dry_run):
     runs = {}
     try:
         for name, deck in decks.items():
-            runs[name] = (start_run(deck), deck.parent)
+            runs[name] = (start_run(deck, "macro"), deck.parent)
     except OSError:
         finish_all(runs)
         raise
