@@ -59,7 +59,8 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     vdd = settings["vdd"]
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
     lines += [f".include {kit.ROOT / 'spice' / level}" for level in LEVELS]
-    lines += [f".include {settings['cells']}", ".option num_threads=1 klu", ""]
+    # gmin off the junctions: its 1 pA/V would rival the storage node's leakage
+    lines += [f".include {settings['cells']}", ".option num_threads=1 klu gmin=1e-15", ""]
     lines += fixture() + [""]
 
     # rails

@@ -69,7 +69,7 @@ def deck_text(title, cycles, header, netlist, cells, vdd, collapse_ns=None, powe
     stop = stimulus.stop_time(cycles)
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {kit.ROOT / 'spice' / level}" for level in LEVELS]
-    lines += [f".include {cells}", ".option num_threads=1 klu reltol=3e-3", ""]
+    lines += [f".include {cells}", ".option num_threads=1 klu", ""]
 
     # rails
     if collapse_ns is None:
@@ -284,8 +284,9 @@ def settings_from_environment():
 # The kit's models are subcircuits with many parameters, and ngspice's default parser takes
 # time that grows with the square of the instance count (150 s for the macro). Its HSPICE
 # mode for library files parses the same netlist in 7 s. The decks also ask for KLU, which
-# took the macro from 32 s to 12 s a cycle with the same waveforms. The whole-macro runs check
-# data and average power, so they take a relative tolerance of 3e-3, another fifth off.
+# took the macro from 32 s to 12 s a cycle with the same waveforms. A relative tolerance of 3e-3
+# would save another fifth, but with trapezoidal integration it let REFBL and Q ring above VDD
+# and misread rows, so the default stays.
 SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 
 

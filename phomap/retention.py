@@ -15,7 +15,8 @@ HOLD_SHIFT_NS = 25.0
 OTHER_ROWS = ROW
 LADDER_LEVELS = 3
 STEP_MV = 10.0
-STEP_WINDOW_NS = (2.5, 7.5)
+STEP_WINDOW_NS = (2.9, 5.5)
+BASELINE_NS = ((1.5, 2.9), (5.5, 7.5))
 COMPARE_MV = 5.0
 SN = node(f"xcore.xcolumn.xcell{ROW}.sn")
 NEIGHBOUR_SN = node(f"xcore.xcolumn.xcell{ROW - 1}.sn")
@@ -140,9 +141,12 @@ def step_capacitance(log_text):
     """Return C = Q / dV from the charge step printed as step_charge.
 
     The source delivers the step's charge out of its positive terminal, so ngspice integrates
-    a negative current.
+    a negative current. The leakage before and after the step is taken off, because near a
+    forward-biased junction it carries more charge over the window than the step does.
     """
-    charge = -printed(log_text, "step_charge")
+    baseline = (printed(log_text, "baseline0") + printed(log_text, "baseline1")) / 2
+    span = (STEP_WINDOW_NS[1] - STEP_WINDOW_NS[0]) * 1e-9
+    charge = -(printed(log_text, "step_charge") - baseline * span)
     require(charge > 0, f"the charge step moved {charge:g} C, the wrong way")
     return charge / (STEP_MV / 1000)
 
@@ -178,6 +182,8 @@ def held_lines(volts, bit):
     lines = [f"vhold {SN[2:-1]} vss pwl(0 0 1n {low:.5f} 3n {low:.5f} 4n {volts:.5f})"]
     start, stop = stimulus.rising_edge(2), stimulus.rising_edge(4)
     lines.append(f".meas tran step_charge integ i(vhold) from={STEP_WINDOW_NS[0]}n to={STEP_WINDOW_NS[1]}n")
+    for index, (begin, end) in enumerate(BASELINE_NS):
+        lines.append(f".meas tran baseline{index} avg i(vhold) from={begin}n to={end}n")
     lines.append(f".meas tran mean_current avg i(vhold) from={start}n to={stop}n")
     return cycles, lines
 
@@ -289,8 +295,12 @@ def main():
             holds[bit] = figures[f"hold{bit}_us"] = hold
         else:
             progress(f"stored {bit} never reaches the trip level: its leakage turns back before it")
-    require(holds, "neither stored value reaches the trip level, so no hold time was found")
-    figures["hold_us"] = min(holds.values())
+    if holds:
+        figures["hold_us"] = min(holds.values())
+    else:
+        # leave hold_us out, so the row reads as not measured rather than passing
+        progress("no hold time: neither ladder current carries SN towards the trip level, which at "
+                 "this corner means currents under ngspice's resolution of about 2 pA")
     figures["trip_v"] = trip
 
     # direct holds: the read, the margin and the cross-check

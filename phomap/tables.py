@@ -17,8 +17,24 @@ MODELS = {
 }
 LENGTHS = (0.15, 0.5, 1.0)
 WIDTH = 1.0
-STORE = ("nfet_01v8_lvt", 1.5, 0.6)
-WRITE = ("nfet_01v8", 0.6, 0.8)
+CELL = pathlib.Path(__file__).resolve().parent.parent / "spice" / "gc3t.spice"
+
+
+def cell_device(name, path=CELL):
+    """Return (device, width, length) of one transistor of the gain cell's netlist."""
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            model = next((field for field in fields if field.startswith("sky130_fd_pr__")), None)
+            sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+            if model is None or "w" not in sizes or "l" not in sizes:
+                raise ValueError(f"{path}: {name} has no kit model, w or l")
+            return model[len("sky130_fd_pr__"):], float(sizes["w"]), float(sizes["l"])
+    raise ValueError(f"{path} has no device {name}")
+
+
+STORE = cell_device("xstore")
+WRITE = cell_device("xwrite")
 INVERTER_WIDTHS = (0.42, 0.84, 1.68)
 FANOUTS = (1, 2, 4, 8, 16)
 LEAK_TEMP = 70.0
@@ -53,7 +69,7 @@ GMID_HEADER = """\
 WRITTEN_HEADER = """\
 # thresholds by constant current (100 nA x W/L), at the corner's own temp and Vds = vdd/2
 # *_common: the same at 27 C and Vds = 0.9 V, so that corners differ by process alone
-# vth_nfet: nfet_01v8 W=1 L=0.15; vth_lvt: nfet_01v8_lvt W=1.5 L=0.6; vth_pfet: pfet_01v8 W=1 L=0.15 (magnitude)
+# vth_nfet: nfet_01v8 W=1 L=0.15; vth_lvt: the cell's storage gate; vth_pfet: pfet_01v8 W=1 L=0.15 (magnitude)
 # before_fall: storage gate as the write gate starts to fall; written_one: 5 ns after it has fallen
 # overdrive: written_one minus vth_lvt
 """

@@ -6,6 +6,12 @@ import pytest
 
 from phomap import tables
 
+
+@pytest.fixture(autouse=True)
+def case_storage_gate(monkeypatch):
+    # the sweep cases were written for a 1.5/0.6 um storage gate
+    monkeypatch.setattr(tables, "STORE", ("nfet_01v8_lvt", 1.5, 0.6))
+
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SWEEP = CASES / "tables_sweep.dat"
 INVERTER = CASES / "tables_inverter.dat"
@@ -135,3 +141,14 @@ def test_clean_log_passes():
 def test_junctions_of_one_finger():
     print("sizing junctions of a 0.6 um finger")
     assert tables.junctions(0.6) == "ad=0.174 as=0.174 pd=1.78 ps=1.78"
+
+
+def test_cell_device_reads_the_gain_cell(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n.subckt c a b\nxstore m s 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1.85 ad=0.1\n.ends\n")
+    assert tables.cell_device("xstore", netlist) == ("nfet_01v8_lvt", 0.6, 1.85)
+    with pytest.raises(ValueError):
+        tables.cell_device("xwrite", netlist)
+    netlist.write_text("xstore m s 0 0 sky130_fd_pr__nfet_01v8_lvt l=1.85\n")
+    with pytest.raises(ValueError):
+        tables.cell_device("xstore", netlist)

@@ -1,0 +1,87 @@
+# phomap
+
+phomap is a 256-bit (16 by 16) three-transistor gain-cell eDRAM macro in SKY130 at 1.8 V. It holds one 16 by 16 tile of the STATE plane of a focal-plane centroiding vision processor ("A Micropower Centroiding Vision Processor", Section IV-B), beside that processor's logic, in place of static storage. The macro has no static current path in its array and a bit of three kit transistors. The price is refresh, and exposure to the switching noise that the logic puts on the shared supply and ground. Its main figure is retention at 70 C while the logic puts a 100 mV, 20 MHz square wave of ripple on VDD and VSS.
+
+Every operation is row-parallel. The high half of each 100 ns clock cycle reads a row, the low half writes a row, and a refresh reads and writes back the same row in one cycle.
+
+```
+            RSEL[15:0] WSEL[15:0]            CLK RE                 D[15:0] WB
+                 |        |                     |                      |
+          +------+--------+------+      +-------+-------+      +-------+-------+
+          | 16 x rwl_driver      |      | timing        |      | 16 x          |
+          | 17 x wwl_driver      |      | clocks, PRE_B,|      | write_driver  |
+          |                      |      | RWBL, ISO, SAE|      | (mux, latch)  |
+          +------+--------+------+      +---+---+---+---+      +-------+-------+
+              RWL[i]   WWL[i]               |   |   |                 | WBL[j]
+          +------+--------+-----------------+---+---+-----------------+-------+
+          |  16 x 16 gc3t array                  REFBL  | 16 x gc3t_ref       |
+          |  RBL[j]: precharge, dummy of 15 sense inputs | cleared, then       |
+          |                                    precharge | rewritten to 1 in   |
+          |                                              | every write phase   |
+          +----------------+-------------------+--------+---------------------+
+                           | RBL[j]            | REFBL (shared by 16 sense amplifiers)
+                    +------+-------------------+------+
+                    | 16 x sense_amp: isolation pair, |----> Q[j] (and write-back)
+                    | StrongARM, output latch         |
+                    +---------------------------------+
+```
+
+## Results
+
+All figures below come from `signoff run signoff/phomap.toml` on the schematic netlists with junction areas and estimated wire loads (RESULTS_RUN). No layout is drawn yet, so no figure comes from an extracted core, and the rows that the specification binds on the extracted core are measured on the schematic core and say so. Worst means worst over the five corners of the limits file (and over 0 C and 70 C where a row asks for both).
+
+RESULTS_TABLE
+
+Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints.
+
+## Using the macro
+
+| Port | Direction | Timing | Function |
+|---|---|---|---|
+| VDD, VSS | supply | | Shared with the neighbouring logic |
+| CLK | input | 10 MHz, 50% duty | High: read phase. Low: precharge and write phase |
+| RSEL[15:0] | input | held 1.5 ns after the falling edge | One-hot read row select |
+| RE | input | as RSEL | Enables this cycle's strobe. Q holds while RE is low |
+| WSEL[15:0] | input | held 1.5 ns after the rising edge | One-hot write row select |
+| WB | input | as WSEL | 1 writes back Q, 0 writes D |
+| D[15:0] | input | as WSEL | Write data |
+| Q[15:0] | output | valid after the strobe, held until the next one | Read data |
+
+A read in cycle n sees every write of earlier cycles. A refresh is a read of row k with RE set and a write of row k with WB set in the same cycle. Each row must be refreshed within the retention time, so a refresh every 500 ns, stepping through the rows, refreshes every row every 8 us. Assert RE only together with a row select, because a strobe on an idle array latches an undefined value.
+
+## Design
+
+The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.36 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.2 times longer, so it sinks about 0.45 of a fresh 1's current. The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
+
+Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_load`, one instance with `copies=15`) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline with six replica cells on REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired.
+
+## Commands
+
+You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command installed on the machine. The project does not wrap or test `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make typ` | Writes and reads the whole macro at typical with ngspice, and prints errors, bits checked and power |
+| `make check` | Installs the Python test packages, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make tables` | Sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the five corners into gm/ID and inverter delay tables under `build/tables`, and prints each corner's thresholds and the stored-1 overdrive |
+| `make retention T=70` | Runs the retention bench at every corner at T and prints the hold time and margin |
+| `make levels` | Rewrites the level netlists (`spice/bitcolumn.spice`, `refcolumn.spice`, `phomap_core.spice`, `phomap.spice`) from `spice/levels.py` |
+
+`make core`, `make model` and `make datasheet` are not built yet and say so.
+
+## Benches
+
+Each bench feeds every macro input through a kit standard-cell buffer on the shared rails, from a source with 200 ps edges, switching exactly 1.5 ns after its clock edge, and loads every output with a kit inverter input. Every ngspice run uses one thread.
+
+BENCH_TABLE
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | One leaf block a file, and the levels written by `spice/levels.py` |
+| `phomap/` | Tables, stimulus, benches and their measurements (product code) |
+| `benches/` | Plain ngspice decks |
+| `signoff/` | The configuration, the locked limits (copies of the lock, never edited) and the pending list |
+| `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | The design review table and the design failures met |

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while the first cut was brought up at the typical corner, with its cause and its fix. Figures come from schematic runs of the named bench.
+
+## REFBL fell at 0.89 of a stored 1's rate
+
+The first cell had a 1.5 um storage gate and a 1.5 um read switch, and a fresh 1 sank about 46 uA at tt. The bitlines then fell 60 mV within the RWL edge, so the fall rates were set by the wordline and not by the cell currents, and `access` printed a fall ratio of 0.89 against the 0.5 that the replica is sized for. The storage gate became 0.42/2.0 um (same area, same mismatch, 14 uA at tt) and the read switch 0.42/0.15 um. `access` then printed 0.51 at tt.
+
+## Access missed 8 ns at ss and fs
+
+With the offset-sized sense amplifier, each sense input loads its bitline with about 10 fF, so every bitline carries about 160 fF, twice the plan's estimate. The 0.42/2.0 um storage gate then took REFBL down at 14 mV/ns at ss and fs, and `access` gave 9.5 ns at ss and 10.0 ns at fs, 0 C. The storage gate became 0.6/1.85 um (W/L 0.32 against 0.21, and 1.1 um2 against 0.84 um2, so its mismatch fell as well) and the replica's 0.6/4.1 um. `access` then gave 6.2 ns at ss and 7.0 ns at fs, and `offset` 10.0 mV against 9.8 mV before.
+
+## The replica's 1 kept climbing
+
+A replica rewritten in every write phase reached 1.35 V at tt while a data cell written once reached 1.08 V. The write nfet ends each write in subthreshold, so every further 50 ns of write time adds charge, and a replica that is never cleared drifts up with the time since power-up. I_ref/I_1 then depends on history. The timing block now drives a replica write bitline (RWBL) that stays low for the first 2 ns of every write phase, which clears each replica storage node before it takes a fresh 1 over a 0. `gc3t_ref` has an RWBL port in place of its tied WBL.
+
+## The strobe fired before the bitlines moved
+
+With eight replica cells on the dummy bitline and the early fast cell, ISO rose 0.5 ns after RWL, when REFBL had fallen 30 mV. Six cells and the slower cell put REFBL 140 mV down and a stored 1's RBL 250 mV down when ISO rises at tt (`access`, cycle 4).
+
+## The NAND output latch moved the offset with the previous Q
+
+A NAND pair fed straight from the StrongARM outputs loaded them unequally, and the latch offset moved by 2.5 mV with the previous Q. Buffered set and clear drivers with a weak keeper replaced it (`offset`, no history dependence within the 0.04 mV bisection step).
+
+## Trip search by reads was slow and fell back on gmin stepping
+
+The retention bench first searched the trip level by reading a cell whose SN a source held mid-way. The operating point failed dynamic gmin stepping and each 5-cycle run took 100 s of CPU. The trip level now comes from a current sweep (the held level at which the data cell's read current equals the replica's), and the ladder's holding source starts at 0 V and ramps to its level in 1 ns.
+
+## The charge step gave a negative capacitance
+
+The ladder's first capacitances came out at -4 to -6 fF, because the holding source delivers the step's charge out of its positive terminal and ngspice integrates that current as negative. The measurement now negates the charge and fails when the step moves charge the wrong way.
+
+## Access time read 0 ns when Q already held the value
+
+The access measurement took the first time Q stood on the expected side of the rail midpoint after the RWL edge, which is the edge itself when Q already held the value. It now fails unless Q starts on the other side.
+
+## The macro took 150 s to parse and 32 s a cycle
+
+ngspice's default parser takes time that grows with the square of the number of kit device instances (800 instances 15 s, 1,600 instances 54 s). HSPICE mode for library files (`set ngbehavior=hs` in each run folder's `.spiceinit`) parses the macro in 7 s with the same waveforms, and KLU brought a cycle from 32 s to 12 s. Subcircuit-local `.param` lines in the sense amplifier cost another 20 s of parsing and were replaced by literal sizes.
+
+## Pattern runs were killed for want of memory
+
+The first whole run of `signoff run` lost two March runs to the kernel's out-of-memory killer. ngspice holds about 0.7 MB for every kit device instance, so a whole-macro run takes 1.9 GB, and signoff ran eleven of them at once beside the core runs. The benches now share numbered lock files (six for whole-macro runs, eight for core runs) and wait for a free one before they start ngspice.
+
+## A looser tolerance misread rows
+
+With `reltol=3e-3` in the whole-macro decks, `typ` misread 65 of 768 bits at tt, and Q, a static CMOS output on a 1.8 V supply, swung to 2.1 V in the failing cycles. Trapezoidal integration rang at that tolerance. The same first 24 cycles gave no error at the default tolerance, and none with Gear integration at 3e-3. The decks keep the default.
