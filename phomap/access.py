@@ -134,13 +134,8 @@ def main():
     figures = measure(waves)
     figures["i_ratio"] = current_ratio((current.parent / macro_bench.LOG).read_text())
     figures["cpu_s"] = sum(cpu.values())
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"access: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(macro_bench.run_command("access", main))

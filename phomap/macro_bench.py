@@ -221,21 +221,24 @@ def check_reads(reads, waves):
     return errors, COLUMNS * len(reads), failures
 
 
+def window_mean(times, values, start, stop, name="vector"):
+    """Return the time average of values from start to stop in ns, by trapezoids between interpolated ends."""
+    if not stop > start:
+        raise BenchError(f"{name} window is empty")
+    points = [(start, interpolate(times, values, start, name))]
+    points += [(times[index], values[index]) for index in range(bisect.bisect_right(times, start), len(times))
+               if times[index] < stop]
+    points.append((stop, interpolate(times, values, stop, name)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
 def average_power(waves, start, stop):
     """Return the mean of (v(vdd) - v(vss)) * i(vmacro) in W from start to stop in ns."""
-    if not stop > start:
-        raise BenchError("power window is empty")
     times = waves["time"]
     supply, ground, current = waves["v(vdd)"], waves["v(vss)"], waves["i(vmacro)"]
     power = [(supply[index] - ground[index]) * current[index] for index in range(len(times))]
-
-    # integrate trapezoids between the interpolated ends
-    points = [(start, interpolate(times, power, start, "power"))]
-    points += [(times[index], power[index]) for index in range(bisect.bisect_right(times, start), len(times))
-               if times[index] < stop]
-    points.append((stop, interpolate(times, power, stop, "power")))
-    energy = sum((t1 - t0) * (p0 + p1) / 2 for (t0, p0), (t1, p1) in zip(points, points[1:]))
-    return energy / (stop - start)
+    return window_mean(times, power, start, stop, "power")
 
 
 def refbl_fall_rate(waves, cycles):
@@ -420,21 +423,25 @@ def run_patterns(settings, dry_run):
     return figures
 
 
+def run_command(name, body):
+    """Run a bench, print its figures as name = value, and return the exit code."""
+    try:
+        figures = body()
+    except (BenchError, ValueError, RuntimeError, OSError) as error:
+        progress(f"{name}: failed: {error}")
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phomap.macro_bench")
     parser.add_argument("bench", choices=("typ", "patterns"))
     parser.add_argument("--dry-run", action="store_true", help="write the decks and stop")
     arguments = parser.parse_args(argv)
-    try:
-        settings = settings_from_environment()
-        run = run_typ if arguments.bench == "typ" else run_patterns
-        figures = run(settings, arguments.dry_run)
-    except (BenchError, ValueError, RuntimeError, OSError) as error:
-        progress(f"{arguments.bench}: failed: {error}")
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    return 0
+    run = run_typ if arguments.bench == "typ" else run_patterns
+    return run_command(arguments.bench, lambda: run(settings_from_environment(), arguments.dry_run))
 
 
 if __name__ == "__main__":

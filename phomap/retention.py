@@ -137,14 +137,16 @@ def drift(levels, currents, capacitances, duration, steps=2000):
     return value - levels[0]
 
 
-def step_capacitance(log_text):
+def step_capacitance(log_text, waves):
     """Return C = Q / dV from the charge step printed as step_charge.
 
     The source delivers the step's charge out of its positive terminal, so ngspice integrates
     a negative current. The leakage before and after the step is taken off, because near a
-    forward-biased junction it carries more charge over the window than the step does.
+    forward-biased junction it carries more charge over the window than the step does. The
+    leakage comes from the saved current, since a .meas window of 1.4 ns can hold no time point.
     """
-    baseline = (printed(log_text, "baseline0") + printed(log_text, "baseline1")) / 2
+    times, current = waves["time"], waves["i(vhold)"]
+    baseline = sum(macro_bench.window_mean(times, current, *window) for window in BASELINE_NS) / len(BASELINE_NS)
     span = (STEP_WINDOW_NS[1] - STEP_WINDOW_NS[0]) * 1e-9
     charge = -(printed(log_text, "step_charge") - baseline * span)
     require(charge > 0, f"the charge step moved {charge:g} C, the wrong way")
@@ -182,8 +184,6 @@ def held_lines(volts, bit):
     lines = [f"vhold {SN[2:-1]} vss pwl(0 0 1n {low:.5f} 3n {low:.5f} 4n {volts:.5f})"]
     start, stop = stimulus.rising_edge(2), stimulus.rising_edge(4)
     lines.append(f".meas tran step_charge integ i(vhold) from={STEP_WINDOW_NS[0]}n to={STEP_WINDOW_NS[1]}n")
-    for index, (begin, end) in enumerate(BASELINE_NS):
-        lines.append(f".meas tran baseline{index} avg i(vhold) from={begin}n to={end}n")
     lines.append(f".meas tran mean_current avg i(vhold) from={start}n to={stop}n")
     return cycles, lines
 
@@ -244,10 +244,21 @@ def run_decks(settings, jobs):
 
 SAVES = ["v(vdd)", "v(vss)", "v(q0)", node("refbl"), node("rbl"), node("iso"), SN]
 WRITE_SAVES = ["v(vdd)", "v(vss)", SN, NEIGHBOUR_SN]
+LADDER_SAVES = ["v(vdd)", "v(vss)", "i(vhold)"]
+
+
+def ladder_levels(start, trip):
+    return [start + (trip - start) * index / (LADDER_LEVELS - 1) for index in range(LADDER_LEVELS)]
+
+
+def written_levels(folder):
+    written = macro_bench.read_waves(folder / "written" / core_bench.WAVES, WRITE_SAVES)
+    return level(written, SN, write_close(1) + 5.0), level(written, NEIGHBOUR_SN, write_close(2) + 5.0)
 
 
 def main():
     settings = macro_bench.settings_from_environment()
+    folder = settings["folder"]
     cpu = 0.0
 
     # direct holds side by side with the written-level run
@@ -255,11 +266,9 @@ def main():
     jobs.append(("written", written_sequence(), WRITE_SAVES, ()))
     with ThreadPoolExecutor(max_workers=1) as outer:
         direct = outer.submit(run_decks, settings, jobs[:2])
-        (written_folder, written_cpu), = run_decks(settings, jobs[2:])
-        cpu += written_cpu
-        written = macro_bench.read_waves(written_folder / core_bench.WAVES, WRITE_SAVES)
-        one_level = level(written, SN, write_close(1) + 5.0)
-        zero_level = level(written, NEIGHBOUR_SN, write_close(2) + 5.0)
+        (_, used), = run_decks(settings, jobs[2:])
+        cpu += used
+        one_level, zero_level = written_levels(folder)
         progress(f"written levels: 1 at {one_level:.3f} V, 0 at {zero_level:.3f} V")
 
         # trip level from a current sweep
@@ -268,24 +277,45 @@ def main():
         progress(f"trip level {trip:.3f} V")
 
         # ladders from each written level to the trip level
-        ladders = {}
         for bit, start in ((1, one_level), (0, zero_level)):
-            levels = [start + (trip - start) * index / (LADDER_LEVELS - 1) for index in range(LADDER_LEVELS)]
             jobs = []
-            for index, volts in enumerate(levels):
+            for index, volts in enumerate(ladder_levels(start, trip)):
                 cycles, lines = held_lines(volts, bit)
-                jobs.append((f"ladder{bit}_{index}", cycles, ["v(vdd)", "v(vss)", "i(vhold)"], lines))
-            results = run_decks(settings, jobs)
-            currents, capacitances = [], []
-            for folder, used in results:
-                cpu += used
-                log = (folder / macro_bench.LOG).read_text()
+                jobs.append((f"ladder{bit}_{index}", cycles, LADDER_SAVES, lines))
+            cpu += sum(used for _, used in run_decks(settings, jobs))
+        cpu += sum(used for _, used in direct.result())
+
+    figures = evaluate(folder)
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def evaluate(folder):
+    """Return the bench's figures from the runs in folder."""
+    one_level, zero_level = written_levels(folder)
+    trip_log = (folder / "trip" / macro_bench.LOG).read_text()
+    trip = zero_level + (one_level - zero_level) * (printed(trip_log, "trip_time") * 1e9 - 60.0) / 100.0
+
+    # ladders from each written level to the trip level
+    ladders = {}
+    for bit, start in ((1, one_level), (0, zero_level)):
+        levels = ladder_levels(start, trip)
+        currents, capacitances = [], []
+        try:
+            for index in range(len(levels)):
+                run = folder / f"ladder{bit}_{index}"
+                log = (run / macro_bench.LOG).read_text()
+                waves = macro_bench.read_waves(run / core_bench.WAVES, LADDER_SAVES)
                 currents.append(printed(log, "mean_current"))
-                capacitances.append(step_capacitance(log))
-            ladders[bit] = (levels, currents, capacitances)
-            for volts, current, capacitance in zip(levels, currents, capacitances):
-                progress(f"ladder {bit}: SN {volts:.3f} V, {current * 1e12:.3f} pA, {capacitance * 1e15:.2f} fF")
-        results = direct.result()
+                capacitances.append(step_capacitance(log, waves))
+        except BenchError as error:
+            # a ladder that cannot be read gives no hold time for its bit; the other bit and the
+            # direct holds still stand
+            progress(f"ladder {bit} unreadable at level {len(capacitances)}: {error}")
+            continue
+        ladders[bit] = (levels, currents, capacitances)
+        for volts, current, capacitance in zip(levels, currents, capacitances):
+            progress(f"ladder {bit}: SN {volts:.3f} V, {current * 1e12:.3f} pA, {capacitance * 1e15:.2f} fF")
 
     figures = {}
     holds = {}
@@ -299,16 +329,15 @@ def main():
         figures["hold_us"] = min(holds.values())
     else:
         # leave hold_us out, so the row reads as not measured rather than passing
-        progress("no hold time: neither ladder current carries SN towards the trip level, which at "
-                 "this corner means currents under ngspice's resolution of about 2 pA")
+        progress("no hold time at this corner: neither ladder resolved a current that carries SN "
+                 "towards the trip level, and ngspice resolves about 2 pA here")
     figures["trip_v"] = trip
 
     # direct holds: the read, the margin and the cross-check
     margins = []
-    for (folder, used), bit in zip(results, (1, 0)):
-        cpu += used
+    for bit in (1, 0):
         cycles = direct_sequence(bit)
-        waves = macro_bench.read_waves(folder / core_bench.WAVES, SAVES)
+        waves = macro_bench.read_waves(folder / f"direct{bit}" / core_bench.WAVES, SAVES)
         last = len(cycles) - 1
         got = read_bit(waves, last)
         if got != bit:
@@ -317,23 +346,19 @@ def main():
         start = level(waves, SN, stimulus.rising_edge(2) + 5.0)
         end = level(waves, SN, stimulus.rising_edge(last) - 5.0)
         duration = (stimulus.rising_edge(last) - stimulus.rising_edge(2) - 10.0) * 1e-9
-        predicted = drift(*ladders[bit], duration)
         figures[f"droop{bit}_mv"] = 1000 * (end - start)
-        figures[f"predicted{bit}_mv"] = 1000 * predicted
-        if abs(end - start) * 1000 >= COMPARE_MV:
-            figures[f"cross{bit}_pct"] = 100 * (predicted - (end - start)) / (end - start)
+        if bit not in ladders:
+            progress(f"stored {bit}: no ladder to compare the direct droop with")
         else:
-            progress(f"stored {bit}: droop {1000 * (end - start):.2f} mV is under {COMPARE_MV:g} mV, too small to compare")
+            predicted = drift(*ladders[bit], duration)
+            figures[f"predicted{bit}_mv"] = 1000 * predicted
+            if abs(end - start) * 1000 >= COMPARE_MV:
+                figures[f"cross{bit}_pct"] = 100 * (predicted - (end - start)) / (end - start)
+            else:
+                progress(f"stored {bit}: droop {1000 * (end - start):.2f} mV is under {COMPARE_MV:g} mV, too small to compare")
         figures[f"dv{bit}_mv"] = margins[-1]
     figures["dv_mv"] = worst_margin(margins)
-    figures["cpu_s"] = cpu
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-
+    return figures
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"retention: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(macro_bench.run_command("retention", main))

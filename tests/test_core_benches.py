@@ -119,25 +119,31 @@ def test_hold_time_needs_two_levels():
         retention.hold_time([1.2], [-1e-12], [5e-15])
 
 
+def leak_waves(before, after):
+    """Return a held-source current of before up to the step and after from it on."""
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+    return {"time": times, "i(vhold)": [before if time < 4.0 else after for time in times]}
+
+
 def test_capacitance_from_the_charge_step():
     # 10 mV onto 6 fF is 60 aC out of the source's positive terminal
-    quiet = "baseline0 = 0\nbaseline1 = 0\n"
-    assert retention.step_capacitance("step_charge = -6.0e-17\n" + quiet) == pytest.approx(6e-15)
+    quiet = leak_waves(0.0, 0.0)
+    assert retention.step_capacitance("step_charge = -6.0e-17\n", quiet) == pytest.approx(6e-15)
     with pytest.raises(BenchError):
-        retention.step_capacitance("step_charge = 6.0e-17\n" + quiet)
+        retention.step_capacitance("step_charge = 6.0e-17\n", quiet)
     with pytest.raises(BenchError):
-        retention.step_capacitance("step_charge = abc\n" + quiet)
+        retention.step_capacitance("step_charge = abc\n", quiet)
     with pytest.raises(BenchError):
-        retention.step_capacitance("mean_current = 1e-12\n" + quiet)
-    with pytest.raises(BenchError):
-        retention.step_capacitance("step_charge = -6.0e-17\n")
+        retention.step_capacitance("mean_current = 1e-12\n", quiet)
+    with pytest.raises(KeyError):
+        retention.step_capacitance("step_charge = -6.0e-17\n", {"time": [0.0, 8.0]})
 
 
 def test_capacitance_takes_off_the_leakage():
     # 20 nA of forward current over the 2.6 ns window is 52 aC, beside the step's 60 aC
     leak = 2e-8 * 2.6e-9
-    text = f"step_charge = {-6.0e-17 + leak}\nbaseline0 = 1.9e-8\nbaseline1 = 2.1e-8\n"
-    assert retention.step_capacitance(text) == pytest.approx(6e-15, rel=1e-6)
+    text = f"step_charge = {-6.0e-17 + leak}\n"
+    assert retention.step_capacitance(text, leak_waves(1.9e-8, 2.1e-8)) == pytest.approx(6e-15, rel=1e-6)
 
 
 def test_margin_in_the_bit_s_favour():

@@ -28,11 +28,33 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-All figures below come from `signoff run signoff/phomap.toml` on the schematic netlists with junction areas and estimated wire loads (RESULTS_RUN). No layout is drawn yet, so no figure comes from an extracted core, and the rows that the specification binds on the extracted core are measured on the schematic core and say so. Worst means worst over the five corners of the limits file (and over 0 C and 70 C where a row asks for both).
+All figures below come from `signoff run signoff/phomap.toml` on the schematic netlists, with junction areas and estimated wire loads. No layout is drawn yet, so no figure comes from an extracted core, and the rows that the specification binds on the extracted core are measured on the schematic core. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
-RESULTS_TABLE
+| Row | Limit | Worst value | Corner | From |
+|---|---|---|---|---|
+| typ_errors | 0 bits | 0 bits | tt | schematic, whole macro |
+| typ_bits | at least 512 | 768 | tt | schematic, whole macro |
+| power | at most 200 uW | 100.0 uW | tt | schematic, whole macro |
+| patterns_errors | 0 bits | 496 bits, pending | ss (sf 120, others 0) | schematic, whole macro |
+| patterns_bits | at least 512 | 2304 | every corner | schematic, whole macro |
+| patterns_cycles | at most 200 | 178 | every corner | schematic, whole macro |
+| access | at most 8 ns | 6.59 ns | fs, 0 C | schematic core (binding on the extracted core) |
+| access_stretch | at most 5 ns | 6.59 ns, missed at ss and fs | fs, 0 C | schematic core |
+| retention | at least 10 us | 1,194 us; not measured at ss, pending | sf | schematic core (binding on the extracted core) |
+| retention_stretch | at least 50 us | 1,194 us; not measured at ss | sf | schematic core |
+| margin | at least 60 mV | 165.8 mV | ss | schematic core (binding on the extracted core) |
+| offset | at most 12 mV, sigma | 10.0 mV | tt, 30 samples | schematic leaf blocks |
+| model_access, model_retention | at most 20% | not built, pending | | model |
+| sequencer_failures, sequencer_reset | 0 | not built, pending | | logic |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built, pending | | logic |
+
+The run is `.ci/run` on a clean clone of commit ed22303, whose `signoff run` ended SIGNOFF FAIL for two reasons that are now mended or listed. Its retention bench stopped on a `.meas` window that held no time point, so the retention, retention_stretch and margin figures above come from that run's own simulations, read again by the retention bench's measurement code of the next commit (which takes the leakage baseline from the saved current instead). The failing pattern reads at ss and sf are explained in `doc/failures.md` and stand in `signoff/pending`.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints.
+
+![Read of a stored 1 and a stored 0](doc/read.png)
+
+The plot shows the access bench's reads at tt, 1.8 V, 0 C in the run above (schematic core), drawn by `doc/plot_read.py` from that run's folder. ISO isolates the sense inputs about 3 ns after the rising edge, and Q settles 0.3 ns later. After ISO the bitlines lose the sense inputs' load and fall faster until RWL ends, which no longer matters to the latched data.
 
 ## Using the macro
 
@@ -73,7 +95,16 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with pytest, and
 
 Each bench feeds every macro input through a kit standard-cell buffer on the shared rails, from a source with 200 ps edges, switching exactly 1.5 ns after its clock edge, and loads every output with a kit inverter input. Every ngspice run uses one thread.
 
-BENCH_TABLE
+| Bench | Holds | CPU at one corner (run above) | Runs in CI |
+|---|---|---|---|
+| typ | whole macro at tt, 65 cycles | 1,025 s | 1 |
+| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side | 3,012 s at tt, both runs | 5 |
+| access | phomap_core with its wordline drivers, timing and a write driver; writes and reads a 1 and a 0 | 30 to 37 s | 10 (five corners, 0 C and 70 C) |
+| retention | the same core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and two held-SN ladders of three levels | about 1,600 s at tt | 5 |
+| offset | sense_amp and its loads, and a data cell against a replica, with mismatch | 15.5 s a sample (`signoff sim ... offset --corner tt`, 464 s of CPU for 30) | 30 |
+| sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | a few seconds | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
+
+That run took 66 minutes of wall time and 415 minutes of CPU on 8 cores, over the 60-minute aim. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files (six whole-macro runs and eight core runs at once), and each bench's `minutes` covers the time it may wait for a slot.
 
 ## Files
 

@@ -45,3 +45,11 @@ The first whole run of `signoff run` lost two March runs to the kernel's out-of-
 ## A looser tolerance misread rows
 
 With `reltol=3e-3` in the whole-macro decks, `typ` misread 65 of 768 bits at tt, and Q, a static CMOS output on a 1.8 V supply, swung to 2.1 V in the failing cycles. Trapezoidal integration rang at that tolerance. The same first 24 cycles gave no error at the default tolerance, and none with Gear integration at 3e-3. The decks keep the default.
+
+## The strobe fired twice at ss under the checkerboard's ripple
+
+`patterns` misread 496 of 2304 bits at ss, all in the checkerboard run, whose writes close in the collapsed half and whose collapse edges fall 38 ns and 88 ns after each rising edge. A replay of that run to cycle 17 (first 18 cycles, schematic, ss) shows the read itself latching the right word, and the word then lost 40 ns later in the same read phase. The dummy wordline ends with SAED, so the replica bitline floats low for the rest of the read phase and climbs back at about 17 mV/ns (0.14 V to 0.78 V in 35 ns). At the collapse edge 38 ns into the phase it crosses the trip inverter's threshold, ISO and SAE fall, SAED falls, the selected RWL and the dummy wordline fire again on bitlines that were never precharged, and the second strobe latches 0 on every column. The fix is to hold the replica bitline low until the read phase ends (drive the dummy wordline from CLKP and RE alone, or latch the trip until CLKP falls). It is not applied yet. It changes every bench, and the run over all corners that would check it has not been made, so `patterns_errors` stays pending with this cause.
+
+## The retention bench stopped on an empty measure window
+
+The leakage baseline of the charge step was first taken with `.meas ... avg` over 1.5 to 2.9 ns. With a 1 ns maximum step that window can hold no time point, ngspice reported the measure out of interval, and the bench stopped at every corner of the `.ci/run` at commit ed22303 after all its simulations had finished. The baseline now comes from the saved current, averaged by trapezoids between interpolated ends, and a ladder that still cannot be read costs only its own bit's hold time. The same simulations, read again this way, give the figures in the README.
