@@ -104,6 +104,8 @@ Each bench feeds every macro input through a kit standard-cell buffer on the sha
 | offset | sense_amp and its loads, and a data cell against a replica, with mismatch | 15.5 s a sample (`signoff sim ... offset --corner tt`, 464 s of CPU for 30) | 30 |
 | sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | a few seconds | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
 
+The retention bench prints the direct runs' droop beside the ladder's prediction. At tt the stored 1 drooped 0.31 mV in 10 us against 0.54 mV predicted (`signoff sim signoff/phomap.toml retention --corner tt`, 1,511 s of CPU), too little to compare as a percentage. The stored 0 starts 0.36 V below VSS after the write nfet's feedthrough and climbs 263 mV in the first microseconds, which a ladder of three levels follows poorly (158% at tt), so that cross-check is printed and not relied on. At tt and fs the stored 0's ladder current turns back before the trip level, and at ff the stored 1's does, so those bits give no hold time and the row takes the other bit's. At ss neither ladder resolves a current (ngspice resolves about 2 pA), so the row is pending there.
+
 That run took 66 minutes of wall time and 415 minutes of CPU on 8 cores, over the 60-minute aim. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files (six whole-macro runs and eight core runs at once), and each bench's `minutes` covers the time it may wait for a slot.
 
 ## Files
