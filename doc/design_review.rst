@@ -60,7 +60,7 @@ part that will carry the fix.
      - At fs, 1.62 V, 0 C a written 1 through a minimum write nfet sits at the storage
        threshold, so the read current collapses.
      - Low-Vt storage gate, standard-Vt long write nfet.
-     - ``make tables`` prints the stored-1 overdrive at fs, 1.62 V, 0 C (0.36 V against 0.2 V).
+     - ``make tables`` prints the stored-1 overdrive at fs, 1.62 V, 0 C (0.40 V against 0.2 V in the .ci/run at ed22303).
    * - R7
      - high
      - 8 mV and 9 mV in quadrature exceed 12 mV, and a minimum write nfet alone gives 14 mV at
