@@ -3,8 +3,8 @@
 import sys
 
 from phomap import core_bench, macro_bench, stimulus
-from phomap.core_bench import ROW, node, require
-from phomap.macro_bench import BenchError, first_crossing, progress, value_at
+from phomap.core_bench import ROW, node, printed, read_bit, require
+from phomap.macro_bench import BenchError, first_crossing, value_at
 from phomap.stimulus import Cycle
 
 FROM_MV = 30.0
@@ -16,20 +16,14 @@ ONE, ZERO = 1, 0
 READ_ONE = 4
 READ_ZERO = 5
 
-CURRENT_DECK = """{title}
-.include {header}
-.include {netlist}
-.option num_threads=1 gmin=1e-15
-vsupply vdd 0 {vdd}
-vground vss 0 0
-* write a fresh 1 into both cells, then read with the bitlines held at VDD
+CURRENT_BODY = """* clear both storage nodes, write a fresh 1 into both cells, then read with the bitlines held at VDD
 vwwl wwl 0 pwl(0 0 5n 0 5.2n {vdd} 45n {vdd} 45.2n 0)
+vwbl wbl 0 pwl(0 0 5n 0 7n 0 7.2n {vdd})
 vrwl rwl 0 pwl(0 0 60n 0 60.2n {vdd})
 vrbl rbl 0 {vdd}
 vrefbl refbl 0 {vdd}
-vwbl wbl 0 {vdd}
 xcell wbl rbl wwl rwl vss gc3t
-xreplica refbl rwl wwl vdd vss gc3t_ref
+xreplica refbl rwl wwl wbl vss gc3t_ref
 .control
 tran 0.1n 70n
 meas tran i_one find i(vrbl) at=69n
@@ -52,12 +46,6 @@ def sequence():
 
 
 SAVES = ["v(vdd)", "v(vss)", "v(q0)", node(f"rwl{ROW}"), node("refbl"), node("rbl"), node("iso")]
-
-
-def read_bit(waves, cycle):
-    time = stimulus.sample_time(cycle)
-    middle = (value_at(waves, "v(vdd)", time) + value_at(waves, "v(vss)", time)) / 2
-    return int(value_at(waves, "v(q0)", time) > middle)
 
 
 def access_time(waves, cycle, bit):
@@ -106,14 +94,9 @@ def measure(waves):
 
 
 def current_ratio(log_text):
-    values = {}
-    for line in log_text.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[0] in ("i_one", "i_ref") and fields[1] == "=":
-            values[fields[0]] = float(fields[2])
-    require(set(values) == {"i_one", "i_ref"}, "the current deck printed no i_one or i_ref")
-    require(values["i_one"] < 0 and values["i_ref"] < 0, f"cell currents flow the wrong way: {values}")
-    return values["i_ref"] / values["i_one"]
+    one, replica = printed(log_text, "i_one"), printed(log_text, "i_ref")
+    require(one < 0 and replica < 0, f"cell currents flow the wrong way: i_one {one:g} A, i_ref {replica:g} A")
+    return replica / one
 
 
 def main():
@@ -124,8 +107,8 @@ def main():
     # start the core run and the current run side by side
     deck = core_bench.write_deck(folder / "core", "access",
                                  core_bench.deck_text(title, sequence(), settings, SAVES))
-    current = core_bench.write_deck(folder / "current", "current", CURRENT_DECK.format(
-        title=title + ", cell currents", header=settings["header"], netlist=settings["netlist"], vdd=settings["vdd"]))
+    current = core_bench.write_deck(folder / "current", "current",
+                                    core_bench.cell_pair_deck(title + ", cell currents", settings, CURRENT_BODY))
     runs = {"core": (macro_bench.start_run(deck), deck.parent),
             "current": (macro_bench.start_run(current), current.parent)}
     cpu = macro_bench.finish_all(runs)

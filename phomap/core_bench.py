@@ -3,7 +3,7 @@
 import pathlib
 
 from phomap import kit, stimulus
-from phomap.macro_bench import BenchError, cell_instance, cell_pins
+from phomap.macro_bench import BenchError, cell_instance, cell_pins, value_at
 from phomap.stimulus import ROWS
 
 LEVELS = ("bitcolumn.spice", "refcolumn.spice", "phomap_core.spice")
@@ -111,3 +111,29 @@ def node(name):
 def require(condition, message):
     if not condition:
         raise BenchError(message)
+
+
+def read_bit(waves, cycle):
+    """Return Q of a cycle's read, sampled against the rail midpoint."""
+    time = stimulus.sample_time(cycle)
+    middle = (value_at(waves, "v(vdd)", time) + value_at(waves, "v(vss)", time)) / 2
+    return int(value_at(waves, "v(q0)", time) > middle)
+
+
+def printed(log_text, name):
+    """Return the number that ngspice printed as 'name = value'."""
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0] == name and fields[1] == "=":
+            try:
+                return float(fields[2])
+            except ValueError:
+                raise BenchError(f"'{line.strip()}' is not a number") from None
+    raise BenchError(f"ngspice printed no {name}")
+
+
+def cell_pair_deck(title, settings, body):
+    """Return a deck of a data cell and a replica cell on their own, on a plain supply."""
+    return "\n".join([title, f".include {settings['header']}", f".include {settings['netlist']}",
+                      ".option num_threads=1 gmin=1e-15", f"vsupply vdd 0 {settings['vdd']}",
+                      "vground vss 0 0", body.format(vdd=settings["vdd"])])

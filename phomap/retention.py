@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from phomap import core_bench, macro_bench, stimulus
-from phomap.core_bench import ROW, node, require
+from phomap.core_bench import ROW, node, printed, read_bit, require
 from phomap.macro_bench import BenchError, first_crossing, progress, value_at
 from phomap.stimulus import Cycle
 
@@ -71,12 +71,6 @@ def hold_differential(waves, cycle, bit):
 def level(waves, name, time):
     """Return a storage node's level against VSS."""
     return value_at(waves, name, time) - value_at(waves, "v(vss)", time)
-
-
-def read_bit(waves, cycle):
-    time = stimulus.sample_time(cycle)
-    middle = (value_at(waves, "v(vdd)", time) + value_at(waves, "v(vss)", time)) / 2
-    return int(value_at(waves, "v(q0)", time) > middle)
 
 
 def hold_time(levels, currents, capacitances):
@@ -153,17 +147,6 @@ def step_capacitance(log_text, waves):
     return charge / (STEP_MV / 1000)
 
 
-def printed(log_text, name):
-    for line in log_text.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[0] == name and fields[1] == "=":
-            try:
-                return float(fields[2])
-            except ValueError:
-                raise BenchError(f"'{line.strip()}' is not a number") from None
-    raise BenchError(f"ngspice printed no {name}")
-
-
 def worst_margin(margins):
     """Return the smallest sense margin of the stored values."""
     require(len(margins) == 2, f"expected a margin for 1 and for 0, got {margins}")
@@ -188,13 +171,7 @@ def held_lines(volts, bit):
     return cycles, lines
 
 
-TRIP_DECK = """{title}
-.include {header}
-.include {netlist}
-.option num_threads=1 gmin=1e-15
-vsupply vdd 0 {vdd}
-vground vss 0 0
-* fresh 1 in the replica, then both read with the bitlines held at VDD while the data
+TRIP_BODY = """* fresh 1 in the replica, then both read with the bitlines held at VDD while the data
 * cell's SN sweeps from its written 0 to its written 1
 vwwl wwl 0 pwl(0 0 5n 0 5.2n {vdd} 45n {vdd} 45.2n 0)
 vrwbl rwbl 0 pwl(0 0 5n 0 7n 0 7.2n {vdd})
@@ -204,7 +181,7 @@ vrefbl refbl 0 {vdd}
 vwbl wbl 0 0
 xcell wbl rbl vss rwl vss gc3t
 xreplica refbl rwl wwl rwbl vss gc3t_ref
-vsweep xcell.sn vss pwl(0 {low} 60n {low} 160n {high})
+vsweep xcell.sn vss pwl(0 {{low}} 60n {{low}} 160n {{high}})
 .control
 tran 0.1n 160n
 let difference = i(vrbl) - i(vrefbl)
@@ -216,16 +193,20 @@ meas tran trip_time when difference=0 cross=1 from=60n
 
 
 def trip_level(settings, low, high):
-    """Return the held SN level at which the data cell's read current equals the replica's."""
+    """Run the sweep from low to high and return the trip level and the run's CPU seconds."""
     folder = settings["folder"] / "trip"
-    text = TRIP_DECK.format(title=f"phomap retention bench, trip level, corner {settings['corner']}",
-                            header=settings["header"], netlist=settings["netlist"], vdd=settings["vdd"],
-                            low=f"{low:.5f}", high=f"{high:.5f}")
-    deck = core_bench.write_deck(folder, "trip", text)
+    title = f"phomap retention bench, trip level, corner {settings['corner']}"
+    body = TRIP_BODY.replace("{{low}}", f"{low:.5f}").replace("{{high}}", f"{high:.5f}")
+    deck = core_bench.write_deck(folder, "trip", core_bench.cell_pair_deck(title, settings, body))
     cpu = macro_bench.finish_run(macro_bench.start_run(deck), folder)
-    time = printed((folder / macro_bench.LOG).read_text(), "trip_time") * 1e9
+    return trip_from_log((folder / macro_bench.LOG).read_text(), low, high), cpu
+
+
+def trip_from_log(log_text, low, high):
+    """Return the held SN level at which the data cell's read current equals the replica's."""
+    time = printed(log_text, "trip_time") * 1e9
     require(60.0 <= time <= 160.0, f"trip crossing at {time:g} ns lies outside the sweep")
-    return low + (high - low) * (time - 60.0) / 100.0, cpu
+    return low + (high - low) * (time - 60.0) / 100.0
 
 
 def run_decks(settings, jobs):
@@ -293,8 +274,7 @@ def main():
 def evaluate(folder):
     """Return the bench's figures from the runs in folder."""
     one_level, zero_level = written_levels(folder)
-    trip_log = (folder / "trip" / macro_bench.LOG).read_text()
-    trip = zero_level + (one_level - zero_level) * (printed(trip_log, "trip_time") * 1e9 - 60.0) / 100.0
+    trip = trip_from_log((folder / "trip" / macro_bench.LOG).read_text(), zero_level, one_level)
 
     # ladders from each written level to the trip level
     ladders = {}
