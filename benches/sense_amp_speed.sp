@@ -1,5 +1,6 @@
 sense amplifier strobe to Q
 
+.option method=gear
 .param period=10n split=0.02 drop=0.3
 
 * Each amplifier reads 20 mV three times: INP high, INP low (Q rises), INP high (Q falls).

@@ -2,7 +2,7 @@
 
 import pathlib
 
-from phomap import kit, stimulus
+from phomap import kit, stimulus, wires
 from phomap.macro_bench import BenchError, cell_instance, cell_pins, value_at
 from phomap.stimulus import ROWS
 
@@ -37,12 +37,8 @@ def fixture():
     wordlines = " ".join(f"wwl{row}" for row in rows) + " " + " ".join(f"rwl{row}" for row in rows)
     lines.append(f"xcore wbl rbl refbl {wordlines} rwwl rwbl pre_b iso sae q0 qb vdd vss phomap_core")
 
-    # the row wire and the other columns' gates
-    lines.append("* 48 um of metal1 across 17 cells on every wordline")
-    for row in rows:
-        lines.append(f"crwlwire{row} rwl{row} vss 8f")
-        lines.append(f"cwwlwire{row} wwl{row} vss 8f")
-    lines.append("crwwlwire rwwl vss 8f")
+    # the core's wires, the row wires and the other columns' gates
+    lines += wires.column("rbl", "wbl") + wires.reference("refbl") + wires.wordlines(ROWS)
     for net, (value, reason) in OTHER_COLUMNS.items():
         lines.append(f"* {reason}")
         if net in ("rwl", "wwl"):
@@ -60,7 +56,7 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
     lines += [f".include {kit.ROOT / 'spice' / level}" for level in LEVELS]
     # gmin off the junctions: its 1 pA/V would rival the storage node's leakage
-    lines += [f".include {settings['cells']}", ".option num_threads=1 klu gmin=1e-15", ""]
+    lines += [f".include {settings['cells']}", ".option num_threads=1 klu gmin=1e-15 method=gear", ""]
     lines += fixture() + [""]
 
     # rails
@@ -135,5 +131,5 @@ def printed(log_text, name):
 def cell_pair_deck(title, settings, body):
     """Return a deck of a data cell and a replica cell on their own, on a plain supply."""
     return "\n".join([title, f".include {settings['header']}", f".include {settings['netlist']}",
-                      ".option num_threads=1 gmin=1e-15", f"vsupply vdd 0 {settings['vdd']}",
+                      ".option num_threads=1 gmin=1e-15 method=gear", f"vsupply vdd 0 {settings['vdd']}",
                       "vground vss 0 0", body.format(vdd=settings["vdd"])])

@@ -69,7 +69,7 @@ def deck_text(title, cycles, header, netlist, cells, vdd, collapse_ns=None, powe
     stop = stimulus.stop_time(cycles)
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {kit.ROOT / 'spice' / level}" for level in LEVELS]
-    lines += [f".include {cells}", ".option num_threads=1 klu", ""]
+    lines += [f".include {cells}", ".option num_threads=1 klu method=gear", ""]
 
     # rails
     if collapse_ns is None:

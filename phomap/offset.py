@@ -55,7 +55,7 @@ def latch_deck(header, netlist, cells, vdd, span=SPAN, steps=STEPS):
 .include {header}
 .include {cells}
 .include {netlist}
-.option num_threads=1
+.option num_threads=1 method=gear
 .param vdiff=0
 
 * bitline stand-ins
@@ -125,7 +125,7 @@ def cell_deck(header, netlist, cells, vdd):
 .include {header}
 .include {cells}
 .include {netlist}
-.option num_threads=1
+.option num_threads=1 method=gear
 
 vsupply vdd 0 {vdd}
 

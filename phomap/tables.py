@@ -175,7 +175,7 @@ def inverter_stages():
 
 def inverter_deck(corner):
     vdd = corner["vdd"]
-    lines = [f"* inverter delay {corner['name']}", header(corner), ".option num_threads=1"]
+    lines = [f"* inverter delay {corner['name']}", header(corner), ".option num_threads=1 method=gear"]
     for width in INVERTER_WIDTHS:
         lines.append(inverter_cell(width)[1])
 
@@ -215,7 +215,7 @@ def written_deck(corner):
     lines = [
         f"* written-1 level {corner['name']}",
         header(corner),
-        ".option num_threads=1",
+        ".option num_threads=1 method=gear",
         f"vsupply vdd 0 dc {vdd}",
         f"vhalf half 0 dc {vdd / 2}",
         "vwwl wwl 0 pwl(" + " ".join(f"{t:.4g} {v}" for t, v in points) + ")",

@@ -23,9 +23,4 @@ xcell15 wbl rbl wwl15 rwl15 vss gc3t
 xpre rbl pre_b vdd precharge
 * the other 15 sense inputs that REFBL carries; one draw, harmless for a load
 xdummy rbl iso vdd vss sa_load copies=15
-* 55 um of metal2 down the column to the sense amplifier
-crbl rbl vss 9f
-cwbl wbl vss 9f
-* the dummy inputs' run, mirroring REFBL's across 16 sense-amplifier pitches (80 um of metal3)
-crun rbl vss 13f
 .ends bitcolumn

@@ -2,16 +2,15 @@
 """Write the level netlists above the leaf blocks."""
 
 import pathlib
+import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from phomap import wires  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
-
-# wire estimates at 0.16 fF/um for metal1 and metal2 with neighbours on both sides
-BITLINE_WIRE = "* 55 um of metal2 down the column to the sense amplifier"
-WORDLINE_WIRE = "* 48 um of metal1 across 17 cells"
-REFBL_RUN = "* 80 um of metal3 across 16 sense-amplifier pitches"
-
 
 def bus(name, count=ROWS):
     return " ".join(f"{name}{index}" for index in range(count))
@@ -31,11 +30,6 @@ def bitcolumn():
         "xpre rbl pre_b vdd precharge",
         "* the other 15 sense inputs that REFBL carries; one draw, harmless for a load",
         "xdummy rbl iso vdd vss sa_load copies=15",
-        BITLINE_WIRE,
-        "crbl rbl vss 9f",
-        "cwbl wbl vss 9f",
-        "* the dummy inputs' run, mirroring REFBL's across 16 sense-amplifier pitches (80 um of metal3)",
-        "crun rbl vss 13f",
         ".ends bitcolumn",
     ]
     return "\n".join(lines) + "\n"
@@ -49,8 +43,6 @@ def refcolumn():
     lines += [
         "* precharge",
         "xpre refbl pre_b vdd precharge",
-        BITLINE_WIRE,
-        "crefbl refbl vss 9f",
         ".ends refcolumn",
     ]
     return "\n".join(lines) + "\n"
@@ -67,7 +59,7 @@ def core():
     ]
     for index in range(COLUMNS - 1):
         lines.append(f"xload{index} refbl iso vdd vss sa_load")
-    lines += [REFBL_RUN, "crun refbl vss 13f", ".ends phomap_core"]
+    lines.append(".ends phomap_core")
     return "\n".join(lines) + "\n"
 
 
@@ -81,19 +73,17 @@ def macro():
         lines.append(f"xrwl{row} rsel{row} clkp saed rwl{row} vdd vss rwl_driver")
         lines.append(f"xwwl{row} wsel{row} clkn wwl{row} vdd vss wwl_driver")
     lines.append("xrwwl vdd clkn rwwl vdd vss wwl_driver")
-    lines.append(WORDLINE_WIRE)
-    for row in range(ROWS):
-        lines.append(f"crwl{row} rwl{row} vss 8f")
-        lines.append(f"cwwl{row} wwl{row} vss 8f")
-    lines.append("crwwl rwwl vss 8f")
+    lines += wires.wordlines(ROWS)
     lines.append("* columns")
     for column in range(COLUMNS):
         lines.append(f"xcolumn{column} wbl{column} rbl{column} {bus('wwl')} {bus('rwl')} pre_b iso vdd vss bitcolumn")
         lines.append(f"xsense{column} rbl{column} refbl iso sae q{column} qb{column} vdd vss sense_amp")
         lines.append(f"xwrite{column} d{column} q{column} wb clkp wbl{column} vdd vss write_driver")
+        lines += wires.column(f"rbl{column}", f"wbl{column}", f"_{column}")
     lines.append("* replica column")
     lines.append(f"xreplica refbl {bus('rwl')} rwwl rwbl pre_b vdd vss refcolumn")
-    lines += [REFBL_RUN, "crun refbl vss 13f", ".ends phomap"]
+    lines += wires.reference("refbl")
+    lines.append(".ends phomap")
     return "\n".join(lines) + "\n"
 
 

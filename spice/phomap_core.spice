@@ -21,6 +21,4 @@ xload11 refbl iso vdd vss sa_load
 xload12 refbl iso vdd vss sa_load
 xload13 refbl iso vdd vss sa_load
 xload14 refbl iso vdd vss sa_load
-* 80 um of metal3 across 16 sense-amplifier pitches
-crun refbl vss 13f
 .ends phomap_core

@@ -21,6 +21,4 @@ xref14 refbl rwl14 rwwl rwbl vss gc3t_ref
 xref15 refbl rwl15 rwwl rwbl vss gc3t_ref
 * precharge
 xpre refbl pre_b vdd precharge
-* 55 um of metal2 down the column to the sense amplifier
-crefbl refbl vss 9f
 .ends refcolumn
