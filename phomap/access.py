@@ -3,8 +3,8 @@
 import sys
 
 from phomap import core_bench, macro_bench, stimulus
-from phomap.core_bench import ROW, node, printed, read_bit, require
-from phomap.macro_bench import BenchError, first_crossing, value_at
+from phomap.core_bench import ROW, input_difference, node, printed, read_bit, require
+from phomap.macro_bench import first_crossing, progress, value_at
 from phomap.stimulus import Cycle
 
 FROM_MV = 30.0
@@ -78,18 +78,30 @@ def fall_time(waves, name, cycle):
 
 
 def measure(waves):
-    figures = {}
+    """Return the figures; a wrong read is counted, and its access time left out."""
+    figures = {"read_errors": 0}
+    margins = []
     for cycle, bit in ((3, ZERO), (READ_ONE, ONE), (READ_ZERO, ZERO)):
         got = read_bit(waves, cycle)
         if got != bit:
-            raise BenchError(f"cycle {cycle} read {got}, expected {bit}")
-    figures["t_one_ns"] = access_time(waves, READ_ONE, ONE)
-    figures["t_zero_ns"] = access_time(waves, READ_ZERO, ZERO)
-    figures["t_ns"] = max(figures["t_one_ns"], figures["t_zero_ns"])
+            progress(f"cycle {cycle} read {got}, expected {bit}")
+            figures["read_errors"] += 1
+        elif cycle in (READ_ONE, READ_ZERO):
+            figures[f"t_{'one' if bit else 'zero'}_ns"] = access_time(waves, cycle, bit)
+    for cycle, bit in ((READ_ONE, ONE), (READ_ZERO, ZERO)):
+        margins.append(input_difference(waves, cycle, bit))
+    figures["read_margin_one_mv"], figures["read_margin_zero_mv"] = margins
+    figures["read_margin_mv"] = min(margins)
+    if "t_one_ns" in figures and "t_zero_ns" in figures:
+        figures["t_ns"] = max(figures["t_one_ns"], figures["t_zero_ns"])
 
-    # a slower fall is a longer time, so the rate ratio is the inverse time ratio
-    figures["fall_ratio"] = fall_time(waves, node("rbl"), READ_ONE) / fall_time(waves, node("refbl"), READ_ONE)
-    figures["refbl_fall_mv_ns"] = (TO_MV - FROM_MV) / fall_time(waves, node("refbl"), READ_ONE)
+    # Compare the fall rates of the stored 1's read only when it read right, because a wrong read
+    # leaves RBL high and has no rate. A slower fall is a longer time, so the rate ratio is the
+    # inverse time ratio.
+    if "t_one_ns" in figures:
+        refbl = fall_time(waves, node("refbl"), READ_ONE)
+        figures["fall_ratio"] = fall_time(waves, node("rbl"), READ_ONE) / refbl
+        figures["refbl_fall_mv_ns"] = (TO_MV - FROM_MV) / refbl
     return figures
 
 

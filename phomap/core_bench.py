@@ -3,7 +3,7 @@
 import pathlib
 
 from phomap import kit, stimulus, wires
-from phomap.macro_bench import BenchError, cell_instance, cell_pins, value_at
+from phomap.macro_bench import BenchError, cell_instance, cell_pins, first_crossing, value_at
 from phomap.stimulus import ROWS
 
 LEVELS = ("bitcolumn.spice", "refcolumn.spice", "phomap_core.spice")
@@ -114,6 +114,18 @@ def read_bit(waves, cycle):
     time = stimulus.sample_time(cycle)
     middle = (value_at(waves, "v(vdd)", time) + value_at(waves, "v(vss)", time)) / 2
     return int(value_at(waves, "v(q0)", time) > middle)
+
+
+def input_difference(waves, cycle, bit):
+    """Return the sense input difference in mV, in the bit's favour, as ISO isolates the inputs."""
+    start = stimulus.rising_edge(cycle)
+    times = waves["time"]
+    middle = [(supply + ground) / 2 for supply, ground in zip(waves["v(vdd)"], waves["v(vss)"])]
+    iso = [value - level for value, level in zip(waves[node("iso")], middle)]
+    moment = first_crossing(times, iso, 0.0, start, start + stimulus.PERIOD_NS / 2)
+    require(moment is not None, f"ISO does not rise in cycle {cycle}")
+    difference = value_at(waves, node("refbl"), moment) - value_at(waves, node("rbl"), moment)
+    return 1000 * (difference if bit else -difference)
 
 
 def printed(log_text, name):

@@ -172,3 +172,50 @@ def test_drift_stops_at_an_equilibrium():
     # current changes sign half-way between the two levels
     moved = retention.drift([0.0, 0.4], [1e-9, -1e-9], [5e-15, 5e-15], 10e-6)
     assert moved == pytest.approx(0.2, abs=2e-3)
+
+
+# Read rows
+
+def read_waves(reads, margins):
+    """Return waves with Q holding each cycle's bit at its sample time and ISO rising 3 ns in.
+
+    reads maps a cycle to the bit that Q shows, margins maps a cycle to REFBL - RBL in volts.
+    """
+    times, q, iso, refbl, rbl = [], [], [], [], []
+    for cycle in range(6):
+        edge = stimulus.rising_edge(cycle)
+        level = VDD if reads.get(cycle, 0) else 0.0
+        for offset, rising in ((0.5, 0.0), (2.9, 0.0), (3.1, VDD), (60.0, VDD), (95.0, 0.0)):
+            times.append(edge + offset)
+            q.append(level)
+            iso.append(rising)
+            refbl.append(1.7)
+            rbl.append(1.7 - margins.get(cycle, 0.0))
+    count = len(times)
+    return {"time": times, "v(vdd)": [VDD] * count, "v(vss)": [0.0] * count, "v(q0)": q,
+            node("iso"): iso, node("refbl"): refbl, node("rbl"): rbl,
+            node(f"rwl{access.ROW}"): [0.0] * count}
+
+
+def test_wrong_reads_are_counted_not_raised():
+    waves = read_waves({access.READ_ONE: 0, access.READ_ZERO: 1}, {access.READ_ONE: 0.08, access.READ_ZERO: -0.05})
+    figures = access.measure(waves)
+    assert figures["read_errors"] == 2
+    assert "t_ns" not in figures and "fall_ratio" not in figures
+
+
+def test_read_margin_is_the_smaller_in_either_order():
+    # Q shows the wrong bits, so no access time is taken and only the margins are read
+    for one, zero in ((0.08, -0.12), (0.12, -0.08)):
+        waves = read_waves({access.READ_ZERO: 1}, {access.READ_ONE: one, access.READ_ZERO: zero})
+        figures = access.measure(waves)
+        assert figures["read_margin_one_mv"] == pytest.approx(1000 * one)
+        assert figures["read_margin_zero_mv"] == pytest.approx(-1000 * zero)
+        assert figures["read_margin_mv"] == pytest.approx(80.0)
+
+
+def test_read_margin_needs_iso():
+    waves = read_waves({access.READ_ZERO: 1}, {access.READ_ONE: 0.08, access.READ_ZERO: -0.08})
+    waves[node("iso")] = [0.0] * len(waves["time"])
+    with pytest.raises(BenchError):
+        access.measure(waves)

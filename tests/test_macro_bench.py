@@ -196,7 +196,7 @@ def test_deck_connects_every_port_and_saves_what_is_read():
     assert lines[0] == "phomap test deck"
     assert lines[1:3] == [".include /models/header.spice", ".include /leaves/netlist.spice"]
     assert lines[3] == f".include {kit.ROOT / 'spice' / 'bitcolumn.spice'}"
-    assert ".option num_threads=1 klu" in lines and ".tran 1n 6520n 0 1n" in lines
+    assert ".option num_threads=1 klu method=gear" in lines and ".tran 1n 6520n 0 1n" in lines
     assert "vmacro vdd vdd_macro 0" in lines and "vsupply vdd 0 1.8" in lines
     macro = [line for line in lines if line.startswith("xdut ")][0].split()
     assert len(macro) == 1 + 3 + 16 * 4 + 2 + 1
