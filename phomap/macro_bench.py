@@ -57,8 +57,11 @@ def cell_instance(name, cell, pins, input_node, output_node):
 
 # Deck
 
+STROBE = "v(xdut.sae)"
+
+
 def saved_vectors(power):
-    vectors = ["v(vdd)", "v(vss)"] + [f"v(q{bit})" for bit in range(COLUMNS)]
+    vectors = ["v(vdd)", "v(vss)", STROBE] + [f"v(q{bit})" for bit in range(COLUMNS)]
     if power:
         vectors += ["i(vmacro)", "v(xdut.refbl)"]
     return vectors
@@ -221,6 +224,32 @@ def check_reads(reads, waves):
     return errors, COLUMNS * len(reads), failures
 
 
+def strobe_faults(cycles, waves):
+    """Return the read phases whose strobe count is wrong, and a line for each.
+
+    SAE must rise exactly once in a read phase with RE set and never with RE low. A rise is a
+    crossing of the rail midpoint from below, and a phase that starts with SAE high counts one.
+    """
+    if STROBE not in waves:
+        raise BenchError(f"no vector {STROBE}")
+    times = waves["time"]
+    middle = [(supply + ground) / 2 for supply, ground in zip(waves["v(vdd)"], waves["v(vss)"])]
+    strobe = [value - level for value, level in zip(waves[STROBE], middle)]
+    faults = []
+    for index, cycle in enumerate(cycles):
+        start = stimulus.rising_edge(index)
+        stop = start + stimulus.PERIOD_NS / 2
+        previous = interpolate(times, strobe, start, STROBE)
+        count = int(previous >= 0)
+        for sample in range(bisect.bisect_right(times, start), bisect.bisect_right(times, stop)):
+            count += previous < 0 <= strobe[sample]
+            previous = strobe[sample]
+        expected = int(cycle.read is not None)
+        if count != expected:
+            faults.append(f"cycle {index}: SAE rose {count} times in the read phase, expected {expected}")
+    return len(faults), faults
+
+
 def window_mean(times, values, start, stop, name="vector"):
     """Return the time average of values from start to stop in ns, by trapezoids between interpolated ends."""
     if not stop > start:
@@ -373,7 +402,11 @@ def measure(name, cycles, folder, power=False):
     for line in failures:
         progress(f"{name}: {line}")
     progress(f"{name}: {len(reads)} reads, {bits} bits, {errors} wrong")
-    return waves, {"errors": errors, "bits_checked": bits, "cycles": len(cycles)}
+    strobes, lines = strobe_faults(cycles, waves)
+    for line in lines:
+        progress(f"{name}: {line}")
+    figures = {"errors": errors, "bits_checked": bits, "cycles": len(cycles), "strobe_faults": strobes}
+    return waves, figures
 
 
 def run_typ(settings, dry_run):

@@ -38,14 +38,17 @@ xwnn2 wm w5 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58
 xdrwl re clkp saed drwl vdd vss rwl_driver
 xdwwl vdd clkn dwwl vdd vss wwl_driver
 xdpre dbl pre_b vdd precharge
+* Nine of sixteen replica cells read, so the dummy bitline reaches the trip point when REFBL
+* stands about 90 mV below a fresh 0 at ss and fs. The other seven hold the column's junctions.
 xdon0 dbl drwl dwwl rwbl vss gc3t_ref
 xdon1 dbl drwl dwwl rwbl vss gc3t_ref
 xdon2 dbl drwl dwwl rwbl vss gc3t_ref
 xdon3 dbl drwl dwwl rwbl vss gc3t_ref
 xdon4 dbl drwl dwwl rwbl vss gc3t_ref
 xdon5 dbl drwl dwwl rwbl vss gc3t_ref
-xdoff8 dbl vss dwwl rwbl vss gc3t_ref
-xdoff9 dbl vss dwwl rwbl vss gc3t_ref
+xdon6 dbl drwl dwwl rwbl vss gc3t_ref
+xdon7 dbl drwl dwwl rwbl vss gc3t_ref
+xdon8 dbl drwl dwwl rwbl vss gc3t_ref
 xdoff0 dbl vss dwwl rwbl vss gc3t_ref
 xdoff1 dbl vss dwwl rwbl vss gc3t_ref
 xdoff2 dbl vss dwwl rwbl vss gc3t_ref
@@ -53,17 +56,30 @@ xdoff3 dbl vss dwwl rwbl vss gc3t_ref
 xdoff4 dbl vss dwwl rwbl vss gc3t_ref
 xdoff5 dbl vss dwwl rwbl vss gc3t_ref
 xdoff6 dbl vss dwwl rwbl vss gc3t_ref
-xdoff7 dbl vss dwwl rwbl vss gc3t_ref
 * sixteen sense inputs, as on REFBL; the copies share one mismatch draw, harmless for a load
 xdload dbl vss vdd vss sa_load copies=16
 * REFBL's wire estimate: 130 um of metal2 across the column and 16 sense-amplifier pitches
 cdbl dbl vss 20f
 
-* detect the replica bitline's fall, then isolate the inputs and fire the strobe
+* detect the replica bitline's fall
 xt1p trip dbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xt1n trip dbl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi1p isob trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* latch the trip until CLKP falls
+* ISOB = not (TRIP or (ISO and CLKP)). Once ISO has risen it holds itself through the read phase, so
+* the dummy bitline floating back after SAED ends its wordline, or a ripple edge, can neither clear
+* the strobe nor fire it a second time. It clears when CLKP falls and the precharge restores DBL.
+* the trip nfet alone pulls ISOB down, as the old inverter's nfet did
 xi1n isob trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.58 ps=2.58
+* holding path, two in series at twice the width
+xi1nh isob iso ih vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1nc ih clkp vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up, the trip pfet in series with the holding pair; only the release edge, not timing critical
+xi1pt isob trip ip vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1ph ip iso vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1pc ip clkp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* isolate the inputs, then fire the strobe
 * 32 isolation gates and their wire, about 60 fF
 xi2p iso isob vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi2n iso isob vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,7 +7,7 @@ import pytest
 
 from phomap import kit, macro_bench, stimulus
 from phomap.macro_bench import BenchError
-from phomap.stimulus import Read
+from phomap.stimulus import Cycle, Read
 
 CASES = pathlib.Path(__file__).parent / "cases"
 HIGH_Q, LOW_Q = 1.3, 1.0
@@ -214,7 +214,7 @@ def test_deck_connects_every_port_and_saves_what_is_read():
 def test_pattern_deck_ripples_and_saves_no_power():
     lines = deck_lines(power=False, collapse_ns=2.0)
     saved = " ".join(line[6:] for line in lines if line.startswith(".save ")).split()
-    assert "i(vmacro)" not in saved and len(saved) == 18
+    assert "i(vmacro)" not in saved and "v(xdut.sae)" in saved and len(saved) == 19
     supply = [line for line in lines if line.startswith("vsupply ")][0]
     assert supply.startswith("vsupply vdd 0 PWL(") and "21.5000n 1.8500 22.5000n 1.7500" in supply
 
@@ -239,3 +239,46 @@ def test_dry_run_writes_decks_and_prints_no_figure(tmp_path, monkeypatch, capsys
     assert capsys.readouterr().out == ""
     monkeypatch.delenv("SIGNOFF_DIR")
     assert macro_bench.main(["typ", "--dry-run"]) == 1
+
+
+# Strobe count
+
+def strobe_waves(pulses):
+    """Return waves in which SAE pulses high for 1 ns at each (cycle, ns after the edge)."""
+    times, strobe = [0.0], [0.0]
+    for cycle, offset in sorted(pulses):
+        edge = stimulus.rising_edge(cycle) + offset
+        times += [edge - 0.1, edge + 0.1, edge + 1.0, edge + 1.2]
+        strobe += [0.0, 1.8, 1.8, 0.0]
+    times.append(stimulus.rising_edge(6))
+    strobe.append(0.0)
+    count = len(times)
+    return {"time": times, "v(vdd)": [1.8] * count, "v(vss)": [0.0] * count, "v(xdut.sae)": strobe}
+
+
+STROBE_CYCLES = [Cycle(write=0, data=1), Cycle(read=0), Cycle(), Cycle(read=0), Cycle(read=0), Cycle()]
+
+
+def test_one_strobe_in_each_read_phase_passes():
+    waves = strobe_waves([(1, 4.0), (3, 4.0), (4, 4.0)])
+    assert macro_bench.strobe_faults(STROBE_CYCLES, waves) == (0, [])
+
+
+def test_second_strobe_missing_strobe_and_idle_strobe_are_counted():
+    # cycle 1 fires twice, cycle 2 fires with RE low, cycle 3 never fires
+    waves = strobe_waves([(1, 4.0), (1, 40.0), (2, 4.0), (4, 4.0)])
+    count, lines = macro_bench.strobe_faults(STROBE_CYCLES, waves)
+    assert count == 3
+    assert [line.split(":")[0] for line in lines] == ["cycle 1", "cycle 2", "cycle 3"]
+
+
+def test_strobe_in_the_write_phase_is_not_counted():
+    waves = strobe_waves([(1, 4.0), (2, 60.0), (3, 4.0), (4, 4.0)])
+    assert macro_bench.strobe_faults(STROBE_CYCLES, waves)[0] == 0
+
+
+def test_strobe_count_needs_sae():
+    waves = strobe_waves([(1, 4.0)])
+    del waves["v(xdut.sae)"]
+    with pytest.raises(BenchError):
+        macro_bench.strobe_faults(STROBE_CYCLES, waves)
