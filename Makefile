@@ -34,5 +34,11 @@ check:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-core model datasheet:
+core:
+	@test -n "$(PYTHON_EXE)" || { echo "core: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON) layout/phomap_core.py
+	$(PYTHON_EXE) layout/phomap_core.py --png doc/layout.png
+	signoff run signoff/phomap_core.toml
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1

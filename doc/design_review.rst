@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading the requirements, the plan and the
-locked limits and working concrete cases through them by hand. The findings below are kept with the
-fix that the design took and the run that covers each. R1 to R12 came from the first review and
-R13 to R16 from a second one. A case marked "not built yet" stands in ``signoff/pending`` under the
-part that will carry the fix.
+locked limits and working concrete cases through them. The findings below are kept with the fix
+that the design took and the run that covers each. R1 to R12 came from the first review, R13 to
+R16 from a second one, and R17 to R27 from a review of the first cut. A case marked "not built
+yet" stands in ``signoff/pending`` under the part that will carry the fix.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,84 @@ part that will carry the fix.
      - The sequencer must register Q for user reads, hold it through refreshes and give a
        read-valid output with a stated latency.
      - Not built yet (``sequencer`` in ``signoff/pending``).
+   * - R17
+     - high
+     - The strobe was a combinational function of the dummy bitline. Once SAED ended the dummy
+       wordline, the floating dummy bitline climbed back through the trip point within the same
+       read phase, SAE fell and fired again on bitlines that were never precharged, and the
+       checkerboard run misread 496 bits at ss and 120 at sf.
+     - The trip sets a latch (an AOI21 in the timing block) that holds ISO and SAE until CLKP
+       falls.
+     - ``patterns`` at every corner under ripple, with the strobe count ``patterns_strobe``
+       (SAE rises once in each read phase with RE set, never with RE low).
+   * - R18
+     - high
+     - Trapezoidal integration at a 1 ns maximum step rang after every sharp edge and read the
+       stored 0's access 12% short at fs, 0 C.
+     - ``method=gear`` in every transient deck, through the configuration's ``[spice]``
+       options and each deck's own ``.option`` line.
+     - ``doc/simulation.md``: each bench at one corner against a reference run (Gear,
+       reltol 1e-4, 0.1 ns maximum step).
+   * - R19
+     - medium
+     - The retention ladder read leakage as a transient source current, which resolves about
+       2 pA, so at ss no hold time came out at all.
+     - Leakage from DC operating points of the cell at each held level and at both rail states
+       of the ripple, averaged, with gmin lowered.
+     - ``retention`` prints ``hold_us`` at every corner.
+   * - R20
+     - high
+     - The locked corners put the fast nfet only at 1.98 V, so the weakest stored 1 (a fast,
+       leaky write nfet at 1.62 V and 70 C) was never run.
+     - The crossings are run once outside CI with the shortest bench that shows each.
+     - ``doc/crossed_corners.md``.
+   * - R21
+     - high
+     - The levels under the macro carried ideal wire capacitors, so the drawn core could never
+       match its schematic in LVS.
+     - bitcolumn, refcolumn and phomap_core hold devices only; the estimates stand in
+       ``phomap/wires.py`` and are placed at the macro level and in the core benches' fixture,
+       which drops the core's own wires once the extraction supplies them.
+     - LVS of phomap_core; ``access`` and ``typ`` at tt before and after the move.
+   * - R22
+     - high
+     - CI took 68 min of wall time before Gear, extraction, the faults and the second
+       configuration, and would pass 90 min with them.
+     - The two configurations run side by side, the longest benches come first, and the
+       retention ladder is taken from DC runs.
+     - CI's wall time on a clean clone; the README's bench table.
+   * - R23
+     - medium
+     - The strobe fired with 130 to 140 mV between a fresh bit and REFBL at fs, 0 C, so access
+       was 6.59 ns on the schematic.
+     - Nine of the dummy bitline's sixteen replica cells read in place of six, so the strobe
+       fires at about 90 mV at ss and fs.
+     - ``access`` and ``read_margin`` at every corner and both temperatures; ``margin``.
+   * - R24
+     - high
+     - The access bench stopped on a wrong read, and a fault patched into the schematic of the
+       drawn core never reaches the extracted netlist that the core benches simulate.
+     - ``access`` prints ``read_errors`` and ``read_margin_mv``, judged by rows of the
+       project's own; circuit faults go into blocks that stay schematic, and faults inside the
+       drawn core are layout faults.
+     - The faults ``dummy_bitline_data_cells``, ``write_driver_extra_inverter`` and
+       ``refbl_precharge_on_rbl``.
+   * - R25
+     - high
+     - Fifteen drawn dummies with fifteen sets of internal nets do not merge into the
+       schematic's one sa_load with copies=15, so LVS fails.
+     - The 15 dummies are drawn with their gate, drain and source nodes joined in metal.
+     - LVS of phomap_core.
+   * - R26
+     - medium
+     - Fifteen 8/0.5 um dummy input pairs on every RBL cost more area a bit than the cell.
+     - The pair was to shrink to the latch's 5 mV share of the offset budget. At tt the latch
+       part measured 4.78 mV at 8/0.5 um and 5.7 to 6.6 mV at 2 um2, so the pair keeps its
+       size (``doc/failures.md``); the bit area with its dummies is reported.
+     - ``offset`` (latch_mv, cell_mv and total_mv for every sample); the README's area table.
+   * - R27
+     - high
+     - With leakage from the cell's DC points, the transistors' hold time and the model's
+       share their leakage source, so a wrong leakage method would cancel in the agreement row.
+     - The model's retention error also compares its SN with the direct 10 us runs.
+     - Not built yet (``model`` in ``signoff/pending``).

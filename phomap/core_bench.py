@@ -6,7 +6,8 @@ from phomap import kit, stimulus, wires
 from phomap.macro_bench import BenchError, cell_instance, cell_pins, first_crossing, value_at
 from phomap.stimulus import ROWS
 
-LEVELS = ("bitcolumn.spice", "refcolumn.spice", "phomap_core.spice")
+# blocks around the drawn core, included from spice/ unless the netlist defines them
+LEVELS = ("timing", "rwl_driver", "wwl_driver", "write_driver", "gc3t_ref", "precharge", "sa_load")
 WAVES = "waves.txt"
 STEP_NS = 1.0
 ROW = ROWS - 1
@@ -37,8 +38,8 @@ def fixture():
     wordlines = " ".join(f"wwl{row}" for row in rows) + " " + " ".join(f"rwl{row}" for row in rows)
     lines.append(f"xcore wbl rbl refbl {wordlines} rwwl rwbl pre_b iso sae q0 qb vdd vss phomap_core")
 
-    # the core's wires, the row wires and the other columns' gates
-    lines += wires.column("rbl", "wbl") + wires.reference("refbl") + wires.wordlines(ROWS)
+    # the row wires and the other columns' gates; the core's own wires come from its extraction
+    lines += wires.wordlines(ROWS)
     for net, (value, reason) in OTHER_COLUMNS.items():
         lines.append(f"* {reason}")
         if net in ("rwl", "wwl"):
@@ -54,7 +55,24 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     stop = stimulus.stop_time(cycles)
     vdd = settings["vdd"]
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
-    lines += [f".include {kit.ROOT / 'spice' / level}" for level in LEVELS]
+
+    # phomap_core comes from the extraction alone, never from the schematic levels
+    def subcircuits(path):
+        fields = [line.split() for line in pathlib.Path(path).read_text(errors="replace").splitlines()]
+        return {words[1].lower() for words in fields if len(words) > 1 and words[0].lower() == ".subckt"}
+
+    defined = subcircuits(settings["netlist"])
+    if "phomap_core" not in defined:
+        raise BenchError(f"{settings['netlist']} defines no phomap_core: the core bench runs on the drawn core only")
+
+    # blocks that the header brings in from the project count as defined too
+    for line in pathlib.Path(settings["header"]).read_text(errors="replace").splitlines():
+        words = line.split(maxsplit=1)
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = pathlib.Path(words[1].strip("\"'"))
+            if path.is_relative_to(kit.ROOT) and path.is_file():
+                defined |= subcircuits(path)
+    lines += [f".include {kit.ROOT / 'spice' / (level + '.spice')}" for level in LEVELS if level not in defined]
     # gmin off the junctions: its 1 pA/V would rival the storage node's leakage
     lines += [f".include {settings['cells']}", ".option num_threads=1 klu gmin=1e-15 method=gear", ""]
     lines += fixture() + [""]

@@ -48,8 +48,12 @@ With `reltol=3e-3` in the whole-macro decks, `typ` misread 65 of 768 bits at tt,
 
 ## The strobe fired twice at ss under the checkerboard's ripple
 
-`patterns` misread 496 of 2304 bits at ss, all in the checkerboard run, whose writes close in the collapsed half and whose collapse edges fall 38 ns and 88 ns after each rising edge. A replay of that run to cycle 17 (first 18 cycles, schematic, ss) shows the read itself latching the right word, and the word then lost 40 ns later in the same read phase. The dummy wordline ends with SAED, so the replica bitline floats low for the rest of the read phase and climbs back at about 17 mV/ns (0.14 V to 0.78 V in 35 ns). At the collapse edge 38 ns into the phase it crosses the trip inverter's threshold, ISO and SAE fall, SAED falls, the selected RWL and the dummy wordline fire again on bitlines that were never precharged, and the second strobe latches 0 on every column. The fix is to hold the replica bitline low until the read phase ends (drive the dummy wordline from CLKP and RE alone, or latch the trip until CLKP falls). It is not applied yet. It changes every bench, and the run over all corners that would check it has not been made, so `patterns_errors` stays pending with this cause.
+`patterns` misread 496 of 2304 bits at ss, all in the checkerboard run, whose writes close in the collapsed half and whose collapse edges fall 38 ns and 88 ns after each rising edge. A replay of that run to cycle 17 (first 18 cycles, schematic, ss) shows the read itself latching the right word, and the word then lost 40 ns later in the same read phase. The dummy wordline ends with SAED, so the replica bitline floats low for the rest of the read phase and climbs back at about 17 mV/ns (0.14 V to 0.78 V in 35 ns). At the collapse edge 38 ns into the phase it crosses the trip inverter's threshold, ISO and SAE fall, SAED falls, the selected RWL and the dummy wordline fire again on bitlines that were never precharged, and the second strobe latches 0 on every column. The fix latches the trip: the first stage after the trip inverter is an AOI21 that holds ISO high from the trip until CLKP falls, so nothing later in the read phase can clear or fire the strobe. The pattern bench now also counts SAE rises in every read phase (`patterns_strobe`).
 
 ## The retention bench stopped on an empty measure window
 
 The leakage baseline of the charge step was first taken with `.meas ... avg` over 1.5 to 2.9 ns. With a 1 ns maximum step that window can hold no time point, ngspice reported the measure out of interval, and the bench stopped at every corner of the `.ci/run` at commit ed22303 after all its simulations had finished. The baseline now comes from the saved current, averaged by trapezoids between interpolated ends, and a ladder that still cannot be read costs only its own bit's hold time. The same simulations, read again this way, give the figures in the README.
+
+## A smaller sense input pair broke the latch's offset share
+
+The input pair of the sense amplifier, and so each of the 15 dummy front ends on every RBL, was to shrink to the size that the latch's 5 mV share of the offset budget allows. The offset bench at tt (30 samples, schematic) printed a latch sigma of 4.78 mV with the 8/0.5 um pair, 6.64 mV at 4/0.5 um (with the latch nfets doubled in width), 5.99 mV at 6/0.35 um, and 5.68 mV at 8/0.25 um, and 5.72 mV and 6.04 mV at 8/0.25 um with longer latch nfets or longer gate-boost devices. If the pair's part scales as one over the square root of its area, the 4 um2 and 2 um2 runs put about 3.6 mV of the latch's share in devices other than the input pair, and that part did not move with the latch nfets or the boost devices, so a smaller pair takes the latch over its 5 mV. Which device carries it was not found. The pair stays at 8/0.5 um, the size at which the latch meets its share, and the bit area with its dummies is stated in the README.
