@@ -4,7 +4,7 @@ import sys
 
 from phomap import core_bench, macro_bench, stimulus
 from phomap.core_bench import ROW, input_difference, node, printed, read_bit, require
-from phomap.macro_bench import first_crossing, progress, value_at
+from phomap.macro_bench import BenchError, first_crossing, progress, value_at
 from phomap.stimulus import Cycle
 
 FROM_MV = 30.0
@@ -96,12 +96,16 @@ def measure(waves):
         figures["t_ns"] = max(figures["t_one_ns"], figures["t_zero_ns"])
 
     # Compare the fall rates of the stored 1's read only when it read right, because a wrong read
-    # leaves RBL high and has no rate. A slower fall is a longer time, so the rate ratio is the
-    # inverse time ratio.
+    # leaves RBL high. The rates judge no row, so a bitline that stops short of TO_MV, as REFBL
+    # does when the strobe ends RWL early, leaves them out. A slower fall is a longer time, so the
+    # rate ratio is the inverse time ratio.
     if "t_one_ns" in figures:
-        refbl = fall_time(waves, node("refbl"), READ_ONE)
-        figures["fall_ratio"] = fall_time(waves, node("rbl"), READ_ONE) / refbl
-        figures["refbl_fall_mv_ns"] = (TO_MV - FROM_MV) / refbl
+        try:
+            refbl = fall_time(waves, node("refbl"), READ_ONE)
+            figures["fall_ratio"] = fall_time(waves, node("rbl"), READ_ONE) / refbl
+            figures["refbl_fall_mv_ns"] = (TO_MV - FROM_MV) / refbl
+        except BenchError as error:
+            progress(f"no fall rates: {error}")
     return figures
 
 

@@ -446,12 +446,12 @@ def run_patterns(settings, dry_run):
         raise
     cpu = finish_all(runs)
 
-    figures = {"errors": 0, "bits_checked": 0, "cycles": 0, "cpu_s": 0.0}
+    figures = {}
     for name, (cycles, _) in plans.items():
         _, own = measure(name, cycles, decks[name].parent)
         own["cpu_s"] = cpu[name]
         for key, value in own.items():
-            figures[key] += value
+            figures[key] = figures.get(key, 0) + value
             figures[f"{name}_{key}"] = value
     return figures
 

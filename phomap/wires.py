@@ -1,17 +1,18 @@
 """Wire load estimates"""
 
-# Estimates at 0.16 fF/um for metal1 and metal2 with neighbours on both sides. They stand at the
-# macro level and in the core benches' fixture, never inside a drawn level, because LVS refuses
-# ideal capacitors.
+# The bitline loads are those of the drawn core's extraction (Magic, capacitance only), because
+# the macro's columns carry the same wires: metal2 down the column and a metal3 run across 15
+# sense-input slots of 9.3 um. More than half of each load couples to the ISO line that runs
+# beside the metal3, which is held at VSS while the bitlines develop. The wordline estimate is
+# 0.16 fF/um of metal1 with neighbours on both sides. They stand at the macro level and in the
+# timing block's dummy bitline, never inside a drawn level, because LVS refuses ideal capacitors.
 WORDLINE = ("* 48 um of metal1 across 17 cells", "8f")
 BITLINE = (
-    ("* 55 um of metal2 down the column to the sense amplifier", (("rbl", "9f"), ("wbl", "9f"))),
-    ("* the dummy inputs' run, mirroring REFBL's across 16 sense-amplifier pitches (80 um of metal3)",
-     (("rbl", "13f"),)),
+    ("* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO", (("rbl", "94f"),)),
+    ("* extracted: WBL down the column", (("wbl", "11f"),)),
 )
 REFBL = (
-    ("* 55 um of metal2 down the replica column", "9f"),
-    ("* 80 um of metal3 across 16 sense-amplifier pitches", "13f"),
+    ("* extracted: REFBL down the replica column and across 16 sense-amplifier pitches, 51 fF to ISO", "93f"),
 )
 
 

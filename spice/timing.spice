@@ -58,8 +58,8 @@ xdoff5 dbl vss dwwl rwbl vss gc3t_ref
 xdoff6 dbl vss dwwl rwbl vss gc3t_ref
 * sixteen sense inputs, as on REFBL; the copies share one mismatch draw, harmless for a load
 xdload dbl vss vdd vss sa_load copies=16
-* REFBL's wire estimate: 130 um of metal2 across the column and 16 sense-amplifier pitches
-cdbl dbl vss 20f
+* REFBL's wire as extracted from the drawn core, 51 fF of it to the ISO line
+cdbl dbl vss 93f
 
 * detect the replica bitline's fall
 xt1p trip dbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -282,3 +282,22 @@ def test_strobe_count_needs_sae():
     del waves["v(xdut.sae)"]
     with pytest.raises(BenchError):
         macro_bench.strobe_faults(STROBE_CYCLES, waves)
+
+
+def test_pattern_figures_add_both_runs(tmp_path, monkeypatch, capsys):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setattr(kit, "standard_cells", lambda: CASES / "macro_cells.spice")
+    monkeypatch.setattr(macro_bench, "start_run", lambda deck, kind: deck.parent.name)
+    monkeypatch.setattr(macro_bench, "finish_all", lambda runs: {"march": 10.0, "checker": 20.0})
+    own = {"march": {"errors": 1, "bits_checked": 100, "cycles": 97, "strobe_faults": 2},
+           "checker": {"errors": 3, "bits_checked": 50, "cycles": 81, "strobe_faults": 0}}
+    monkeypatch.setattr(macro_bench, "measure", lambda name, cycles, folder: (None, dict(own[name])))
+    assert macro_bench.main(["patterns"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["errors"] == "4" and printed["strobe_faults"] == "2"
+    assert printed["bits_checked"] == "150" and printed["cycles"] == "178"
+    assert printed["cpu_s"] == "30" and printed["checker_strobe_faults"] == "0"
