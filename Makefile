@@ -31,7 +31,19 @@ check:
 	@command -v signoff >/dev/null || { echo "check: signoff is not on PATH"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(PYTHON) layout/phomap_core.py
+	@# run the configurations side by side, the macro's first, each into its own log
+	@mkdir -p build/check; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/check/$$name.log"; \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 core:
