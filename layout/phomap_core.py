@@ -41,14 +41,15 @@ TRUNK = 0.28           # metal2 trunk
 TRUNK_PITCH = 0.42
 LINE = 0.4             # metal3 bus line
 LINE_PITCH = 0.8
-BITLINE_PITCH = 2.0    # keeps the bitline run's coupling to its neighbours small
+BITLINE_RISE = 0.4     # slot top to the bitline line
+COLUMN_RISE = 1.0      # bitline line to the columns' bottom tap
 WMAX = 1.0             # widest finger, but for the input devices
 ROW_GAP = 0.4
 WELL_GAP = 0.8         # rows on either side of an nwell edge
 WELL_INSET = 0.65      # slot edge to nwell, so neighbouring slots' wells stay 1.3 apart
 DEVICE_INSET = 1.0
 GROUP_GAP = 0.45
-COLUMN_GAP = 0.97      # puts RBL and REFBL on the sense amplifier's input trunks
+COLUMN_GAP = 2.65      # keeps the RBL and REFBL column trunks 2.9 um apart
 
 
 def snap(value):
@@ -342,13 +343,13 @@ class Slot:
                 if ys:
                     self.canvas.rect("met2", x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
 
-    def reach(self, net, x, y, land=True):
-        """Extend a trunk up or down to y, and land it there with a via2."""
+    def reach(self, net, x, y, land=via2):
+        """Extend a trunk up or down to y, and land it there with the given via."""
         ys = [py for px, py in self.vias[net] if abs(px - x) < 1e-6] or [y]
         end = VIA2 / 2 + 0.085
         self.canvas.rect("met2", x - TRUNK / 2, min(ys + [y - end]), x + TRUNK / 2, max(ys + [y + end]))
         if land:
-            via2(self.canvas, x, y)
+            land(self.canvas, x, y)
 
 
 def tap(canvas, left, right, y):
@@ -484,6 +485,7 @@ def draw_cell(canvas, plan, replica, dummy):
     canvas.square("via", plan.vss_x, ws / 2, VIA)
     if not dummy:
         canvas.square("via", plan.rbl_x, wr / 2, VIA)
+        canvas.rect("met2", plan.rbl_x - 0.13, wr / 2 - 0.16, plan.rbl_x + 0.13, wr / 2 + 0.16)
         canvas.square("via", plan.wbl_x, yb + ww / 2, VIA)
         if replica:
             canvas.square("via", plan.wwl_x, plan.rwwl_y, VIA)
@@ -519,6 +521,7 @@ def draw_column(top, plan, axis, base, side, replica, wires):
         canvas.rect("li", 0.1, y - 0.085, edge + 0.29, y + 0.085)
         canvas.rect("met1", plan.vss_x - PAD / 2, y - STRAP / 2, plan.vss_x + PAD / 2, y + STRAP / 2)
         canvas.square("via", plan.vss_x, y, VIA)
+    canvas.rect("met1", wires["vss_drop"] - 0.16, low_tap - STRAP / 2, max(wires["vss_drop"] + 0.16, 0.3), low_tap + STRAP / 2)
 
     # tap strip down the outer edge, in li only, under the row wires: every cell within 6 um of a tap
     canvas.rect("tap", edge, low_tap, edge + 0.41, high_tap)
@@ -535,9 +538,10 @@ def draw_column(top, plan, axis, base, side, replica, wires):
     # vertical wires
     for x in [plan.wbl_x] + ([plan.wwl_x] if replica else []):
         canvas.rect("met2", x - TRUNK / 2, low_tap, x + TRUNK / 2, high_tap)
-    canvas.rect("met2", plan.rbl_x - TRUNK / 2, wires["bitline_bottom"], plan.rbl_x + TRUNK / 2, high_tap)
-    canvas.rect("met2", plan.vss_x - TRUNK / 2, wires["vss_y"] - VIA2 / 2 - 0.085, plan.vss_x + TRUNK / 2, high_tap + 0.2)
-    via2(canvas, plan.vss_x, wires["vss_y"])
+    # the read bitline at least width, widened only at each cell's via
+    canvas.rect("met2", plan.rbl_x - 0.07, wires["bitline_bottom"], plan.rbl_x + 0.07, high_tap)
+    via2(canvas, plan.rbl_x, wires["bitline_bottom"])
+    canvas.rect("met2", plan.vss_x - TRUNK / 2, low_tap - 0.2, plan.vss_x + TRUNK / 2, high_tap + 0.2)
     return {name: canvas.x(getattr(plan, name)) for name in ("rbl_x", "wbl_x", "wwl_x", "vss_x")}, (low_tap, high_tap)
 
 
@@ -629,20 +633,25 @@ def build():
     load_cell = library.new_cell("sa_load_slot")
     load_slot = Slot(Canvas(load_cell), LOAD_TRUNKS, pitch)
     load_slot.build(load_list)
-    # bus lines over the slots
-    line_y, y = {}, sense_slot.top + 1.0
-    for name in ("bitline", "vdd", "iso", "gate", "drain", "source", "vss"):
+    # Only the bitlines run above the slots, so no other trunk passes under them; every other
+    # bus line runs below the loads, and the columns take VSS down a sense amplifier trunk.
+    line_y = {"bitline": snap(sense_slot.top + BITLINE_RISE)}
+    lift = snap(sense_slot.top - load_slot.top)
+    y = lift - 1.0
+    for name in ("vdd", "iso", "gate", "drain", "source", "vss"):
         line_y[name] = snap(y)
-        y += BITLINE_PITCH if name == "bitline" else LINE_PITCH
+        y -= LINE_PITCH
     line_y["rbl"] = line_y["refbl"] = line_y["bitline"]
     run = LOADS + 0.5
     board = Canvas(top)
     for name in ("vss", "vdd", "iso"):
         board.rect("met3", -run * pitch, line_y[name] - LINE / 2, run * pitch, line_y[name] + LINE / 2)
-    # RBL runs left and REFBL right on one line, each ending on its trunk, so both see the same neighbours.
-    end = trunks["refbl"][0] - LINE / 2
-    board.rect("met3", -run * pitch, line_y["bitline"] - LINE / 2, -end, line_y["bitline"] + LINE / 2)
-    board.rect("met3", end, line_y["bitline"] - LINE / 2, run * pitch, line_y["bitline"] + LINE / 2)
+
+    # RBL runs left and REFBL right on one line, each from its sense trunk to its last load's trunk.
+    inner = trunks["refbl"][0] - LINE / 2
+    outer = LOADS * pitch + LOAD_TRUNKS["in"][0] + LINE / 2
+    board.rect("met3", -outer, line_y["bitline"] - LINE / 2, -inner, line_y["bitline"] + LINE / 2)
+    board.rect("met3", inner, line_y["bitline"] - LINE / 2, outer, line_y["bitline"] + LINE / 2)
 
     # the dummy's gate, drain and source run through all its slots; each load's stay in its own
     for name in ("gate", "drain", "source"):
@@ -651,8 +660,7 @@ def build():
             centre = slot * pitch
             board.rect("met3", centre - pitch / 2 + 0.3, line_y[name] - LINE / 2, centre + pitch / 2 - 0.3, line_y[name] + LINE / 2)
 
-    # loads raised so that their input rows stand level with the sense amplifier's, under the bus
-    lift = snap(sense_slot.top - load_slot.top)
+    # loads raised so that their input rows stand level with the sense amplifier's, under the bitlines
     for net, xs in LOAD_TRUNKS.items():
         for x in xs:
             load_slot.reach(net, x, line_y[{"in": "bitline"}.get(net, net)] - lift)
@@ -665,9 +673,14 @@ def build():
         for x in trunks[net]:
             sense_slot.reach(net, x, line_y[net])
 
-    # columns above the bus, mirrored about the sense amplifier's axis
-    base = line_y["vss"] + 2.0 - data_plan.bottom_tap
-    wires = {"bitline_bottom": line_y["bitline"], "vss_y": line_y["vss"]}
+    # columns just above the bitlines, mirrored about the sense amplifier's axis
+    low_tap = line_y["bitline"] + COLUMN_RISE
+    base = low_tap - data_plan.bottom_tap
+    inner_vss = min(abs(x) for x in trunks["vss"])
+    for x in (-inner_vss, inner_vss):
+        sense_slot.reach("vss", x, low_tap, land=None)
+        board.square("via", x, low_tap, VIA)
+    wires = {"bitline_bottom": line_y["bitline"], "vss_drop": inner_vss - COLUMN_GAP / 2}
     data_x, (low_tap, high_tap) = draw_column(top, data_plan, 0, base, -1, False, wires)
     ref_x, _ = draw_column(top, ref_plan, 0, base, 1, True, wires)
 

@@ -1,6 +1,7 @@
 """Retention bench"""
 
 import math
+import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,13 +14,20 @@ HOLD_CYCLES = 100
 WRITE_COLLAPSE_NS = 88.0
 HOLD_SHIFT_NS = 25.0
 OTHER_ROWS = ROW
-LADDER_LEVELS = 3
-STEP_MV = 10.0
-STEP_WINDOW_NS = (2.9, 5.5)
-BASELINE_NS = ((1.5, 2.9), (5.5, 7.5))
+LADDER_LEVELS = 33
+RAIL_STATES = {"high": 1, "low": -1}
+LADDER_TABLE = "ladder.txt"
 COMPARE_MV = 5.0
-SN = node(f"xcore.xcolumn.xcell{ROW}.sn")
-NEIGHBOUR_SN = node(f"xcore.xcolumn.xcell{ROW - 1}.sn")
+
+# The ladder runs at a gmin of 1e-18 S, because 1e-15 S carries about 1% of the 90 fA that a
+# settled 0 leaks. SN capacitance is taken at 1 kHz, slow against the hold, so the small-signal
+# run counts the charge that a slow droop moves.
+GMIN = 1e-18
+CAPACITANCE_HZ = 1e3
+
+# storage nodes by their extracted names, the schematic path joined with underscores
+SN_NETS = (f"xcolumn_xcell{ROW}_sn", f"xcolumn_xcell{ROW - 1}_sn")
+SN, NEIGHBOUR_SN = (node(f"xcore.{net}") for net in SN_NETS)
 
 
 def write_close(cycle):
@@ -49,11 +57,6 @@ def written_sequence():
     return [Cycle(), Cycle(write=ROW, data=1), Cycle(write=ROW - 1, data=0), Cycle()]
 
 
-def held_sequence(bit):
-    """Access the other rows with WBL opposite to the bit."""
-    return [Cycle()] + [Cycle(read=row, write=row, data=1 - bit) for row in (0, 1, 2)]
-
-
 # Measurements
 
 def hold_differential(waves, cycle, bit):
@@ -76,8 +79,8 @@ def level(waves, name, time):
 def hold_time(levels, currents, capacitances):
     """Return the time in s for SN to move across the levels, from the first to the last.
 
-    currents are the holding source's mean currents (ngspice sign, so SN moves as i/C), and each
-    step assumes the current exponential in the level between its two ends. A current that pushes
+    currents are the holding source's currents (ngspice sign, so SN moves as i/C), and each step
+    assumes the current exponential in the level between its two ends. A current that pushes
     SN back towards the first level gives an infinite time.
     """
     require(len(levels) == len(currents) == len(capacitances) >= 2, "ladder needs two levels or more")
@@ -131,45 +134,68 @@ def drift(levels, currents, capacitances, duration, steps=2000):
     return value - levels[0]
 
 
-def step_capacitance(log_text, waves):
-    """Return C = Q / dV from the charge step printed as step_charge.
-
-    The source delivers the step's charge out of its positive terminal, so ngspice integrates
-    a negative current. The leakage before and after the step is taken off, because near a
-    forward-biased junction it carries more charge over the window than the step does. The
-    leakage comes from the saved current, since a .meas window of 1.4 ns can hold no time point.
-    """
-    times, current = waves["time"], waves["i(vhold)"]
-    baseline = sum(macro_bench.window_mean(times, current, *window) for window in BASELINE_NS) / len(BASELINE_NS)
-    span = (STEP_WINDOW_NS[1] - STEP_WINDOW_NS[0]) * 1e-9
-    charge = -(printed(log_text, "step_charge") - baseline * span)
-    require(charge > 0, f"the charge step moved {charge:g} C, the wrong way")
-    return charge / (STEP_MV / 1000)
-
-
 def worst_margin(margins):
     """Return the smallest sense margin of the stored values."""
     require(len(margins) == 2, f"expected a margin for 1 and for 0, got {margins}")
     return min(margins)
 
 
-# Runs
+def equilibrium(levels, currents):
+    """Return the level at which the current stops carrying SN from the first level towards the last.
 
-def held_lines(volts, bit):
-    """Return the source that holds SN, and the measures of its charge step and mean current.
-
-    The source starts at 0 V and reaches the level at 1 ns, because an operating point with SN
-    forced mid-way falls back on slow gmin stepping. The step comes before the first ripple
-    edge at 8 ns.
+    The current is taken as linear between the last level that carries SN on and the first that
+    does not, and None is returned when every level carries it on.
     """
-    cycles = held_sequence(bit)
-    low = volts - STEP_MV / 1000
-    lines = [f"vhold {SN[2:-1]} vss pwl(0 0 1n {low:.5f} 3n {low:.5f} 4n {volts:.5f})"]
-    start, stop = stimulus.rising_edge(2), stimulus.rising_edge(4)
-    lines.append(f".meas tran step_charge integ i(vhold) from={STEP_WINDOW_NS[0]}n to={STEP_WINDOW_NS[1]}n")
-    lines.append(f".meas tran mean_current avg i(vhold) from={start}n to={stop}n")
-    return cycles, lines
+    direction = levels[-1] - levels[0]
+    for index, current in enumerate(currents):
+        if current * direction > 0:
+            continue
+        if index == 0:
+            return levels[0]
+        before = currents[index - 1]
+        share = before / (before - current)
+        return levels[index - 1] + share * (levels[index] - levels[index - 1])
+    return None
 
+
+def worst_hold(holds):
+    """Return the shortest finite hold time of the stored values, or None when none is finite."""
+    finite = [hold for hold in holds.values() if math.isfinite(hold)]
+    return min(finite) if finite else None
+
+
+def ladder_name(quantity, state, bit, index):
+    return f"{quantity}_{state}_{bit}_{index}"
+
+
+def rail_values(table_text, quantity, bit, index):
+    """Return a printed quantity at each of the ripple's two rail states."""
+    values = [printed(table_text, ladder_name(quantity, state, bit, index)) for state in RAIL_STATES]
+    require(all(math.isfinite(value) for value in values),
+            f"ngspice printed {values} for the {quantity} of the stored {bit} at level {index}")
+    if quantity == "capacitance":
+        require(all(value > 0 for value in values),
+                f"SN capacitance of the stored {bit} at level {index} is {values} F")
+    return values
+
+
+def ladder_from_table(table_text, ladders):
+    """Return each bit's (levels, currents, capacitances) from the ladder run's table.
+
+    ladders maps each bit to its held levels. Every current and capacitance is the mean of the
+    two rail states, because the ripple spends equal time in each.
+    """
+    found = {}
+    for bit, levels in ladders.items():
+        figures = {}
+        for quantity in ("current", "capacitance"):
+            figures[quantity] = [sum(rail_values(table_text, quantity, bit, index)) / len(RAIL_STATES)
+                                 for index in range(len(levels))]
+        found[bit] = (list(levels), figures["current"], figures["capacitance"])
+    return found
+
+
+# Runs
 
 TRIP_BODY = """* fresh 1 in the replica, then both read with the bitlines held at VDD while the data
 * cell's SN sweeps from its written 0 to its written 1
@@ -209,6 +235,69 @@ def trip_from_log(log_text, low, high):
     return low + (high - low) * (time - 60.0) / 100.0
 
 
+def ladder_levels(start, trip, count=LADDER_LEVELS):
+    """Return held levels from start to trip, closest together at start, where SN moves fastest."""
+    return [start + (trip - start) * (index / (count - 1)) ** 2 for index in range(count)]
+
+
+def ladder_deck(settings, ladders):
+    """Return a deck of one gc3t for each held level, printing its leakage and SN capacitance.
+
+    Each cell's SN is held by its own source, so one operating point and one small-signal run at
+    each rail state of the ripple give every level at once.
+    """
+    vdd = settings["vdd"]
+    swing = stimulus.RIPPLE_MV / 2000
+    lines = [f"phomap retention bench, leakage ladder, corner {settings['corner']}, vdd {vdd:g} V",
+             f".include {settings['header']}", f".include {settings['netlist']}",
+             f".option num_threads=1 gmin={GMIN:g}", f"vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
+
+    # cells with the hold's neighbour levels
+    for bit, levels in ladders.items():
+        wbl = "vss" if bit else "vdd"
+        lines.append(f"* stored {bit}: WBL at {wbl.upper()}, WWL and RWL at VSS, RBL precharged")
+        for index, volts in enumerate(levels):
+            lines.append(f"xcell{bit}_{index} {wbl} vdd vss vss vss gc3t")
+            lines.append(f"vhold{bit}_{index} xcell{bit}_{index}.sn vss dc {volts:.6f} ac 1")
+
+    # operating points and capacitances at each rail state
+    lines += ["", ".control"]
+    for state, sign in RAIL_STATES.items():
+        lines += [f"alter vsupply dc = {vdd + sign * swing:.6f}", f"alter vground dc = {-sign * swing:.6f}", "op"]
+        lines += ladder_prints(ladders, "current", state, "i(vhold{bit}_{index})")
+        lines.append(f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}")
+        lines += ladder_prints(ladders, "capacitance", state,
+                               f"-imag(i(vhold{{bit}}_{{index}})) / (2 * pi * {CAPACITANCE_HZ:g})")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ladder_prints(ladders, quantity, state, expression):
+    """Return control lines that name each level's value and print it to LADDER_TABLE.
+
+    The values go to a file of their own, because the kit's model warnings on stderr interleave
+    with them in the log.
+    """
+    lines, names = [], []
+    for bit, levels in ladders.items():
+        for index in range(len(levels)):
+            name = ladder_name(quantity, state, bit, index)
+            lines.append(f"let {name} = " + expression.format(bit=bit, index=index))
+            names.append(name)
+    lines += [f"print {' '.join(names[start:start + 8])} >> {LADDER_TABLE}" for start in range(0, len(names), 8)]
+    return lines
+
+
+def run_ladder(settings, ladders):
+    """Run the ladder deck and return its CPU seconds."""
+    folder = settings["folder"] / "ladder"
+    deck = core_bench.write_deck(folder, "ladder", ladder_deck(settings, ladders))
+
+    # remove an earlier table, since the deck appends to it
+    (folder / LADDER_TABLE).unlink(missing_ok=True)
+    return macro_bench.finish_run(macro_bench.start_run(deck), folder)
+
+
 def run_decks(settings, jobs):
     """Run (name, cycles, saves, extra) decks, at most two at once; return each folder."""
     def one(job):
@@ -225,11 +314,17 @@ def run_decks(settings, jobs):
 
 SAVES = ["v(vdd)", "v(vss)", "v(q0)", node("refbl"), node("rbl"), node("iso"), SN]
 WRITE_SAVES = ["v(vdd)", "v(vss)", SN, NEIGHBOUR_SN]
-LADDER_SAVES = ["v(vdd)", "v(vss)", "i(vhold)"]
 
 
-def ladder_levels(start, trip):
-    return [start + (trip - start) * index / (LADDER_LEVELS - 1) for index in range(LADDER_LEVELS)]
+def ladders_from(one_level, zero_level, trip):
+    return {1: ladder_levels(one_level, trip), 0: ladder_levels(zero_level, trip)}
+
+
+def check_storage_nodes(netlist):
+    """Fail before the runs start when the netlist's core lacks a storage node that the bench saves."""
+    nets = set(pathlib.Path(netlist).read_text(errors="replace").lower().split())
+    for net in SN_NETS:
+        require(net in nets, f"{netlist} has no net {net}, a storage node that the bench saves")
 
 
 def written_levels(folder):
@@ -239,6 +334,7 @@ def written_levels(folder):
 
 def main():
     settings = macro_bench.settings_from_environment()
+    check_storage_nodes(settings["netlist"])
     folder = settings["folder"]
     cpu = 0.0
 
@@ -257,13 +353,8 @@ def main():
         cpu += used
         progress(f"trip level {trip:.3f} V")
 
-        # ladders from each written level to the trip level
-        for bit, start in ((1, one_level), (0, zero_level)):
-            jobs = []
-            for index, volts in enumerate(ladder_levels(start, trip)):
-                cycles, lines = held_lines(volts, bit)
-                jobs.append((f"ladder{bit}_{index}", cycles, LADDER_SAVES, lines))
-            cpu += sum(used for _, used in run_decks(settings, jobs))
+        # leakage ladders from each written level to the trip level
+        cpu += run_ladder(settings, ladders_from(one_level, zero_level, trip))
         cpu += sum(used for _, used in direct.result())
 
     figures = evaluate(folder)
@@ -276,41 +367,33 @@ def evaluate(folder):
     one_level, zero_level = written_levels(folder)
     trip = trip_from_log((folder / "trip" / macro_bench.LOG).read_text(), zero_level, one_level)
 
-    # ladders from each written level to the trip level
-    ladders = {}
-    for bit, start in ((1, one_level), (0, zero_level)):
-        levels = ladder_levels(start, trip)
-        currents, capacitances = [], []
-        try:
-            for index in range(len(levels)):
-                run = folder / f"ladder{bit}_{index}"
-                log = (run / macro_bench.LOG).read_text()
-                waves = macro_bench.read_waves(run / core_bench.WAVES, LADDER_SAVES)
-                currents.append(printed(log, "mean_current"))
-                capacitances.append(step_capacitance(log, waves))
-        except BenchError as error:
-            # a ladder that cannot be read gives no hold time for its bit; the other bit and the
-            # direct holds still stand
-            progress(f"ladder {bit} unreadable at level {len(capacitances)}: {error}")
-            continue
-        ladders[bit] = (levels, currents, capacitances)
+    # leakage ladders from each written level to the trip level
+    table = folder / "ladder" / LADDER_TABLE
+    require(table.is_file(), f"ngspice wrote no {table}")
+    ladders = ladder_from_table(table.read_text(), ladders_from(one_level, zero_level, trip))
+    for bit, (levels, currents, capacitances) in ladders.items():
         for volts, current, capacitance in zip(levels, currents, capacitances):
-            progress(f"ladder {bit}: SN {volts:.3f} V, {current * 1e12:.3f} pA, {capacitance * 1e15:.2f} fF")
+            progress(f"ladder {bit}: SN {volts:.4f} V, {current * 1e15:.3f} fA, {capacitance * 1e15:.3f} fF")
 
+    # hold time of each bit
     figures = {}
     holds = {}
     for bit, (levels, currents, capacitances) in ladders.items():
-        hold = hold_time(levels, currents, capacitances) * 1e6
-        if math.isfinite(hold):
-            holds[bit] = figures[f"hold{bit}_us"] = hold
+        holds[bit] = hold_time(levels, currents, capacitances) * 1e6
+        if math.isfinite(holds[bit]):
+            figures[f"hold{bit}_us"] = holds[bit]
+            progress(f"stored {bit}: reaches the trip level at {trip:.3f} V after {holds[bit]:.1f} us")
         else:
-            progress(f"stored {bit} never reaches the trip level: its leakage turns back before it")
-    if holds:
-        figures["hold_us"] = min(holds.values())
-    else:
+            settle = equilibrium(levels, currents)
+            figures[f"equilibrium{bit}_v"] = settle
+            progress(f"stored {bit}: never fails, because its leakage turns back at {settle:.3f} V, "
+                     f"short of the trip level at {trip:.3f} V; its hold time is left out")
+    worst = worst_hold(holds)
+    if worst is None:
         # leave hold_us out, so the row reads as not measured rather than passing
-        progress("no hold time at this corner: neither ladder resolved a current that carries SN "
-                 "towards the trip level, and ngspice resolves about 2 pA here")
+        progress("no hold time at this corner: both bits reach an equilibrium short of the trip level")
+    else:
+        figures["hold_us"] = worst
     figures["trip_v"] = trip
 
     # direct holds: the read, the margin and the cross-check
@@ -326,19 +409,19 @@ def evaluate(folder):
         start = level(waves, SN, stimulus.rising_edge(2) + 5.0)
         end = level(waves, SN, stimulus.rising_edge(last) - 5.0)
         duration = (stimulus.rising_edge(last) - stimulus.rising_edge(2) - 10.0) * 1e-9
+        predicted = drift(*ladders[bit], duration)
         figures[f"droop{bit}_mv"] = 1000 * (end - start)
-        if bit not in ladders:
-            progress(f"stored {bit}: no ladder to compare the direct droop with")
+        figures[f"predicted{bit}_mv"] = 1000 * predicted
+        progress(f"stored {bit}: SN moved {1000 * (end - start):.2f} mV in the direct hold, "
+                 f"{1000 * predicted:.2f} mV by the ladder")
+        if abs(end - start) * 1000 >= COMPARE_MV:
+            figures[f"cross{bit}_pct"] = 100 * (predicted - (end - start)) / (end - start)
         else:
-            predicted = drift(*ladders[bit], duration)
-            figures[f"predicted{bit}_mv"] = 1000 * predicted
-            if abs(end - start) * 1000 >= COMPARE_MV:
-                figures[f"cross{bit}_pct"] = 100 * (predicted - (end - start)) / (end - start)
-            else:
-                progress(f"stored {bit}: droop {1000 * (end - start):.2f} mV is under {COMPARE_MV:g} mV, too small to compare")
+            progress(f"stored {bit}: droop under {COMPARE_MV:g} mV, too small to compare")
         figures[f"dv{bit}_mv"] = margins[-1]
     figures["dv_mv"] = worst_margin(margins)
     return figures
+
 
 if __name__ == "__main__":
     sys.exit(macro_bench.run_command("retention", main))

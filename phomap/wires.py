@@ -2,17 +2,16 @@
 
 # The bitline loads are those of the drawn core's extraction (Magic, capacitance only), because
 # the macro's columns carry the same wires: metal2 down the column and a metal3 run across 15
-# sense-input slots of 9.3 um. More than half of each load couples to the ISO line that runs
-# beside the metal3, which is held at VSS while the bitlines develop. The wordline estimate is
+# sense-input slots of 9.3 um, about half of it to VSS. The wordline estimate is
 # 0.16 fF/um of metal1 with neighbours on both sides. They stand at the macro level and in the
 # timing block's dummy bitline, never inside a drawn level, because LVS refuses ideal capacitors.
 WORDLINE = ("* 48 um of metal1 across 17 cells", "8f")
 BITLINE = (
-    ("* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO", (("rbl", "94f"),)),
+    ("* extracted: RBL down the column and across its 15 dummy slots", (("rbl", "26f"),)),
     ("* extracted: WBL down the column", (("wbl", "11f"),)),
 )
 REFBL = (
-    ("* extracted: REFBL down the replica column and across 16 sense-amplifier pitches, 51 fF to ISO", "93f"),
+    ("* extracted: REFBL down the replica column and across 16 sense-amplifier pitches", "26f"),
 )
 
 

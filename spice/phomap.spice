@@ -76,117 +76,117 @@ crwwl rwwl vss 8f
 xcolumn0 wbl0 rbl0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense0 rbl0 refbl iso sae q0 qb0 vdd vss sense_amp
 xwrite0 d0 q0 wb clkp wbl0 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_0 rbl0 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_0 rbl0 vss 26f
 * extracted: WBL down the column
 cwirewbl1_0 wbl0 vss 11f
 xcolumn1 wbl1 rbl1 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense1 rbl1 refbl iso sae q1 qb1 vdd vss sense_amp
 xwrite1 d1 q1 wb clkp wbl1 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_1 rbl1 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_1 rbl1 vss 26f
 * extracted: WBL down the column
 cwirewbl1_1 wbl1 vss 11f
 xcolumn2 wbl2 rbl2 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense2 rbl2 refbl iso sae q2 qb2 vdd vss sense_amp
 xwrite2 d2 q2 wb clkp wbl2 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_2 rbl2 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_2 rbl2 vss 26f
 * extracted: WBL down the column
 cwirewbl1_2 wbl2 vss 11f
 xcolumn3 wbl3 rbl3 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense3 rbl3 refbl iso sae q3 qb3 vdd vss sense_amp
 xwrite3 d3 q3 wb clkp wbl3 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_3 rbl3 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_3 rbl3 vss 26f
 * extracted: WBL down the column
 cwirewbl1_3 wbl3 vss 11f
 xcolumn4 wbl4 rbl4 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense4 rbl4 refbl iso sae q4 qb4 vdd vss sense_amp
 xwrite4 d4 q4 wb clkp wbl4 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_4 rbl4 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_4 rbl4 vss 26f
 * extracted: WBL down the column
 cwirewbl1_4 wbl4 vss 11f
 xcolumn5 wbl5 rbl5 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense5 rbl5 refbl iso sae q5 qb5 vdd vss sense_amp
 xwrite5 d5 q5 wb clkp wbl5 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_5 rbl5 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_5 rbl5 vss 26f
 * extracted: WBL down the column
 cwirewbl1_5 wbl5 vss 11f
 xcolumn6 wbl6 rbl6 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense6 rbl6 refbl iso sae q6 qb6 vdd vss sense_amp
 xwrite6 d6 q6 wb clkp wbl6 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_6 rbl6 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_6 rbl6 vss 26f
 * extracted: WBL down the column
 cwirewbl1_6 wbl6 vss 11f
 xcolumn7 wbl7 rbl7 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense7 rbl7 refbl iso sae q7 qb7 vdd vss sense_amp
 xwrite7 d7 q7 wb clkp wbl7 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_7 rbl7 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_7 rbl7 vss 26f
 * extracted: WBL down the column
 cwirewbl1_7 wbl7 vss 11f
 xcolumn8 wbl8 rbl8 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense8 rbl8 refbl iso sae q8 qb8 vdd vss sense_amp
 xwrite8 d8 q8 wb clkp wbl8 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_8 rbl8 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_8 rbl8 vss 26f
 * extracted: WBL down the column
 cwirewbl1_8 wbl8 vss 11f
 xcolumn9 wbl9 rbl9 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense9 rbl9 refbl iso sae q9 qb9 vdd vss sense_amp
 xwrite9 d9 q9 wb clkp wbl9 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_9 rbl9 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_9 rbl9 vss 26f
 * extracted: WBL down the column
 cwirewbl1_9 wbl9 vss 11f
 xcolumn10 wbl10 rbl10 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense10 rbl10 refbl iso sae q10 qb10 vdd vss sense_amp
 xwrite10 d10 q10 wb clkp wbl10 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_10 rbl10 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_10 rbl10 vss 26f
 * extracted: WBL down the column
 cwirewbl1_10 wbl10 vss 11f
 xcolumn11 wbl11 rbl11 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense11 rbl11 refbl iso sae q11 qb11 vdd vss sense_amp
 xwrite11 d11 q11 wb clkp wbl11 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_11 rbl11 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_11 rbl11 vss 26f
 * extracted: WBL down the column
 cwirewbl1_11 wbl11 vss 11f
 xcolumn12 wbl12 rbl12 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense12 rbl12 refbl iso sae q12 qb12 vdd vss sense_amp
 xwrite12 d12 q12 wb clkp wbl12 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_12 rbl12 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_12 rbl12 vss 26f
 * extracted: WBL down the column
 cwirewbl1_12 wbl12 vss 11f
 xcolumn13 wbl13 rbl13 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense13 rbl13 refbl iso sae q13 qb13 vdd vss sense_amp
 xwrite13 d13 q13 wb clkp wbl13 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_13 rbl13 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_13 rbl13 vss 26f
 * extracted: WBL down the column
 cwirewbl1_13 wbl13 vss 11f
 xcolumn14 wbl14 rbl14 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense14 rbl14 refbl iso sae q14 qb14 vdd vss sense_amp
 xwrite14 d14 q14 wb clkp wbl14 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_14 rbl14 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_14 rbl14 vss 26f
 * extracted: WBL down the column
 cwirewbl1_14 wbl14 vss 11f
 xcolumn15 wbl15 rbl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b iso vdd vss bitcolumn
 xsense15 rbl15 refbl iso sae q15 qb15 vdd vss sense_amp
 xwrite15 d15 q15 wb clkp wbl15 vdd vss write_driver
-* extracted: RBL down the column and across its 15 dummy slots, 51 fF of it to ISO
-cwirerbl0_15 rbl15 vss 94f
+* extracted: RBL down the column and across its 15 dummy slots
+cwirerbl0_15 rbl15 vss 26f
 * extracted: WBL down the column
 cwirewbl1_15 wbl15 vss 11f
 * replica column
 xreplica refbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwwl rwbl pre_b vdd vss refcolumn
-* extracted: REFBL down the replica column and across 16 sense-amplifier pitches, 51 fF to ISO
-cwirerefbl0 refbl vss 93f
+* extracted: REFBL down the replica column and across 16 sense-amplifier pitches
+cwirerefbl0 refbl vss 26f
 .ends phomap

@@ -38,8 +38,9 @@ xwnn2 wm w5 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58
 xdrwl re clkp saed drwl vdd vss rwl_driver
 xdwwl vdd clkn dwwl vdd vss wwl_driver
 xdpre dbl pre_b vdd precharge
-* Nine of sixteen replica cells read, so the dummy bitline reaches the trip point when REFBL
-* stands about 90 mV below a fresh 0 at ss and fs. The other seven hold the column's junctions.
+* Eight of sixteen replica cells read, so the dummy bitline reaches the trip point when REFBL
+* stands about 80 mV below a fresh 0 at ss and fs on the extracted core. The other eight hold
+* the column's junctions.
 xdon0 dbl drwl dwwl rwbl vss gc3t_ref
 xdon1 dbl drwl dwwl rwbl vss gc3t_ref
 xdon2 dbl drwl dwwl rwbl vss gc3t_ref
@@ -48,7 +49,6 @@ xdon4 dbl drwl dwwl rwbl vss gc3t_ref
 xdon5 dbl drwl dwwl rwbl vss gc3t_ref
 xdon6 dbl drwl dwwl rwbl vss gc3t_ref
 xdon7 dbl drwl dwwl rwbl vss gc3t_ref
-xdon8 dbl drwl dwwl rwbl vss gc3t_ref
 xdoff0 dbl vss dwwl rwbl vss gc3t_ref
 xdoff1 dbl vss dwwl rwbl vss gc3t_ref
 xdoff2 dbl vss dwwl rwbl vss gc3t_ref
@@ -56,10 +56,11 @@ xdoff3 dbl vss dwwl rwbl vss gc3t_ref
 xdoff4 dbl vss dwwl rwbl vss gc3t_ref
 xdoff5 dbl vss dwwl rwbl vss gc3t_ref
 xdoff6 dbl vss dwwl rwbl vss gc3t_ref
+xdoff7 dbl vss dwwl rwbl vss gc3t_ref
 * sixteen sense inputs, as on REFBL; the copies share one mismatch draw, harmless for a load
 xdload dbl vss vdd vss sa_load copies=16
-* REFBL's wire as extracted from the drawn core, 51 fF of it to the ISO line
-cdbl dbl vss 93f
+* REFBL's wire as extracted from the drawn core
+cdbl dbl vss 26f
 
 * detect the replica bitline's fall
 xt1p trip dbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

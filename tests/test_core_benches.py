@@ -1,14 +1,16 @@
 """Access and retention bench tests"""
 
 import math
+import pathlib
 
 import pytest
 
-from phomap import access, retention, stimulus
+from phomap import access, core_bench, retention, stimulus
 from phomap.core_bench import node
 from phomap.macro_bench import BenchError
 
 VDD = 1.8
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def ramp_waves(cycle, rwl_at, q_at, q_rises, extra=None):
@@ -119,33 +121,6 @@ def test_hold_time_needs_two_levels():
         retention.hold_time([1.2], [-1e-12], [5e-15])
 
 
-def leak_waves(before, after):
-    """Return a held-source current of before up to the step and after from it on."""
-    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
-    return {"time": times, "i(vhold)": [before if time < 4.0 else after for time in times]}
-
-
-def test_capacitance_from_the_charge_step():
-    # 10 mV onto 6 fF is 60 aC out of the source's positive terminal
-    quiet = leak_waves(0.0, 0.0)
-    assert retention.step_capacitance("step_charge = -6.0e-17\n", quiet) == pytest.approx(6e-15)
-    with pytest.raises(BenchError):
-        retention.step_capacitance("step_charge = 6.0e-17\n", quiet)
-    with pytest.raises(BenchError):
-        retention.step_capacitance("step_charge = abc\n", quiet)
-    with pytest.raises(BenchError):
-        retention.step_capacitance("mean_current = 1e-12\n", quiet)
-    with pytest.raises(KeyError):
-        retention.step_capacitance("step_charge = -6.0e-17\n", {"time": [0.0, 8.0]})
-
-
-def test_capacitance_takes_off_the_leakage():
-    # 20 nA of forward current over the 2.6 ns window is 52 aC, beside the step's 60 aC
-    leak = 2e-8 * 2.6e-9
-    text = f"step_charge = {-6.0e-17 + leak}\n"
-    assert retention.step_capacitance(text, leak_waves(1.9e-8, 2.1e-8)) == pytest.approx(6e-15, rel=1e-6)
-
-
 def test_margin_in_the_bit_s_favour():
     edge = stimulus.rising_edge(7)
     times = [edge, edge + 1.9, edge + 2.1, edge + 10]
@@ -219,3 +194,173 @@ def test_read_margin_needs_iso():
     waves[node("iso")] = [0.0] * len(waves["time"])
     with pytest.raises(BenchError):
         access.measure(waves)
+
+
+# Core deck
+
+def core_settings(folder, netlist_text, header_text="* models\n"):
+    netlist, header = folder / "netlist.spice", folder / "header.spice"
+    netlist.write_text(netlist_text)
+    header.write_text(header_text)
+    return {"header": header, "netlist": netlist, "cells": CASES / "macro_cells.spice", "vdd": VDD}
+
+
+def test_core_deck_refuses_a_netlist_without_the_drawn_core(tmp_path):
+    settings = core_settings(tmp_path, ".subckt sense_amp inp inn iso sae q qb vdd vss\n.ends\n")
+    with pytest.raises(BenchError, match="phomap_core"):
+        core_bench.deck_text("title", access.sequence(), settings, access.SAVES)
+
+
+def test_core_deck_takes_the_core_from_the_netlist(tmp_path):
+    settings = core_settings(tmp_path, ".subckt phomap_core a b\n.ends\n.SUBCKT timing a b\n.ends\n")
+    text = core_bench.deck_text("title", access.sequence(), settings, access.SAVES)
+    included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    names = {pathlib.Path(path).name for path in included}
+    assert {"rwl_driver.spice", "wwl_driver.spice", "write_driver.spice", "gc3t_ref.spice"} <= names
+    assert not names & {"timing.spice", "phomap_core.spice", "bitcolumn.spice", "refcolumn.spice"}
+    assert "cwirerbl" not in text and "cwirerefbl" not in text
+
+
+def test_core_deck_skips_blocks_that_the_header_includes_from_the_project(tmp_path):
+    header = f'.include "{core_bench.kit.ROOT / "spice" / "gc3t_ref.spice"}"\n'
+    settings = core_settings(tmp_path, ".subckt phomap_core a b\n.ends\n", header)
+    text = core_bench.deck_text("title", access.sequence(), settings, access.SAVES)
+    assert not any(line.endswith("/gc3t_ref.spice") for line in text.splitlines() if line.startswith(".include"))
+
+
+# Leakage ladder
+
+CASE_LADDERS = {1: [1.19, 1.1, 1.0], 0: [-0.35, 0.0, 1.0]}
+
+
+def ladder_table(ladders, value):
+    """Return a ladder table holding value(quantity, state, bit, index) for every level."""
+    lines = []
+    for state in ("high", "low"):
+        for quantity in ("current", "capacitance"):
+            for bit, levels in ladders.items():
+                lines += [f"{quantity}_{state}_{bit}_{index} = {value(quantity, state, bit, index):.6e}"
+                          for index in range(len(levels))]
+    return "\n".join(lines) + "\n"
+
+
+def constant_ladder(current, capacitance):
+    return lambda quantity, state, bit, index: current[bit] if quantity == "current" else capacitance
+
+
+def test_ladder_levels_run_from_the_written_level_to_the_trip_level():
+    for start, trip in ((1.19, 1.0), (-0.35, 1.0)):
+        levels = retention.ladder_levels(start, trip)
+        steps = [abs(later - earlier) for earlier, later in zip(levels, levels[1:])]
+        assert len(levels) == retention.LADDER_LEVELS
+        assert levels[0] == pytest.approx(start) and levels[-1] == pytest.approx(trip)
+        assert all(step > 0 for step in steps)
+        assert steps[0] < steps[-1] / 10
+
+
+def test_ladder_deck_holds_the_hold_s_levels_at_both_rail_states():
+    settings = {"vdd": VDD, "corner": "tt", "header": "header.spice", "netlist": "cells.spice"}
+    deck = retention.ladder_deck(settings, CASE_LADDERS).splitlines()
+    assert deck[0].startswith("phomap retention bench")
+    options = [line for line in deck if line.startswith(".option")]
+    assert options == [f".option num_threads=1 gmin={retention.GMIN:g}"] and retention.GMIN <= 1e-15
+    assert "xcell1_2 vss vdd vss vss vss gc3t" in deck
+    assert "xcell0_0 vdd vdd vss vss vss gc3t" in deck
+    assert "vhold0_0 xcell0_0.sn vss dc -0.350000 ac 1" in deck
+    assert deck.index("alter vsupply dc = 1.850000") < deck.index("alter vsupply dc = 1.750000")
+    assert "alter vground dc = -0.050000" in deck and "alter vground dc = 0.050000" in deck
+    assert len([line for line in deck if line.startswith("let ")]) == 4 * 6
+    prints = [line for line in deck if line.startswith("print ")]
+    assert prints and all(line.endswith(f">> {retention.LADDER_TABLE}") for line in prints)
+
+
+def test_hold_time_of_a_constant_ladder():
+    # 5 fF falling 0.19 V at 2 pA takes 475 us, and 4 fF rising 1.35 V at 1 pA takes 5.4 ms
+    ladders = {1: retention.ladder_levels(1.19, 1.0), 0: retention.ladder_levels(-0.35, 1.0)}
+    table = ladder_table(ladders, lambda quantity, state, bit, index:
+                         ({1: -2e-12, 0: 1e-12}[bit] if quantity == "current" else {1: 5e-15, 0: 4e-15}[bit]))
+    found = retention.ladder_from_table(table, ladders)
+    assert retention.hold_time(*found[1]) == pytest.approx(475e-6, rel=1e-6)
+    assert retention.hold_time(*found[0]) == pytest.approx(5.4e-3, rel=1e-6)
+
+
+def test_current_away_from_the_trip_level_never_fails():
+    ladders = {1: retention.ladder_levels(1.19, 1.0), 0: retention.ladder_levels(-0.35, 1.0)}
+    table = ladder_table(ladders, constant_ladder({1: 2e-12, 0: -1e-12}, 5e-15))
+    found = retention.ladder_from_table(table, ladders)
+    assert math.isinf(retention.hold_time(*found[1]))
+    assert math.isinf(retention.hold_time(*found[0]))
+
+
+def test_rail_states_are_averaged_in_either_order():
+    # -1 pA and -3 pA average to -2 pA, so 5 fF falls 0.19 V in 475 us
+    ladders = {1: retention.ladder_levels(1.19, 1.0)}
+    for high, low in ((-1e-12, -3e-12), (-3e-12, -1e-12)):
+        table = ladder_table(ladders, lambda quantity, state, bit, index:
+                             (high if state == "high" else low) if quantity == "current" else
+                             (4e-15 if state == "high" else 6e-15))
+        levels, currents, capacitances = retention.ladder_from_table(table, ladders)[1]
+        assert currents == pytest.approx([-2e-12] * len(levels))
+        assert capacitances == pytest.approx([5e-15] * len(levels))
+        assert retention.hold_time(levels, currents, capacitances) == pytest.approx(475e-6, rel=1e-6)
+
+
+def test_worst_hold_in_either_order():
+    assert retention.worst_hold({1: 500.0, 0: 800.0}) == 500.0
+    assert retention.worst_hold({1: 800.0, 0: 500.0}) == 500.0
+    assert retention.worst_hold({1: math.inf, 0: 800.0}) == 800.0
+    assert retention.worst_hold({1: 800.0, 0: math.inf}) == 800.0
+    assert retention.worst_hold({1: math.inf, 0: math.inf}) is None
+
+
+def test_equilibrium_where_the_current_turns_back():
+    assert retention.equilibrium([0.0, 0.2, 0.4], [2e-12, 1e-12, -1e-12]) == pytest.approx(0.3)
+    assert retention.equilibrium([1.2, 1.1, 1.0], [-1e-12, 1e-12, 1e-12]) == pytest.approx(1.15)
+    assert retention.equilibrium([1.2, 1.1, 1.0], [1e-12, 1e-12, 1e-12]) == 1.2
+    assert retention.equilibrium([1.2, 1.1, 1.0], [-1e-12] * 3) is None
+
+
+def test_ladder_from_an_ngspice_table():
+    text = (CASES / "retention_ladder_good.txt").read_text()
+    found = retention.ladder_from_table(text, CASE_LADDERS)
+    levels, currents, capacitances = found[1]
+    assert levels == CASE_LADDERS[1]
+    assert currents[0] == pytest.approx(-7.95045e-13)
+    assert capacitances[2] == pytest.approx(8.210827e-15)
+
+    # the stored 1 falls, the stored 0 rises from its written level and settles short of the trip level
+    assert all(current < 0 for current in currents)
+    assert retention.hold_time(*found[1]) == pytest.approx(8.27e-15 * 0.19 / 7.85e-13, rel=0.02)
+    assert found[0][1][0] == pytest.approx((2.193262e-08 + 2.146307e-08) / 2)
+    assert 0.0 < retention.equilibrium(*found[0][:2]) < 1.0
+    assert math.isinf(retention.hold_time(*found[0]))
+
+
+@pytest.mark.parametrize("case", ["retention_ladder_truncated.txt", "retention_ladder_garbled.txt"])
+def test_broken_ngspice_table_fails(case):
+    with pytest.raises(BenchError):
+        retention.ladder_from_table((CASES / case).read_text(), CASE_LADDERS)
+
+
+def test_empty_table_or_values_that_are_not_figures_fail():
+    good = (CASES / "retention_ladder_good.txt").read_text()
+    with pytest.raises(BenchError):
+        retention.ladder_from_table("", CASE_LADDERS)
+    for bad in ("nan", "inf", "-8.318075e-15", "0.0"):
+        text = good.replace("capacitance_low_1_0 = 8.318075e-15", f"capacitance_low_1_0 = {bad}")
+        assert text != good
+        with pytest.raises(BenchError):
+            retention.ladder_from_table(text, CASE_LADDERS)
+    text = good.replace("current_high_0_1 = 7.750162e-13", "current_high_0_1 = nan")
+    with pytest.raises(BenchError):
+        retention.ladder_from_table(text, CASE_LADDERS)
+
+
+def test_storage_nodes_must_be_in_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt phomap_core wbl vss\nX1 XCOLUMN_XCELL15_SN wwl15 wbl vss nfet\n"
+                       "X2 xcolumn_xcell14_sn wwl14 wbl vss nfet\n.ends phomap_core\n")
+    retention.check_storage_nodes(netlist)
+    netlist.write_text(".subckt phomap_core wbl vss\nX1 xcolumn_xcell15_sn wwl15 wbl vss nfet\n.ends phomap_core\n")
+    with pytest.raises(BenchError):
+        retention.check_storage_nodes(netlist)
