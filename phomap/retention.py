@@ -6,8 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from phomap import core_bench, macro_bench, stimulus
-from phomap.core_bench import ROW, node, printed, read_bit, require
-from phomap.macro_bench import BenchError, first_crossing, progress, value_at
+from phomap.core_bench import ROW, input_difference, node, printed, read_bit, require
+from phomap.macro_bench import BenchError, progress, value_at
 from phomap.stimulus import Cycle
 
 HOLD_CYCLES = 100
@@ -53,23 +53,15 @@ def direct_sequence(bit):
 
 
 def written_sequence():
-    """Write a 1 into the last row and a 0 into the row before, each closing in the collapsed half."""
-    return [Cycle(), Cycle(write=ROW, data=1), Cycle(write=ROW - 1, data=0), Cycle()]
+    """Write a 1 into the last row and a 0 into the row before, each closing in the collapsed half.
+
+    Each level is taken after the next write has swung WBL to the opposite level, because that
+    swing couples SN down by 7 to 9 mV through the drawn wiring, and the hold starts from there.
+    """
+    return [Cycle(), Cycle(write=ROW, data=1), Cycle(write=ROW - 1, data=0), Cycle(write=ROW - 2, data=1), Cycle()]
 
 
 # Measurements
-
-def hold_differential(waves, cycle, bit):
-    """Return the sense input difference in mV, in the bit's favour, as ISO isolates the inputs."""
-    start = stimulus.rising_edge(cycle)
-    times = waves["time"]
-    middle = [(supply + ground) / 2 for supply, ground in zip(waves["v(vdd)"], waves["v(vss)"])]
-    iso = [value - level for value, level in zip(waves[node("iso")], middle)]
-    moment = first_crossing(times, iso, 0.0, start, start + stimulus.PERIOD_NS / 2)
-    require(moment is not None, f"ISO does not rise in cycle {cycle}")
-    difference = value_at(waves, node("refbl"), moment) - value_at(waves, node("rbl"), moment)
-    return 1000 * (difference if bit else -difference)
-
 
 def level(waves, name, time):
     """Return a storage node's level against VSS."""
@@ -329,7 +321,7 @@ def check_storage_nodes(netlist):
 
 def written_levels(folder):
     written = macro_bench.read_waves(folder / "written" / core_bench.WAVES, WRITE_SAVES)
-    return level(written, SN, write_close(1) + 5.0), level(written, NEIGHBOUR_SN, write_close(2) + 5.0)
+    return level(written, SN, write_close(2) + 5.0), level(written, NEIGHBOUR_SN, write_close(3) + 5.0)
 
 
 def main():
@@ -405,10 +397,10 @@ def evaluate(folder):
         got = read_bit(waves, last)
         if got != bit:
             raise BenchError(f"stored {bit} read as {got} after {HOLD_CYCLES / 10:g} us")
-        margins.append(hold_differential(waves, last, bit))
-        start = level(waves, SN, stimulus.rising_edge(2) + 5.0)
+        margins.append(input_difference(waves, last, bit))
+        start = level(waves, SN, write_close(2) + 5.0)
         end = level(waves, SN, stimulus.rising_edge(last) - 5.0)
-        duration = (stimulus.rising_edge(last) - stimulus.rising_edge(2) - 10.0) * 1e-9
+        duration = (stimulus.rising_edge(last) - write_close(2) - 10.0) * 1e-9
         predicted = drift(*ladders[bit], duration)
         figures[f"droop{bit}_mv"] = 1000 * (end - start)
         figures[f"predicted{bit}_mv"] = 1000 * predicted

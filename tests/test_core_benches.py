@@ -126,8 +126,8 @@ def test_margin_in_the_bit_s_favour():
     times = [edge, edge + 1.9, edge + 2.1, edge + 10]
     waves = {"time": times, "v(vdd)": [VDD] * 4, "v(vss)": [0.0] * 4,
              node("iso"): [0, 0, VDD, VDD], node("refbl"): [1.7] * 4, node("rbl"): [1.6] * 4}
-    assert retention.hold_differential(waves, 7, 1) == pytest.approx(100.0)
-    assert retention.hold_differential(waves, 7, 0) == pytest.approx(-100.0)
+    assert core_bench.input_difference(waves, 7, 1) == pytest.approx(100.0)
+    assert core_bench.input_difference(waves, 7, 0) == pytest.approx(-100.0)
 
 
 def test_worst_margin_in_either_order():
