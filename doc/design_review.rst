@@ -120,7 +120,10 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        while the analog configuration checked access alone.
      - The retention and access benches must load the extracted core once it is drawn and
        refuse the schematic; until then both rows are measured on the schematic and say so.
-     - Not built yet (``phomap_core_configuration`` in ``signoff/pending``).
+     - ``signoff/phomap_core.toml`` (DRC, LVS, extraction and access on the drawn core); in
+       ``signoff/phomap.toml`` phomap_core has its layout, and the core fixture takes it from
+       the extraction and stops when the netlist holds no phomap_core (test
+       ``test_core_deck_refuses_a_netlist_without_the_drawn_core``).
    * - R16
      - high
      - A refresh in the cycle after a user read replaces Q before a stalled user takes it.
@@ -165,7 +168,9 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - bitcolumn, refcolumn and phomap_core hold devices only; the estimates stand in
        ``phomap/wires.py`` and are placed at the macro level and in the core benches' fixture,
        which drops the core's own wires once the extraction supplies them.
-     - LVS of phomap_core; ``access`` and ``typ`` at tt before and after the move.
+     - LVS of phomap_core. ``access`` and ``typ`` at tt on the schematic, before (commit
+       563f642) and after the move, with trapezoidal integration in both: the same figures to
+       every printed digit (3.1864 and 3.2726 ns; 0 of 768 bits wrong, 99.983 uW).
    * - R22
      - high
      - CI took 68 min of wall time before Gear, extraction, the faults and the second

@@ -18,7 +18,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: doc/plot_read.py RUN_FOLDER LABEL (an access run folder holding core/waves.txt)")
+        sys.exit("usage: doc/plot_read.py RUN_FOLDER LABEL (an access run folder holding core/waves.txt; the label names the corner and whether the core is extracted)")
     folder, label = pathlib.Path(sys.argv[1]), sys.argv[2]
     waves = read_waves(folder / "core" / WAVES, access.SAVES)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
@@ -39,7 +39,7 @@ def main():
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V", fontsize=8)
     axes[1].legend(fontsize=7, loc="lower right")
-    figure.suptitle(f"Read of the core, {label}, schematic", fontsize=9)
+    figure.suptitle(f"Read of the core, {label}", fontsize=9)
     figure.tight_layout()
     path = HERE / "read.png"
     figure.savefig(path, dpi=110)

@@ -28,33 +28,15 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-All figures below come from `signoff run signoff/phomap.toml` on the schematic netlists, with junction areas and estimated wire loads. No layout is drawn yet, so no figure comes from an extracted core, and the rows that the specification binds on the extracted core are measured on the schematic core. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit CI_COMMIT, which runs `signoff run` on both configurations. The core rows (access, read rows, retention, margin) simulate the extracted core (Magic, capacitance only) with its timing, wordline and write drivers as schematics around it. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the core's extraction. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
-| Row | Limit | Worst value | Corner | From |
-|---|---|---|---|---|
-| typ_errors | 0 bits | 0 bits | tt | schematic, whole macro |
-| typ_bits | at least 512 | 768 | tt | schematic, whole macro |
-| power | at most 200 uW | 100.0 uW | tt | schematic, whole macro |
-| patterns_errors | 0 bits | 496 bits, pending | ss (sf 120, others 0) | schematic, whole macro |
-| patterns_bits | at least 512 | 2304 | every corner | schematic, whole macro |
-| patterns_cycles | at most 200 | 178 | every corner | schematic, whole macro |
-| access | at most 8 ns | 6.59 ns | fs, 0 C | schematic core (binding on the extracted core) |
-| access_stretch | at most 5 ns | 6.59 ns, missed at ss and fs | fs, 0 C | schematic core |
-| retention | at least 10 us | 1,194 us; not measured at ss, pending | sf | schematic core (binding on the extracted core) |
-| retention_stretch | at least 50 us | 1,194 us; not measured at ss | sf | schematic core |
-| margin | at least 60 mV | 165.8 mV | ss | schematic core (binding on the extracted core) |
-| offset | at most 12 mV, sigma | 10.0 mV | tt, 30 samples | schematic leaf blocks |
-| model_access, model_retention | at most 20% | not built, pending | | model |
-| sequencer_failures, sequencer_reset | 0 | not built, pending | | logic |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built, pending | | logic |
-
-The run is `.ci/run` on a clean clone of commit ed22303, whose `signoff run` ended SIGNOFF FAIL for two reasons that are now mended or listed. Its retention bench stopped on a `.meas` window that held no time point, so the retention, retention_stretch and margin figures above come from that run's own simulations, read again by the retention bench's measurement code of the next commit (which takes the leakage baseline from the saved current instead). The failing pattern reads at ss and sf are explained in `doc/failures.md` and stand in `signoff/pending`.
+CI_TABLE
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints.
 
 ![Read of a stored 1 and a stored 0](doc/read.png)
 
-The plot shows the access bench's reads at tt, 1.8 V, 0 C in the run above (schematic core), drawn by `doc/plot_read.py` from that run's folder. ISO isolates the sense inputs about 3 ns after the rising edge, and Q settles 0.3 ns later. After ISO the bitlines lose the sense inputs' load and fall faster until RWL ends, which no longer matters to the latched data.
+The plot shows the access bench's reads at tt, 1.8 V, 0 C on the extracted core, drawn by `doc/plot_read.py` from the bench's run folder. ISO isolates the sense inputs about 3 ns after the rising edge, and Q settles about 1 ns later. The ISO edge then lifts both isolated bitlines through their coupling to it, which no longer matters to the latched data.
 
 ## Using the macro
 
@@ -73,9 +55,25 @@ A read in cycle n sees every write of earlier cycles. A refresh is a read of row
 
 ## Design
 
-The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables` in the run named under Results). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.2 times longer, so it sinks about 0.45 of a fresh 1's current. The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
+The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.6 times longer (0.6/4.8 um), so it sinks about 0.39 of a fresh 1's current in a cell pair on its own. That balances the margins of a fresh 1 and a fresh 0 on the extracted core, where the data column develops more slowly against REFBL than in the schematic (`doc/failures.md`). The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
 
-Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_load`, one instance with `copies=15`) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline with six replica cells on REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired.
+Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_load`, one instance with `copies=15`) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline in the timing block with eight reading replica cells on a copy of REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature, and it fires when REFBL stands about 80 mV below a fresh 0 at ss and fs. The trip of the dummy bitline sets a latch (an AOI21 whose output holds ISO) that only the end of the read phase clears, so the strobe fires exactly once per read phase, whatever the dummy bitline does after its wordline ends. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired.
+
+### Layout
+
+`layout/phomap_core.py` draws the core with gdstk: the data column and the replica column side by side, mirrored about the sense amplifier, with a dummy row at both ends of each column, the sense amplifier's input pair in common centroid (ABBA) and its isolation pair mirrored, the 15 sense-input loads on REFBL over 16 sense-amplifier pitches, and the RBL dummy of 15 mirrored on the other side, drawn as 15 slots whose gate, drain and source nodes are joined in metal so that LVS merges them into the schematic's `copies=15`. The script reads every device's size and terminal nets from the leaf SPICE files, so a resized device needs no layout edit. Only the bitline line runs over the load slots, which keeps each bitline's extracted wire at about 26 fF, matched to 1% between RBL and REFBL.
+
+![Core layout](doc/layout.png)
+
+| Item | Size | Area |
+|---|---|---|
+| Data cell (gc3t) | 3.26 x 2.84 um | 9.3 um2 |
+| Replica cell (gc3t_ref) | 6.21 x 2.84 um | 17.6 um2 |
+| Sense amplifier with both precharges | 9.30 x 40.71 um | 379 um2 |
+| Sense-input load slot (sa_load) | 9.30 x 14.71 um | 137 um2 |
+| Core (phomap_core) | 288.30 x 94.70 um | 27,301 um2 |
+
+In the macro a bit carries its own cell (9.3 um2), a sixteenth of its column's sense amplifier (23.7 um2) and of its dummy rows (1.2 um2), a sixteenth of its column's dummy of 15 sense inputs (128.3 um2), and a 256th of the replica column and the 15 REFBL loads (9.3 um2): about 172 um2 a bit, against 15 um2 for the kit's smallest latch. The cell alone is smaller than the latch, but in this drawing the dummies that keep RBL's load equal to REFBL's cost more than ten latches a bit, because each load slot is drawn on the sense amplifier's wide pitch with a metal2 trunk for every net. A denser load slot is the first thing to draw again.
 
 ## Commands
 
@@ -84,12 +82,13 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with pytest, and
 | Command | What it does |
 |---|---|
 | `make typ` | Writes and reads the whole macro at typical with ngspice, and prints errors, bits checked and power |
-| `make check` | Installs the Python test packages, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make check` | Installs the Python test packages, runs the tests, draws the core, runs `signoff run` on both configurations in `signoff/` side by side (logs in `build/check/`) and prints `signoff/pending` |
+| `make core` | Draws the core into `build/layout/phomap_core.gds`, renders `doc/layout.png` with KLayout's Python (`$PYTHON_EXE`), and runs `signoff run signoff/phomap_core.toml`: DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the access row on the extraction |
 | `make tables` | Sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the five corners into gm/ID and inverter delay tables under `build/tables`, and prints each corner's thresholds and the stored-1 overdrive |
 | `make retention T=70` | Runs the retention bench at every corner at T and prints the hold time and margin |
 | `make levels` | Rewrites the level netlists (`spice/bitcolumn.spice`, `refcolumn.spice`, `phomap_core.spice`, `phomap.spice`) from `spice/levels.py` |
 
-`make core`, `make model` and `make datasheet` are not built yet and say so.
+`make model` and `make datasheet` are not built yet and say so.
 
 ## Benches
 
@@ -112,9 +111,10 @@ That run took 66 minutes of wall time and 415 minutes of CPU on 8 cores, over th
 
 | Path | Contents |
 |---|---|
-| `spice/` | One leaf block a file, and the levels written by `spice/levels.py` |
-| `phomap/` | Tables, stimulus, benches and their measurements (product code) |
+| `spice/` | One leaf block a file, and the levels written by `spice/levels.py` (devices only; the wire loads are placed by the level above) |
+| `layout/` | The core's layout script |
+| `phomap/` | Tables, stimulus, wire loads, benches and their measurements (product code) |
 | `benches/` | Plain ngspice decks |
-| `signoff/` | The configuration, the locked limits (copies of the lock, never edited) and the pending list |
-| `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | The design review table and the design failures met |
+| `signoff/` | The two configurations, the locked limits (copies of the lock, never edited) and the pending list |
+| `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | The design review table, the design failures met, the integration check (`simulation.md`) and the crossed corners (`crossed_corners.md`) |

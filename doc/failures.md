@@ -57,3 +57,23 @@ The leakage baseline of the charge step was first taken with `.meas ... avg` ove
 ## A smaller sense input pair broke the latch's offset share
 
 The input pair of the sense amplifier, and so each of the 15 dummy front ends on every RBL, was to shrink to the size that the latch's 5 mV share of the offset budget allows. The offset bench at tt (30 samples, schematic) printed a latch sigma of 4.78 mV with the 8/0.5 um pair, 6.64 mV at 4/0.5 um (with the latch nfets doubled in width), 5.99 mV at 6/0.35 um, and 5.68 mV at 8/0.25 um, and 5.72 mV and 6.04 mV at 8/0.25 um with longer latch nfets or longer gate-boost devices. If the pair's part scales as one over the square root of its area, the 4 um2 and 2 um2 runs put about 3.6 mV of the latch's share in devices other than the input pair, and that part did not move with the latch nfets or the boost devices, so a smaller pair takes the latch over its 5 mV. Which device carries it was not found. The pair stays at 8/0.5 um, the size at which the latch meets its share, and the bit area with its dummies is stated in the README.
+
+## The extracted core strobed with REFBL 60 mV down
+
+The first drawing of the core carried 37.5 fF of wire on each bitline, against the 22 fF that the schematic estimates and the timing block's dummy bitline (20 fF) assumed. On the extracted core at ss and fs the strobe then fired with REFBL about 60 mV below VDD, and the access bench stopped because REFBL never fell the 90 mV over which it times the fall rate. The drawing was changed so that only the bitline line runs over the load slots, which brought each bitline to 26 fF (matched to 1%). The wire loads of the macro and of the dummy bitline now come from that extraction (`phomap/wires.py`, `cdbl` in the timing block), and the fall rates, which judge no row, are left out when a bitline stops short instead of stopping the bench.
+
+## A fresh 1 read with 52 mV on the extracted core
+
+With the wires matched, the extracted core at fs, 0 C still read a fresh 1 with 52 mV against REFBL and a fresh 0 with 72 mV (`access`, commit 05ad0e3 less the two changes below), while the schematic core had read both near 90 mV. Against REFBL the data column develops about 0.8 times as fast on the extraction as on the schematic. The cause was not isolated. The replica storage gate went from 4.1 to 4.8 um, which slows REFBL and, through the same replica cells on the dummy bitline, the strobe, and the dummy bitline went from nine reading cells to eight. The extracted core then read both bits with 78 mV at fs and 81 mV at ss, in 6.65 ns and 6.49 ns.
+
+## The pattern bench lost two finished runs to a missing key
+
+The pattern bench summed the two runs' figures into a dictionary that listed its keys in advance, and the new strobe count was not among them, so the bench stopped with a KeyError after both 85-minute runs at ss and sf had finished. The sums now take whatever keys the runs print, a test covers the sum, and the saved waveforms of those runs were read again with the fixed code (0 errors and 0 strobe faults at both corners).
+
+## The retention ladder started 7 to 9 mV above the held level
+
+The written level was taken 5 ns after the write closed, but the next write, which swings WBL to the level opposite to the stored bit, couples the stored 1 down by 7 to 9 mV through the drawn wiring, and the hold starts from there. The ladder then started too high, the stored 1's cross-check read -93% at ss, and the hold times came out 4 to 6% long. The written run now writes a third row, and each level is taken after the following write.
+
+## Runs from separate trees exhausted the memory
+
+The lock files that keep whole-macro runs within the machine's memory are per tree. Runs started from several copies of the project at once (a sign-off fault check, two pattern runs and retention runs) held more than the 23 GB of the machine, and the kernel killed three whole-macro runs. Start runs from one tree at a time, or count their memory across trees.
