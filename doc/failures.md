@@ -64,7 +64,7 @@ The first drawing of the core carried 37.5 fF of wire on each bitline, against t
 
 ## A fresh 1 read with 52 mV on the extracted core
 
-With the wires matched, the extracted core at fs, 0 C still read a fresh 1 with 52 mV against REFBL and a fresh 0 with 72 mV (`access`, commit 05ad0e3 less the two changes below), while the schematic core had read both near 90 mV. Against REFBL the data column develops about 0.8 times as fast on the extraction as on the schematic. The cause was not isolated. The replica storage gate went from 4.1 to 4.8 um, which slows REFBL and, through the same replica cells on the dummy bitline, the strobe, and the dummy bitline went from nine reading cells to eight. The extracted core then read both bits with 78 mV at fs and 81 mV at ss, in 6.65 ns and 6.49 ns.
+With the wires matched, the extracted core at fs, 0 C still read a fresh 1 with 52 mV against REFBL and a fresh 0 with 72 mV (`access` at fs on the revised drawing with the 26 fF wire loads, a 4.1 um replica storage gate and nine reading cells on the dummy bitline), while the schematic core had read both near 90 mV. Against REFBL the data column develops about 0.8 times as fast on the extraction as on the schematic. The cause was not isolated. The replica storage gate went from 4.1 to 4.8 um, which slows REFBL and, through the same replica cells on the dummy bitline, the strobe, and the dummy bitline went from nine reading cells to eight. The extracted core then read both bits with 78 mV at fs and 81 mV at ss, in 6.65 ns and 6.49 ns.
 
 ## The pattern bench lost two finished runs to a missing key
 
