@@ -226,13 +226,18 @@ def test_unknown_cell_or_pin_raises():
         macro_bench.cell_instance("x1", "cell", ["A", "KAPWR", "X"], "a", "x")
 
 
-def test_dry_run_writes_decks_and_prints_no_figure(tmp_path, monkeypatch, capsys):
+def bench_environment(tmp_path, monkeypatch):
+    """Set the environment that signoff gives a command bench, with empty model files."""
     for name in ("header", "netlist"):
         (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     monkeypatch.setattr(kit, "standard_cells", lambda: CASES / "macro_cells.spice")
+
+
+def test_dry_run_writes_decks_and_prints_no_figure(tmp_path, monkeypatch, capsys):
+    bench_environment(tmp_path, monkeypatch)
     assert macro_bench.main(["patterns", "--dry-run"]) == 0
     assert (tmp_path / "run" / "march" / "march.spice").is_file()
     assert (tmp_path / "run" / "checker" / "checker.spice").is_file()
@@ -285,12 +290,7 @@ def test_strobe_count_needs_sae():
 
 
 def test_pattern_figures_add_both_runs(tmp_path, monkeypatch, capsys):
-    for name in ("header", "netlist"):
-        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
-    monkeypatch.setattr(kit, "standard_cells", lambda: CASES / "macro_cells.spice")
+    bench_environment(tmp_path, monkeypatch)
     monkeypatch.setattr(macro_bench, "start_run", lambda deck, kind: deck.parent.name)
     monkeypatch.setattr(macro_bench, "finish_all", lambda runs: {"march": 10.0, "checker": 20.0})
     own = {"march": {"errors": 1, "bits_checked": 100, "cycles": 97, "strobe_faults": 2},
