@@ -182,8 +182,9 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - medium
      - The strobe fired with 130 to 140 mV between a fresh bit and REFBL at fs, 0 C, so access
        was 6.59 ns on the schematic.
-     - Nine of the dummy bitline's sixteen replica cells read in place of six, so the strobe
-       fires at about 90 mV at ss and fs.
+     - Eight of the dummy bitline's sixteen replica cells read in place of six, with the
+       dummy bitline's wire equal to REFBL's extracted wire and the replica storage gate at
+       4.8 um, so the strobe fires with 78 to 81 mV at ss and fs on the extracted core.
      - ``access`` and ``read_margin`` at every corner and both temperatures; ``margin``.
    * - R24
      - high

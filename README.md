@@ -28,9 +28,31 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit CI_COMMIT, which runs `signoff run` on both configurations. The core rows (access, read rows, retention, margin) simulate the extracted core (Magic, capacitance only) with its timing, wordline and write drivers as schematics around it. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the core's extraction. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit 173f925, which ran `signoff run` on both configurations side by side in 5,149 s (86 min) of wall time. The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the core's extraction. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
-CI_TABLE
+| Row | Limit | Worst value | Corner | From |
+|---|---|---|---|---|
+| typ_errors | 0 bits | TYP_ERRORS | tt | schematic macro, separate run (below) |
+| typ_bits | at least 512 | TYP_BITS | tt | schematic macro, separate run |
+| power | at most 200 uW | TYP_POWER | tt | schematic macro, separate run |
+| patterns_errors | 0 bits | 0 bits | every corner | schematic macro |
+| patterns_bits | at least 512 | 2,304 | every corner | schematic macro |
+| patterns_cycles | at most 200 | 178 | every corner | schematic macro |
+| patterns_strobe (own row) | 0 read phases | 0 | every corner | schematic macro |
+| access | at most 8 ns | 6.65 ns | fs, 0 C | extracted core |
+| access_stretch | at most 5 ns | 6.65 ns, missed at ss and fs | fs, 0 C | extracted core |
+| read_errors (own row) | 0 reads | 0 | every corner, 0 C and 70 C | extracted core |
+| read_margin (own row) | at least 60 mV | 77.4 mV | fs, 70 C | extracted core |
+| retention | at least 10 us | 1,081 us | sf | extracted core |
+| retention_stretch | at least 50 us | 1,081 us | sf | extracted core |
+| margin | at least 60 mV | 85.8 mV | fs | extracted core |
+| offset | at most 12 mV, sigma | 10.76 mV (latch 4.78 mV, cell with replica 8.54 mV) | tt, 30 samples | schematic leaf blocks |
+| access, `signoff/phomap_core.toml` | at most 8 ns | 6.65 ns, SIGNOFF PASS with DRC, LVS and extraction | fs, 0 C | extracted core |
+| model_access, model_retention | at most 20% | not built, pending | | model |
+| sequencer_failures, sequencer_reset | 0 | not built, pending | | logic |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built, pending | | logic |
+
+In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS and `signoff run signoff/phomap.toml` ended SIGNOFF FAIL for one reason: the typ bench reached its 60-minute time-out, because it waited about 40 minutes for a whole-macro slot behind the first pattern runs. Its time-out is now 110 minutes, and the typ figures above come from `signoff sim signoff/phomap.toml typ --corner tt` on the same clone after the CI run (TYP_CPU s of CPU). Every other failed row of that run is on the pending list, and the three planted faults were caught (`faults` passed in both configurations). The offset's split shows the latch inside its 5 mV share and the cell with its replica 0.54 mV over its 8 mV share, with the total inside the specification. The crossed corners are in `doc/crossed_corners.md`, and the integration check of every bench in `doc/simulation.md`.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints.
 
@@ -92,20 +114,20 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with pytest, and
 
 ## Benches
 
-Each bench feeds every macro input through a kit standard-cell buffer on the shared rails, from a source with 200 ps edges, switching exactly 1.5 ns after its clock edge, and loads every output with a kit inverter input. Every ngspice run uses one thread.
+Each bench feeds every macro input through a kit standard-cell buffer on the shared rails, from a source with 200 ps edges, switching exactly 1.5 ns after its clock edge, and loads every output with a kit inverter input. Every ngspice run uses one thread, and every transient deck integrates with Gear's method (`doc/simulation.md` compares each bench with a reference run).
 
-| Bench | Holds | CPU at one corner (run above) | Runs in CI |
+| Bench | Holds | CPU at one corner (CI run above) | Runs in CI |
 |---|---|---|---|
-| typ | whole macro at tt, 65 cycles | 1,025 s | 1 |
-| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side | 3,012 s at tt, both runs | 5 |
-| access | phomap_core with its wordline drivers, timing and a write driver; writes and reads a 1 and a 0 | 30 to 37 s | 10 (five corners, 0 C and 70 C) |
-| retention | the same core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and two held-SN ladders of three levels | about 1,600 s at tt | 5 |
-| offset | sense_amp and its loads, and a data cell against a replica, with mismatch | 15.5 s a sample (`signoff sim ... offset --corner tt`, 464 s of CPU for 30) | 30 |
-| sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | a few seconds | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
+| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 3,456 to 4,121 s, both runs | 5 |
+| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states | 1,962 to 2,199 s | 5 |
+| typ | whole macro at tt, 65 cycles | TYP_CPU s (separate run) | 1 |
+| offset | sense_amp and its loads, and a data cell against a replica, with mismatch | about 16 s a sample (not printed by the bench) | 30 |
+| access | the extracted core with its wordline drivers, timing and a write driver; writes and reads a 1 and a 0 | 52 to 57 s | 10 in each configuration, and 10 for each of the two circuit faults |
+| sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | 18.5 s | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
 
-The retention bench prints the direct runs' droop beside the ladder's prediction. At tt the stored 1 drooped 0.31 mV in 10 us against 0.54 mV predicted (`signoff sim signoff/phomap.toml retention --corner tt`, 1,511 s of CPU), too little to compare as a percentage. The stored 0 starts 0.36 V below VSS after the write nfet's feedthrough and climbs 263 mV in the first microseconds, which a ladder of three levels follows poorly (158% at tt), so that cross-check is printed and not relied on. At tt and fs the stored 0's ladder current turns back before the trip level, and at ff the stored 1's does, so those bits give no hold time and the row takes the other bit's. At ss neither ladder resolves a current (ngspice resolves about 2 pA), so the row is pending there.
+The benches start in that order, the longest first, and the two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files (six whole-macro runs and eight core runs at once), and the eleven whole-macro runs go in two waves of about 40 minutes each, which sets CI's wall time. Each bench's `minutes` covers the time it may wait for a slot.
 
-That run took 66 minutes of wall time and 415 minutes of CPU on 8 cores, over the 60-minute aim. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files (six whole-macro runs and eight core runs at once), and each bench's `minutes` covers the time it may wait for a slot.
+The retention bench takes the leakage into the storage node from DC operating points of one cell at each held level, with the write bitline opposite, both wordlines at VSS and the read bitline at VDD, at both rail states of the ripple, averaged, with gmin at 1e-18 S. The storage node's capacitance comes from a small-signal run at 1 kHz at each level. The hold time is the integral of C dV over I from the written level, taken after the next write has swung WBL opposite, to the trip level. At every corner the stored 0 settles between 0.05 V and 0.11 V, far below its trip level, so it never fails, and the row takes the stored 1's hold. The bench prints the direct runs' droop beside the ladder's prediction: at sf the stored 0 rose 158.7 mV in 10 us against 161.1 mV predicted (1.5%), and the stored 1 fell 3.3 mV against 2.5 mV, too little to compare as a percentage.
 
 ## Files
 
