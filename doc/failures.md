@@ -77,3 +77,7 @@ The written level was taken 5 ns after the write closed, but the next write, whi
 ## Runs from separate trees exhausted the memory
 
 The lock files that keep whole-macro runs within the machine's memory are per tree. Runs started from several copies of the project at once (a sign-off fault check, two pattern runs and retention runs) held more than the 23 GB of the machine, and the kernel killed three whole-macro runs. Start runs from one tree at a time, or count their memory across trees.
+
+## The typ bench timed out behind the pattern runs
+
+In the first clean-clone run with every bench (commit 173f925), the typ bench reached its 60-minute time-out: it waited about 40 minutes for a whole-macro slot while the first ten pattern runs held six of them, and then needed about 25 minutes of its own. Its time-out is now 110 minutes, like the pattern bench's.
