@@ -32,9 +32,9 @@ The figures below come from `.ci/run` on a clean clone of commit 173f925, which 
 
 | Row | Limit | Worst value | Corner | From |
 |---|---|---|---|---|
-| typ_errors | 0 bits | TYP_ERRORS | tt | schematic macro, separate run (below) |
-| typ_bits | at least 512 | TYP_BITS | tt | schematic macro, separate run |
-| power | at most 200 uW | TYP_POWER | tt | schematic macro, separate run |
+| typ_errors | 0 bits | 0 bits | tt | schematic macro, separate run (below) |
+| typ_bits | at least 512 | 768 | tt | schematic macro, separate run |
+| power | at most 200 uW | 95.5 uW | tt | schematic macro, separate run |
 | patterns_errors | 0 bits | 0 bits | every corner | schematic macro |
 | patterns_bits | at least 512 | 2,304 | every corner | schematic macro |
 | patterns_cycles | at most 200 | 178 | every corner | schematic macro |
@@ -52,7 +52,7 @@ The figures below come from `.ci/run` on a clean clone of commit 173f925, which 
 | sequencer_failures, sequencer_reset | 0 | not built, pending | | logic |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built, pending | | logic |
 
-In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS and `signoff run signoff/phomap.toml` ended SIGNOFF FAIL for one reason: the typ bench reached its 60-minute time-out, because it waited about 40 minutes for a whole-macro slot behind the first pattern runs. Its time-out is now 110 minutes, and the typ figures above come from `signoff sim signoff/phomap.toml typ --corner tt` on the same clone after the CI run (TYP_CPU s of CPU). Every other failed row of that run is on the pending list, and the three planted faults were caught (`faults` passed in both configurations). The offset's split shows the latch inside its 5 mV share and the cell with its replica 0.54 mV over its 8 mV share, with the total inside the specification. The crossed corners are in `doc/crossed_corners.md`, and the integration check of every bench in `doc/simulation.md`.
+In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS and `signoff run signoff/phomap.toml` ended SIGNOFF FAIL for one reason: the typ bench reached its 60-minute time-out, because it waited about 40 minutes for a whole-macro slot behind the first pattern runs. Its time-out is now 110 minutes, and the typ figures above come from `signoff sim signoff/phomap.toml typ --corner tt` on the same clone after the CI run (1,469 s of CPU). Every other failed row of that run is on the pending list, and the three planted faults were caught (`faults` passed in both configurations). The offset's split shows the latch inside its 5 mV share and the cell with its replica 0.54 mV over its 8 mV share, with the total inside the specification. The crossed corners are in `doc/crossed_corners.md`, and the integration check of every bench in `doc/simulation.md`.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints.
 
@@ -120,7 +120,7 @@ Each bench feeds every macro input through a kit standard-cell buffer on the sha
 |---|---|---|---|
 | patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 3,456 to 4,121 s, both runs | 5 |
 | retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states | 1,962 to 2,199 s | 5 |
-| typ | whole macro at tt, 65 cycles | TYP_CPU s (separate run) | 1 |
+| typ | whole macro at tt, 65 cycles | 1,469 s (separate run) | 1 |
 | offset | sense_amp and its loads, and a data cell against a replica, with mismatch | about 16 s a sample (not printed by the bench) | 30 |
 | access | the extracted core with its wordline drivers, timing and a write driver; writes and reads a 1 and a 0 | 52 to 57 s | 10 in each configuration, and 10 for each of the two circuit faults |
 | sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | 18.5 s | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
