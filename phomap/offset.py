@@ -30,7 +30,7 @@ def log(message):
 
 def environment(env=os.environ):
     """Return the settings that signoff passes to a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_SEED")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if not env.get(name)]
     if missing:
         raise BenchError("missing environment " + " ".join(missing))
@@ -39,7 +39,8 @@ def environment(env=os.environ):
         "netlist": pathlib.Path(env["SIGNOFF_NETLIST"]),
         "folder": pathlib.Path(env["SIGNOFF_DIR"]),
         "vdd": float(env["SIGNOFF_VDD"]),
-        "seed": env["SIGNOFF_SEED"],
+        # a nominal run, with no mismatch sample, has no seed
+        "seed": env.get("SIGNOFF_SEED", "none (nominal run)"),
     }
     for key in ("header", "netlist"):
         if not settings[key].is_file():

@@ -222,3 +222,20 @@ def test_missing_netlist_fails(tmp_path):
     }
     with pytest.raises(offset.BenchError, match="cells.spice"):
         offset.environment(env)
+
+
+def test_nominal_run_needs_no_seed(tmp_path):
+    print("accepting a nominal run without a mismatch seed")
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+    env = {
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path / "run"),
+        "SIGNOFF_VDD": "1.8",
+    }
+    settings = offset.environment(env)
+    assert settings["seed"].startswith("none") and settings["vdd"] == 1.8
+    del env["SIGNOFF_VDD"]
+    with pytest.raises(offset.BenchError, match="SIGNOFF_VDD"):
+        offset.environment(env)
