@@ -52,5 +52,10 @@ core:
 	$(PYTHON_EXE) layout/phomap_core.py --png doc/layout.png
 	signoff run signoff/phomap_core.toml
 
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
+model:
+	$(PYTHON) -m phomap.model table --run build/signoff/phomap
+
+LATENCY ?=
+
+datasheet:
+	$(PYTHON) -m phomap.datasheet --run build/signoff/phomap --core-run build/signoff/phomap_core --out doc $(if $(LATENCY),--latency "$(LATENCY)")

@@ -1,8 +1,9 @@
 """Access bench"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from phomap import core_bench, macro_bench, stimulus
+from phomap import core_bench, macro_bench, model, stimulus
 from phomap.core_bench import ROW, input_difference, node, printed, read_bit, require
 from phomap.macro_bench import BenchError, first_crossing, progress, value_at
 from phomap.stimulus import Cycle
@@ -120,19 +121,32 @@ def main():
     folder = settings["folder"]
     title = f"phomap access bench, corner {settings['corner']}, vdd {settings['vdd']:g} V"
 
-    # start the core run and the current run side by side
+    # start the core run and the current run side by side, and the model's leaf runs beside them
     deck = core_bench.write_deck(folder / "core", "access",
                                  core_bench.deck_text(title, sequence(), settings, SAVES))
     current = core_bench.write_deck(folder / "current", "current",
                                     core_bench.cell_pair_deck(title + ", cell currents", settings, CURRENT_BODY))
-    runs = {"core": (macro_bench.start_run(deck), deck.parent),
-            "current": (macro_bench.start_run(current), current.parent)}
-    cpu = macro_bench.finish_all(runs)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        leaves = pool.submit(model.characterise, settings, folder / "model")
+        runs = {"core": (macro_bench.start_run(deck), deck.parent),
+                "current": (macro_bench.start_run(current, "leaf"), current.parent)}
+        cpu = macro_bench.finish_all(runs)
+        texts, model_cpu = leaves.result()
 
     waves = macro_bench.read_waves(deck.parent / core_bench.WAVES, SAVES)
     figures = measure(waves)
     figures["i_ratio"] = current_ratio((current.parent / macro_bench.LOG).read_text())
-    figures["cpu_s"] = sum(cpu.values())
+
+    # the model, from the leaf runs alone
+    params, _ = model.write_parameters(folder / "model", settings, texts)
+    records = model.replay(folder / "model" / "replay", params, sequence())
+    figures.update(model.access_figures(records, READ_ONE, READ_ZERO))
+    if "t_ns" in figures:
+        figures["model_err_pct"] = model.error_pct(figures["t_model_ns"], figures["t_ns"])
+        progress(f"access: transistors {figures['t_ns']:.3f} ns, model {figures['t_model_ns']:.3f} ns")
+    else:
+        progress("access: no transistor access time to compare the model with")
+    figures["cpu_s"] = sum(cpu.values()) + model_cpu
     return figures
 
 

@@ -325,7 +325,9 @@ SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 # Every kit device instance costs ngspice about 0.7 MB, so a whole-macro run holds 1.9 GB and a
 # core run 0.65 GB. signoff starts eight benches at once and each may start several runs, so the
 # runs share numbered lock files and wait for a free one, which keeps the machine's 24 GB in hand.
-SLOTS = {"macro": 6, "core": 8}
+# Leaf decks of a few hundred devices hold under 0.6 GB and take slots of their own, so that they
+# never queue behind the long core runs.
+SLOTS = {"macro": 6, "core": 8, "leaf": 6}
 LOCKS = kit.ROOT / "build" / "locks"
 _held = {}
 

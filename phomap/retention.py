@@ -5,7 +5,7 @@ import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from phomap import core_bench, macro_bench, stimulus
+from phomap import core_bench, macro_bench, model, stimulus
 from phomap.core_bench import ROW, input_difference, node, printed, read_bit, require
 from phomap.macro_bench import BenchError, progress, value_at
 from phomap.stimulus import Cycle
@@ -216,7 +216,7 @@ def trip_level(settings, low, high):
     title = f"phomap retention bench, trip level, corner {settings['corner']}"
     body = TRIP_BODY.replace("{{low}}", f"{low:.5f}").replace("{{high}}", f"{high:.5f}")
     deck = core_bench.write_deck(folder, "trip", core_bench.cell_pair_deck(title, settings, body))
-    cpu = macro_bench.finish_run(macro_bench.start_run(deck), folder)
+    cpu = macro_bench.finish_run(macro_bench.start_run(deck, "leaf"), folder)
     return trip_from_log((folder / macro_bench.LOG).read_text(), low, high), cpu
 
 
@@ -287,7 +287,7 @@ def run_ladder(settings, ladders):
 
     # remove an earlier table, since the deck appends to it
     (folder / LADDER_TABLE).unlink(missing_ok=True)
-    return macro_bench.finish_run(macro_bench.start_run(deck), folder)
+    return macro_bench.finish_run(macro_bench.start_run(deck, "leaf"), folder)
 
 
 def run_decks(settings, jobs):
@@ -330,11 +330,12 @@ def main():
     folder = settings["folder"]
     cpu = 0.0
 
-    # direct holds side by side with the written-level run
+    # direct holds side by side with the written-level run and the model's leaf runs
     jobs = [(f"direct{bit}", direct_sequence(bit), SAVES, ()) for bit in (1, 0)]
     jobs.append(("written", written_sequence(), WRITE_SAVES, ()))
-    with ThreadPoolExecutor(max_workers=1) as outer:
+    with ThreadPoolExecutor(max_workers=2) as outer:
         direct = outer.submit(run_decks, settings, jobs[:2])
+        leaves = outer.submit(model.characterise, settings, folder / "model", WRITE_COLLAPSE_NS)
         (_, used), = run_decks(settings, jobs[2:])
         cpu += used
         one_level, zero_level = written_levels(folder)
@@ -348,10 +349,44 @@ def main():
         # leakage ladders from each written level to the trip level
         cpu += run_ladder(settings, ladders_from(one_level, zero_level, trip))
         cpu += sum(used for _, used in direct.result())
+        texts, used = leaves.result()
+        cpu += used
 
     figures = evaluate(folder)
+    figures.update(model_figures(settings, folder, texts, figures))
     figures["cpu_s"] = cpu
     return figures
+
+
+def model_figures(settings, folder, texts, figures):
+    """Run the model on the leaf runs' parameters and return its hold times, droops and error.
+
+    The model replays the direct holds' cycles and a hold of its own, read at growing intervals.
+    """
+    params, _ = model.write_parameters(folder / "model", settings, texts)
+    found = {}
+    records = model.replay(folder / "model" / "hold", params, model.hold_probes())
+    for bit, column, sign in ((1, 0, 1), (0, 1, -1)):
+        hold = model.hold_from_probes(records, column, sign)
+        if hold is None:
+            progress(f"model: stored {bit} reads right to the end of the probes")
+        else:
+            found[f"hold{bit}_model_us"] = hold
+    for bit in (1, 0):
+        cycles = direct_sequence(bit)
+        records = model.replay(folder / "model" / f"direct{bit}", params, cycles)
+        found[f"droop{bit}_model_mv"] = model.droop(records, 2 + 1, len(cycles) - 2)
+        progress(f"model: stored {bit} moved {found[f'droop{bit}_model_mv']:.2f} mV in the direct hold, "
+                 f"transistors {figures[f'droop{bit}_mv']:.2f} mV")
+    worst = [bit for bit in (1, 0) if figures.get(f"hold{bit}_us") == figures.get("hold_us")]
+    if worst and f"hold{worst[0]}_model_us" in found:
+        found["hold_model_us"] = found[f"hold{worst[0]}_model_us"]
+    errors = model.retention_error({**figures, **found})
+    for name, value in errors.items():
+        progress(f"model: {name} = {value:.2f}")
+    found.update(errors)
+    found["model_err_pct"] = max(errors.values())
+    return found
 
 
 def evaluate(folder):

@@ -41,3 +41,13 @@ def wordlines(rows):
         lines += [f"crwl{row} rwl{row} vss {value}", f"cwwl{row} wwl{row} vss {value}"]
     lines.append(f"crwwl rwwl vss {value}")
     return lines
+
+
+# Strobe wires and the sense amplifier's own wiring, from the same extraction. The core benches
+# take them from the extraction itself; the model's leaf runs place them as loads.
+STROBE = (
+    ("* extracted: ISO across the sense amplifier and 30 sense-input slots", "iso", "180f"),
+    ("* extracted: SAE to the latch tail", "sae", "7f"),
+)
+SENSE_NODES = ("* extracted: about 8 fF of wiring on each node inside the sense amplifier", "8f",
+               ("gp", "gn", "dp", "dn", "tail", "outp", "outn", "sp", "sn", "spb", "snb", "q", "qb"))

@@ -1,0 +1,128 @@
+"""Datasheet tests"""
+
+import pathlib
+import shutil
+
+import pytest
+
+from phomap import datasheet, plots
+from phomap.datasheet import DatasheetError, Row
+
+CASES = pathlib.Path(__file__).parent / "cases"
+ACCESS = Row("access", "access.t_ns", "ns", maximum=8)
+MARGIN = Row("read_margin", "access.read_margin_mv", "mV", minimum=60)
+ROWS = [ACCESS, MARGIN]
+
+
+def worst_of(path, row):
+    values = datasheet.parse_values(CASES / path)
+    found = {result.row.name: result for result in datasheet.results(ROWS, values, check_runs=False)}
+    result = found[row.name]
+    print(f"{path}: {row.name} worst {result.worst.value:g} at {result.worst.where}")
+    return result.worst.value, result.worst.where
+
+
+# Worst value and its corner
+
+@pytest.mark.parametrize("path", ["datasheet_values_good.csv", "datasheet_values_reversed.csv"])
+def test_max_row_takes_the_largest_value_in_either_order(path):
+    assert worst_of(path, ACCESS) == (6.5, "ss temp=0")
+
+
+@pytest.mark.parametrize("path", ["datasheet_values_good.csv", "datasheet_values_reversed.csv"])
+def test_min_row_takes_the_smallest_value_in_either_order(path):
+    assert worst_of(path, MARGIN) == (65.0, "ss temp=70")
+
+
+def test_row_with_no_value_is_not_in_this_run():
+    values = datasheet.parse_values(CASES / "datasheet_values_good.csv")
+    power = Row("power", "typ.power_uw", "uW", maximum=200)
+    result = datasheet.results([ACCESS, MARGIN, power], values, check_runs=False)[-1]
+    assert result.worst is None and result.status == "not in this run"
+
+
+def test_places_read_as_corner_and_temperature():
+    assert datasheet.place("fs temp=0") == "fs, 0 C"
+    assert datasheet.place("tt, sigma of 30 samples") == "tt, sigma of 30 samples"
+    assert datasheet.places_text(["tt temp=0", "tt temp=70"], 2) == "equal at tt, 0 C and tt, 70 C"
+
+
+# Values files that cannot be read
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(tmp_path / "phomap")
+
+
+@pytest.mark.parametrize("path", ["datasheet_values_bad_header.csv", "datasheet_values_not_number.csv"])
+def test_garbled_values_file_fails(path):
+    with pytest.raises(DatasheetError):
+        datasheet.parse_values(CASES / path)
+
+
+def test_unknown_row_and_wrong_unit_fail():
+    values = datasheet.parse_values(CASES / "datasheet_values_good.csv")
+    with pytest.raises(DatasheetError):
+        datasheet.results([ACCESS], values, check_runs=False)
+    with pytest.raises(DatasheetError):
+        datasheet.results([Row("access", "access.t_ns", "us", maximum=8), MARGIN], values, check_runs=False)
+
+
+# Bench logs
+
+def test_worst_value_is_checked_against_its_bench_log():
+    values = datasheet.read_values(CASES / "datasheet_run")
+    result, = datasheet.results([ACCESS], values)
+    print(f"access worst {result.worst.value:g} at {result.worst.where}, from the {result.source}")
+    assert result.worst.where == "tt temp=70"
+    assert result.source == "extracted core"
+
+
+def test_missing_bench_log_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    (run / "spec" / "access" / "tt_temp_70" / "command.log").unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.results([ACCESS], datasheet.read_values(run))
+
+
+def test_bench_log_that_disagrees_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    log = run / "spec" / "access" / "tt_temp_70" / "command.log"
+    log.write_text(log.read_text().replace("t_ns = 3.00386", "t_ns = 2.9"))
+    with pytest.raises(DatasheetError):
+        datasheet.results([ACCESS], datasheet.read_values(run))
+
+
+def test_garbled_bench_log_fails(tmp_path):
+    shutil.copy(CASES / "datasheet_log_garbled.log", tmp_path / "command.log")
+    with pytest.raises(DatasheetError):
+        datasheet.bench_figures(tmp_path)
+
+
+# Configuration
+
+def test_own_rows_follow_their_bench():
+    names = [row.name for row in datasheet.load_rows(datasheet.CONFIG)]
+    print(f"{len(names)} rows: {' '.join(names)}")
+    assert names.index("patterns_strobe") == names.index("patterns_cycles") + 1
+    assert names.index("read_errors") > names.index("access_stretch")
+    stretch = {row.name for row in datasheet.load_rows(datasheet.CONFIG) if row.stretch}
+    assert stretch == {"access_stretch", "retention_stretch"}
+
+
+# Plots
+
+def test_access_plot_writes_a_png(tmp_path):
+    points = [("tt", "0 C", 2.8), ("tt", "70 C", 3.0), ("ss", "0 C", 6.5), ("ss", "70 C", 5.9)]
+    path = plots.access_plot(points, [("access 8 ns", 8.0)], tmp_path / "access.png", "test", "test run")
+    size = path.stat().st_size
+    print(f"wrote {path} ({size} bytes)")
+    assert 0 < size < 100_000
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -1,0 +1,48 @@
+# Macro model
+
+`model/phomap_model.sv` is a real-number SystemVerilog model of the macro with its ports (CLK, RSEL, RE, WSEL, WB, D and Q). It runs in Icarus Verilog. Each of the 256 cells holds its storage-node voltage (SN) as a real, and every figure that the model produces follows from the equations below and from parameters that leaf-block runs at the corner in question supply. No figure of the core runs enters the model.
+
+## Equations
+
+A write sets SN to the written level (`v_one` or `v_zero`) when the write phase closes at the next rising edge. Between events SN follows the leakage law
+
+    dSN/dt = I_leak(SN, WBL) / C_SN(SN)
+
+where the leakage and the capacitance come from DC operating points and 1 kHz small-signal runs of one cell at 50 levels from -0.5 V to VDD, with WBL at VDD or at VSS, both wordlines at VSS and RBL at VDD, averaged over the ripple's two rail states. The current is interpolated exponentially between two levels of one sign and linearly across a sign change, so SN stops at an equilibrium. A swing of a column's write bitline moves every held cell of the column by `k_wbl` times the swing.
+
+A read in the cycle that starts at the rising edge follows these steps:
+
+| Step | Equation | Parameters and where they come from |
+|---|---|---|
+| Wordline | t_wl = t_clkp + t_rwl | timing block (CLK to CLKP), rwl_driver with 16 cells, a replica cell and the row wire |
+| Dummy bitline to the strobe's trip | t_trip = t_wl + C_dbl (VDD - V_trip) / I_dbl | C_dbl from a 1 MHz small-signal run of the timing block, V_trip and I_dbl (mean current from the dummy wordline's edge to the trip) from a transient of the timing block |
+| Isolation and strobe | t_iso = t_trip + t_iso, t_sae = t_trip + t_sae | timing block with its loads (30 sense-input loads and the ISO wire, the SAE wire and the other latches' tails) |
+| Bitline development | dV = I_cell(SN) (t_iso - t_wl) / C_RBL - I_ref (t_iso - t_wl) / C_REFBL | I_cell from DC operating points of a cell against SN with RBL at VDD, I_ref from a replica cell written a fresh 1 by the timing block's RWBL, C_RBL and C_REFBL from 1 MHz small-signal runs of a column with its precharge, 16 sense inputs and the wire estimates |
+| Regeneration and output | t_q = t_sae + t_latch + tau ln(20 mV / dV) | four sense amplifiers on the timing block's strobe, resolving 20 mV and 100 mV each way, with the inverter load on Q and an estimate of 8 fF of wiring on each inner node |
+
+Q takes the sign of dV at t_q. Where |dV| lies inside the offset band of 60 mV, six sigma of the offset budget and the margin row's limit, Q becomes X. The access time is t_q - t_wl, the time from the wordline's edge to Q, as the access bench measures it on the transistors. The trip level of a held cell is the SN at which dV is zero, so the model's hold time is the time from the write's close until a read's dV changes sign.
+
+The wire estimates (`phomap/wires.py`) are the project's own. The bitline, ISO and SAE wires and the 8 fF a node inside the sense amplifier were read from one extraction of the drawn core, as the bitline loads of the schematic macro were. They are fixed numbers in the source, so a later extraction supplies nothing to the model.
+
+## Benches
+
+The access bench characterises the leaf blocks at its corner and temperature beside the core run (`phomap/model.py`, two ngspice decks of about 40 s of CPU together), writes the parameter file, replays its own six cycles on the model in Icarus and prints `t_model_ns`, `model_margin_mv`, `model_strobe_ns`, `model_read_errors` and `model_err_pct`, the access-time error against the extracted core.
+
+The retention bench characterises the leaf blocks with the written levels taken under the ripple, writes closing in the collapsed half as in its direct runs. It then replays the direct runs' cycles on the model and holds a stored 1 and a stored 0 on the model, read at growing intervals with the clock stopped between reads, to their first flipped read. It prints the model's hold time (`hold1_model_us`, `hold_model_us`), the model's droop in each direct run (`droop1_model_mv`, `droop0_model_mv`) and `model_err_pct`. That error is the worst of the hold-time error of each bit whose transistor hold time is finite and the droop error of each direct run whose transistor SN moved 5 mV or more. The transistors' hold time takes its leakage from the same kind of DC operating points, so a wrong leakage method would cancel in the hold-time error. The droops of the direct runs are the independent evidence, and the stored 0 moves far more than 5 mV at every corner.
+
+`make model` characterises the leaf blocks at every corner at 0 C and 70 C, runs the model, and prints the agreement table against the transistor figures of the last `signoff run` (`build/signoff/phomap`). It also writes `model/params_sf.txt`, the parameters of the sf corner with the written levels under the ripple, which the sequencer bench uses as the worst corner. That file is generated, and says so in its first line.
+
+## The dummy-bitline fault in the model
+
+With the timing block's dummy bitline read by eight data cells in place of replica cells (`tests/faults/dummy_bitline_data_cells.patch`), the leaf runs give the model a larger I_dbl, and the model's strobe time and read margin both fall. At fs, 1.62 V, 0 C (`python3 -m phomap.model params --corner fs --temp 0`, then the access bench's cycles replayed on the model, on the sources of commit COMMIT):
+
+| | model_strobe_ns | model_margin_mv | t_model_ns | Reads |
+|---|---|---|---|---|
+| As designed | 5.19 | 45.8 | 6.44 | one X (the stored 1) |
+| Fault applied | 2.41 | 21.4 | 3.64 | both X |
+
+## Known limits
+
+The model's read margin is lower than the transistors'. At tt, 0 C it gives 69 mV where the extracted core gives 98 mV, and at fs, 0 C 46 mV against 77 mV, so the worst corner reads one X in the access bench's cycles while the transistors read right. On the extracted core REFBL falls at about 38 mV/ns at tt, 0 C, against the 49 mV/ns that the model's I_ref and C_REFBL give, while RBL falls as the model predicts. The cause was not isolated. The access time is not affected by it, because the strobe comes from the dummy bitline, whose development the model takes from the timing block itself.
+
+The model has no ripple. Its leakage is the mean of the two rail states, and the retention bench's written levels are taken under the ripple.
