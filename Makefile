@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 T ?= 70
 
-.PHONY: tables typ retention check test levels core model datasheet
+.PHONY: tables typ retention check test levels core model datasheet retention-direct
 
 tables:
 	$(PYTHON) -m phomap.tables --out build/tables
@@ -59,3 +59,6 @@ LATENCY ?=
 
 datasheet:
 	$(PYTHON) -m phomap.datasheet --run build/signoff/phomap --core-run build/signoff/phomap_core --out doc $(if $(LATENCY),--latency "$(LATENCY)")
+
+retention-direct:
+	$(PYTHON) -m phomap.retention_direct --out build/retention_direct

@@ -79,7 +79,10 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - A strobe chain cut to one stage and a pointer that wraps at 15 fail nothing at nominal.
      - Faults chosen to fail with certainty: replica stack at data size, swapped sense inputs,
        misplaced precharge in the layout, pointer wrap with a refresh-age assertion.
-     - Not built yet (``signoff/pending``).
+     - The four ``[[fault]]`` entries: ``dummy_bitline_data_cells`` (read_margin),
+       ``write_driver_extra_inverter`` (read_errors), ``refbl_precharge_on_rbl`` (LVS of the
+       drawn core) and ``pointer_wrap`` (sequencer_failures: the refresh-age check and the
+       read-back after the idle hold both fail, 8 failed checks on a patched copy).
    * - R10
      - medium
      - With one ripple phase the worst write and the worst read are never combined.
@@ -113,7 +116,10 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        transistor figure, so they compared the transistors with themselves.
      - The model must run in Icarus with parameters from leaf-block runs and be compared with
        core runs that supply none of them.
-     - Not built yet (``model`` in ``signoff/pending``).
+     - ``access`` and ``retention`` characterise the leaf blocks at their corner
+       (``phomap/model.py``), run ``model/phomap_model.sv`` in Icarus on the bench's own cycles
+       and print ``model_err_pct`` against the extracted core (rows model_access and
+       model_retention, ``doc/model.md``).
    * - R15
      - high
      - Retention and margin, bound on the extracted core, could be signed off on the schematic
@@ -129,7 +135,9 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - A refresh in the cycle after a user read replaces Q before a stalled user takes it.
      - The sequencer must register Q for user reads, hold it through refreshes and give a
        read-valid output with a stated latency.
-     - Not built yet (``sequencer`` in ``signoff/pending``).
+     - ``rtl/phomap_ctrl.sv`` registers Q of user reads only, with rd_valid two rising edges
+       after the accepted request (README). The ``sequencer`` bench checks rd_data and rd_valid
+       of every read at that latency, and a read followed directly by a refresh.
    * - R17
      - high
      - The strobe was a combinational function of the dummy bitline. Once SAED ended the dummy
@@ -214,4 +222,7 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - With leakage from the cell's DC points, the transistors' hold time and the model's
        share their leakage source, so a wrong leakage method would cancel in the agreement row.
      - The model's retention error also compares its SN with the direct 10 us runs.
-     - Not built yet (``model`` in ``signoff/pending``).
+     - ``retention`` prints the hold-time error and the droop error of each direct run whose SN
+       moved 5 mV or more, and model_retention takes the worse. ``make retention-direct`` holds a
+       cell at sf, 1.62 V, 70 C to its trip level beside the model's prediction
+       (``doc/model.md``).

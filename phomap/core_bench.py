@@ -57,22 +57,9 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
 
     # phomap_core comes from the extraction alone, never from the schematic levels
-    def subcircuits(path):
-        fields = [line.split() for line in pathlib.Path(path).read_text(errors="replace").splitlines()]
-        return {words[1].lower() for words in fields if len(words) > 1 and words[0].lower() == ".subckt"}
-
-    defined = subcircuits(settings["netlist"])
-    if "phomap_core" not in defined:
+    if "phomap_core" not in subcircuits(settings["netlist"]):
         raise BenchError(f"{settings['netlist']} defines no phomap_core: the core bench runs on the drawn core only")
-
-    # blocks that the header brings in from the project count as defined too
-    for line in pathlib.Path(settings["header"]).read_text(errors="replace").splitlines():
-        words = line.split(maxsplit=1)
-        if len(words) == 2 and words[0].lower() == ".include":
-            path = pathlib.Path(words[1].strip("\"'"))
-            if path.is_relative_to(kit.ROOT) and path.is_file():
-                defined |= subcircuits(path)
-    lines += [f".include {kit.ROOT / 'spice' / (level + '.spice')}" for level in LEVELS if level not in defined]
+    lines += level_includes(settings, LEVELS)
     # gmin off the junctions: its 1 pA/V would rival the storage node's leakage
     lines += [f".include {settings['cells']}", ".option num_threads=1 klu gmin=1e-15 method=gear", ""]
     lines += fixture() + [""]
@@ -107,6 +94,25 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     lines += [f".tran {STEP_NS:g}n {stop:g}n 0 {STEP_NS:g}n", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {WAVES} " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def subcircuits(path):
+    fields = [line.split() for line in pathlib.Path(path).read_text(errors="replace").splitlines()]
+    return {words[1].lower() for words in fields if len(words) > 1 and words[0].lower() == ".subckt"}
+
+
+def level_includes(settings, levels):
+    """Return .include lines for the blocks that neither the netlist nor the header defines."""
+    defined = subcircuits(settings["netlist"])
+
+    # blocks that the header brings in from the project count as defined too
+    for line in pathlib.Path(settings["header"]).read_text(errors="replace").splitlines():
+        words = line.split(maxsplit=1)
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = pathlib.Path(words[1].strip("\"'"))
+            if path.is_relative_to(kit.ROOT) and path.is_file():
+                defined |= subcircuits(path)
+    return [f".include {kit.ROOT / 'spice' / (level + '.spice')}" for level in levels if level not in defined]
 
 
 def write_deck(folder, name, text):

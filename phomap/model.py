@@ -59,6 +59,7 @@ def dc_deck(settings):
     swing = stimulus.RIPPLE_MV / 2000
     lines = [f"phomap model, leaf operating points, corner {settings['corner']}, vdd {vdd:g} V",
              f".include {settings['header']}", f".include {settings['netlist']}",
+             *core_bench.level_includes(settings, LEAVES),
              f".option num_threads=1 gmin={LEAK_GMIN:g}", f"vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
 
     # read current against SN, RWL and RBL at VDD
@@ -194,7 +195,8 @@ def tran_deck(settings, collapse_ns=None):
     buffer_pins = cell_pins(cells, "sky130_fd_sc_hd__buf_4")
     load_pins = cell_pins(cells, "sky130_fd_sc_hd__inv_1")
     lines = [f"phomap model, leaf transients, corner {settings['corner']}, vdd {vdd:g} V",
-             f".include {settings['header']}", f".include {settings['netlist']}", f".include {cells}",
+             f".include {settings['header']}", f".include {settings['netlist']}",
+             *core_bench.level_includes(settings, LEAVES), f".include {cells}",
              ".option num_threads=1 klu gmin=1e-15 method=gear", ""]
 
     # rails
@@ -610,9 +612,14 @@ LEAVES = ("gc3t", "gc3t_ref", "precharge", "sense_amp", "sa_load", "rwl_driver",
           "timing")
 
 
-def standalone_settings(corner_name, folder, temp=None):
-    """Return bench settings for a corner of the limits file, on the leaf blocks' schematics."""
-    corner = kit.corner(corner_name)
+def standalone_settings(corner_name, folder, temp=None, vdd=None):
+    """Return bench settings for a corner of the limits file, on the leaf blocks' schematics.
+
+    temp and vdd, when given, replace the corner's own, for the crossed corners.
+    """
+    corner = dict(kit.corner(corner_name))
+    if vdd is not None:
+        corner["vdd"] = vdd
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     temp = corner["temp"] if temp is None else temp

@@ -56,9 +56,9 @@ In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS and `signo
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints.
 
-![Read of a stored 1 and a stored 0](doc/read.png)
+![Read of a stored 1 and a stored 0](doc/datasheet_read.png)
 
-The plot shows the access bench's reads at tt, 1.8 V, 0 C on the extracted core, drawn by `doc/plot_read.py` from the bench's run folder. ISO isolates the sense inputs about 3 ns after the rising edge, and Q settles about 1 ns later. The ISO edge then lifts both isolated bitlines through their coupling to it, which no longer matters to the latched data.
+The plot shows the access bench's reads at tt, 1.8 V, 0 C on the extracted core, drawn by `make datasheet` from the run's folder. ISO isolates the sense inputs about 2.5 ns after the read wordline rises, and Q settles about 1 ns later. The ISO edge then lifts both isolated bitlines through their coupling to it, which no longer matters to the latched data. `doc/datasheet.md` holds the rest of the datasheet: the port and timing table, every row with its worst corner, and plots of access time, the hold, the offset samples, power and the model.
 
 ## Using the macro
 
@@ -75,11 +75,30 @@ The plot shows the access bench's reads at tt, 1.8 V, 0 C on the extracted core,
 
 A read in cycle n sees every write of earlier cycles. A refresh is a read of row k with RE set and a write of row k with WB set in the same cycle. Each row must be refreshed within the retention time, so a refresh every 500 ns, stepping through the rows, refreshes every row every 8 us. Assert RE only together with a row select, because a strobe on an idle array latches an undefined value.
 
+### Refresh sequencer
+
+`rtl/phomap_ctrl.sv` drives the macro for the processor's logic. It takes one access request a cycle with a ready handshake (`req_valid`, `req_ready`, `req_row`, `req_write`, `req_data`) and a one-cycle refresh request pulse (`refresh_req`), and it holds the row decoders. A pending refresh takes the next cycle with `req_ready` low, reads the row that its pointer names with RE set and writes it back with WB set, and the pointer then advances modulo 16. A refresh request that arrives while another is pending is counted and served after it.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | The macro's CLK; asynchronous reset, active low, released synchronously |
+| req_valid, req_ready | input, output | Request handshake; a request is accepted at a rising edge where both are high |
+| req_row[3:0], req_write, req_data[15:0] | input | Row, 1 to write req_data, 0 to read |
+| refresh_req | input | One-cycle refresh request, every 500 ns from the system |
+| rd_data[15:0], rd_valid | output | Q of a user read, registered, and a one-cycle valid |
+| rsel, re, wsel, wb, d, q | to and from the macro | RSEL and RE launched from the falling edge, WSEL, WB and D from the rising edge |
+
+A read accepted at rising edge n is strobed by the macro at edge n+1, its Q is taken at the falling edge in the middle of cycle n+1, and `rd_data` and `rd_valid` are registered at edge n+2, so the read latency is two cycles. `rd_valid` is high for the one cycle from edge n+2, and `rd_data` holds through later refreshes until the next user read. A write accepted at edge n is written in the low half of cycle n+1. The outputs to the macro leave their flops at the launching edge in the RTL. The flow's hold repair, against output hold constraints of 1.5 ns (`flow/constraint.sdc`), delays them past the macro's hold time.
+
 ## Design
 
 The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.6 times longer (0.6/4.8 um), so it sinks about 0.39 of a fresh 1's current in a cell pair on its own. That balances the margins of a fresh 1 and a fresh 0 on the extracted core, where the data column develops more slowly against REFBL than in the schematic (`doc/failures.md`). The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
 
 Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_load`, one instance with `copies=15`) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline in the timing block with eight reading replica cells on a copy of REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature, and it fires when REFBL stands about 80 mV below a fresh 0 at ss and fs. The trip of the dummy bitline sets a latch (an AOI21 whose output holds ISO) that only the end of the read phase clears, so the strobe fires exactly once per read phase, whatever the dummy bitline does after its wordline ends. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired.
+
+### Model
+
+`model/phomap_model.sv` holds each cell's storage node as a real. Writes set it, the leakage law from DC operating points of a cell moves it between events, and a read follows the wordline delay, the dummy bitline's development to the strobe's trip, the development of RBL against REFBL, and the latch's regeneration. Every parameter comes from leaf-block runs at the bench's corner (`phomap/model.py`), and the access time and hold time come out of the model's equations. The access and retention benches run it in Icarus and print its error against the extracted core. `doc/model.md` gives the equations, the parameters and the known limits.
 
 ### Layout
 
@@ -99,7 +118,7 @@ In the macro a bit carries its own cell (9.3 um2), a sixteenth of its column's s
 
 ## Commands
 
-You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command installed on the machine. The project does not wrap or test `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the machine. The project does not wrap or test `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
@@ -109,8 +128,11 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with pytest, and
 | `make tables` | Sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the five corners into gm/ID and inverter delay tables under `build/tables`, and prints each corner's thresholds and the stored-1 overdrive |
 | `make retention T=70` | Runs the retention bench at every corner at T and prints the hold time and margin |
 | `make levels` | Rewrites the level netlists (`spice/bitcolumn.spice`, `refcolumn.spice`, `phomap_core.spice`, `phomap.spice`) from `spice/levels.py` |
+| `make model` | Characterises the leaf blocks at every corner at 0 C and 70 C, runs the model in Icarus and prints its agreement with the transistor figures of the last `signoff run` (`build/signoff/phomap`); writes `model/params_sf.txt` for the sequencer bench |
+| `make retention-direct` | Holds a stored 1 on transistors at sf, 1.62 V, 70 C under the ripple until it reaches the trip level, beside the model's prediction |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations |
 
-`make model` and `make datasheet` are not built yet and say so.
+The sequencer and flow benches run alone with `signoff sim signoff/phomap.toml sequencer` and `signoff sim signoff/phomap.toml flow`, or by hand with `python3 -m phomap.sequencer --out DIR` and `python3 -m phomap.flow --out DIR`.
 
 ## Benches
 
@@ -139,4 +161,7 @@ The retention bench takes the leakage into the storage node from DC operating po
 | `benches/` | Plain ngspice decks |
 | `signoff/` | The two configurations, the locked limits (copies of the lock, never edited) and the pending list |
 | `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The design review table, the design failures met, the integration check (`simulation.md`) and the crossed corners (`crossed_corners.md`) |
+| `model/` | The real-number model (`phomap_model.sv`), its replay testbench, and the worst corner's parameters that `make model` writes |
+| `rtl/`, `tb/` | The refresh sequencer, its testbench around the model and its reset test |
+| `flow/` | The sequencer's OpenROAD flow configuration, constraints and scripts |
+| `doc/` | The datasheet, the model (`model.md`), the design review table, the design failures met, the integration check (`simulation.md`) and the crossed corners (`crossed_corners.md`) |

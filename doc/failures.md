@@ -81,3 +81,19 @@ The lock files that keep whole-macro runs within the machine's memory are per tr
 ## The typ bench timed out behind the pattern runs
 
 In the first clean-clone run with every bench (commit 173f925), the typ bench reached its 60-minute time-out: it waited about 40 minutes for a whole-macro slot while the first ten pattern runs held six of them, and then needed about 25 minutes of its own. Its time-out is now 110 minutes, like the pattern bench's.
+
+## The model's stored 0 barely moved
+
+The model's first leakage table ran from 0 V to VDD, so a written 0, which the write wordline's fall leaves about 0.34 V under VSS, was held at the table's 0 V end. In the replay of the direct hold at sf it rose 6.3 mV in 10 us where the extracted core rose 158.7 mV. The table now starts at -0.5 V, and the model's stored 0 rose 164 mV (`retention`, sf).
+
+## The model strobed twice as early as the core
+
+The timing block's leaf run started in a write phase at the operating point, so the dummy bitline's replica cells held the level that an operating point gives a write nfet left on, well above a fresh 1, and the dummy bitline fell at 209 uA in place of about 100 uA. The run now clocks the timing block through a whole cycle first, so the replica cells hold a fresh 1 written over a 0 when the strobe is timed.
+
+## The model's access time was 18% short
+
+With the strobe right, the model still gave 2.86 ns at tt, 0 C against 3.48 ns on the extracted core. ISO rose 0.35 ns after the dummy bitline's trip on the core and 0.11 ns in the leaf run, and Q followed SAE 0.24 ns later on the core, because the leaf runs had no wiring on ISO, SAE and the sense amplifier's own nodes. The timing block's leaf run now carries the ISO and SAE wires and 30 sense-input loads, and the latches sit on its strobe with 8 fF on each inner node (`phomap/wires.py`). The model then gave 3.36 ns (3.6%).
+
+## Access runs timed out behind the retention holds
+
+With the model's leaf runs inside the access bench, each access run took four ngspice slots of the eight core slots, and with four retention corners holding their direct runs, seven of ten access runs waited past their 20 minutes. Leaf decks now take slots of their own (six, under 0.6 GB each), and the access bench's time-out is 60 minutes.

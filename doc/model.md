@@ -34,15 +34,15 @@ The retention bench characterises the leaf blocks with the written levels taken 
 
 ## The dummy-bitline fault in the model
 
-With the timing block's dummy bitline read by eight data cells in place of replica cells (`tests/faults/dummy_bitline_data_cells.patch`), the leaf runs give the model a larger I_dbl, and the model's strobe time and read margin both fall. At fs, 1.62 V, 0 C (`python3 -m phomap.model params --corner fs --temp 0`, then the access bench's cycles replayed on the model, on the sources of commit COMMIT):
+With the timing block's dummy bitline read by eight data cells in place of replica cells (`tests/faults/dummy_bitline_data_cells.patch`), the leaf runs give the model a larger I_dbl, and the model's strobe time and read margin both fall. At fs, 1.62 V, 0 C (`python3 -m phomap.model params --corner fs --temp 0`, then the access bench's cycles replayed on the model, on the sources of commit b5635bc):
 
 | | model_strobe_ns | model_margin_mv | t_model_ns | Reads |
 |---|---|---|---|---|
-| As designed | 5.19 | 45.8 | 6.44 | one X (the stored 1) |
-| Fault applied | 2.41 | 21.4 | 3.64 | both X |
+| As designed | 5.21 | 46.8 | 6.45 | one X (the stored 1) |
+| Fault applied | 2.39 | 21.6 | 3.62 | both X |
 
 ## Known limits
 
-The model's read margin is lower than the transistors'. At tt, 0 C it gives 69 mV where the extracted core gives 98 mV, and at fs, 0 C 46 mV against 77 mV, so the worst corner reads one X in the access bench's cycles while the transistors read right. On the extracted core REFBL falls at about 38 mV/ns at tt, 0 C, against the 49 mV/ns that the model's I_ref and C_REFBL give, while RBL falls as the model predicts. The cause was not isolated. The access time is not affected by it, because the strobe comes from the dummy bitline, whose development the model takes from the timing block itself.
+The model's read margin is lower than the transistors'. At tt, 0 C it gives 69 mV where the extracted core gives 98 mV, and at fs, 0 C 47 mV against 77 mV, so the worst corner reads one X in the access bench's cycles while the transistors read right. On the extracted core REFBL falls at about 38 mV/ns at tt, 0 C, against the 49 mV/ns that the model's I_ref and C_REFBL give, while RBL falls as the model predicts. The cause was not isolated. The access time is not affected by it, because the strobe comes from the dummy bitline, whose development the model takes from the timing block itself.
 
 The model has no ripple. Its leakage is the mean of the two rail states, and the retention bench's written levels are taken under the ripple.
