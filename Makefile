@@ -37,7 +37,8 @@ check:
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config, log in build/check/$$name.log"; \
-	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	  ( echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; signoff run $$config; \
+	    echo $$? > build/check/$$name.status ) > build/check/$$name.log 2>&1 & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -55,7 +56,7 @@ core:
 model:
 	$(PYTHON) -m phomap.model table --run build/signoff/phomap
 
-LATENCY ?=
+LATENCY ?= two clock cycles, from the rising edge that accepts the request to the one that registers rd_data and raises rd_valid
 
 datasheet:
 	$(PYTHON) -m phomap.datasheet --run build/signoff/phomap --core-run build/signoff/phomap_core --out doc $(if $(LATENCY),--latency "$(LATENCY)")

@@ -455,13 +455,18 @@ def pending_reasons(path=PENDING):
 
 # Kit and README facts
 
-def readme_ports(path=README):
-    """Return the port table of the README's section on using the macro."""
+def readme_ports(path=README, heading="## Using the macro"):
+    """Return the first table of a README section, which must be a port table."""
     text = pathlib.Path(path).read_text()
-    section = text.partition("## Using the macro")[2].partition("\n## ")[0]
-    table = [line for line in section.splitlines() if line.startswith("|")]
+    section = text.partition(heading + "\n")[2].partition("\n## ")[0]
+    table = []
+    for line in section.splitlines():
+        if line.startswith("|"):
+            table.append(line)
+        elif table:
+            break
     if not table or not table[0].startswith("| Port |"):
-        raise DatasheetError(f"{path} has no port table under 'Using the macro'")
+        raise DatasheetError(f"{path} has no port table under '{heading}'")
     return table
 
 
@@ -742,6 +747,9 @@ def write_datasheet(arguments):
     latency = arguments.latency
     text += ["A read in cycle n sees every write of earlier cycles. Assert RE only together with a row select, "
              "because a strobe on an idle array latches an undefined value.", ""]
+    text += ["### Refresh sequencer", "", "The refresh sequencer (`rtl/phomap_ctrl.sv`) drives the macro for the "
+             "processor's logic, refreshes one row at each refresh request and holds the row decoders.", ""]
+    text += readme_ports(heading="### Refresh sequencer") + [""]
     text += [f"The read latency through the refresh sequencer is {latency}." if latency else
              "The read latency through the refresh sequencer is **not given** (generate with `--latency`).", ""]
 

@@ -138,16 +138,18 @@ The sequencer and flow benches run alone with `signoff sim signoff/phomap.toml s
 
 Each bench feeds every macro input through a kit standard-cell buffer on the shared rails, from a source with 200 ps edges, switching exactly 1.5 ns after its clock edge, and loads every output with a kit inverter input. Every ngspice run uses one thread, and every transient deck integrates with Gear's method (`doc/simulation.md` compares each bench with a reference run).
 
-| Bench | Holds | CPU at one corner (CI run above) | Runs in CI |
+| Bench | Holds | CPU at one corner | Runs in CI |
 |---|---|---|---|
+| typ | whole macro at tt, 65 cycles | 1,469 s | 1 |
 | patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 3,456 to 4,121 s, both runs | 5 |
-| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states | 1,962 to 2,199 s | 5 |
-| typ | whole macro at tt, 65 cycles | 1,469 s (separate run) | 1 |
+| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states, and the model's leaf runs and Icarus runs | 2,152 to 2,335 s | 5 |
 | offset | sense_amp and its loads, and a data cell against a replica, with mismatch | about 16 s a sample (not printed by the bench) | 30 |
-| access | the extracted core with its wordline drivers, timing and a write driver; writes and reads a 1 and a 0 | 52 to 57 s | 10 in each configuration, and 10 for each of the two circuit faults |
+| access | the extracted core with its wordline drivers, timing and a write driver, writing and reading a 1 and a 0, with the cell-current deck and the model's two leaf decks beside it | 81 to 93 s | 10 in each configuration, and 10 for each of the two circuit faults |
+| sequencer | phomap_ctrl around the model in Icarus at the sf parameters: the contour-reduction replay on five images of 13 objects, the refresh-age check in every cycle, a read followed by a refresh, a 1.5 ms idle hold with a read-back, and the reset test | 25 s | 1, and 1 for the pointer fault |
+| flow | phomap_ctrl through OpenROAD-flow-scripts on sky130hd, repaired and timed at the slow and fast corners, on 2 cores | about 330 s (4 minutes of wall time) | 1 |
 | sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | 18.5 s | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
 
-The benches start in that order, the longest first, and the two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files (six whole-macro runs and eight core runs at once), and the eleven whole-macro runs go in two waves of about 40 minutes each, which sets CI's wall time. Each bench's `minutes` covers the time it may wait for a slot.
+The CPU figures of typ and patterns come from the clean-clone run at commit 173f925, and the others from `signoff sim` runs of each bench on this commit's sources, taken while other runs filled the machine. The benches start in that order. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once. The eleven whole-macro runs go in two waves, which sets CI's wall time. Each bench's `minutes` covers the time it may wait for a slot.
 
 The retention bench takes the leakage into the storage node from DC operating points of one cell at each held level, with the write bitline opposite, both wordlines at VSS and the read bitline at VDD, at both rail states of the ripple, averaged, with gmin at 1e-18 S. The storage node's capacitance comes from a small-signal run at 1 kHz at each level. The hold time is the integral of C dV over I from the written level, taken after the next write has swung WBL opposite, to the trip level. At every corner the stored 0 settles between 0.05 V and 0.11 V, far below its trip level, so it never fails, and the row takes the stored 1's hold. The bench prints the direct runs' droop beside the ladder's prediction: at sf the stored 0 rose 158.7 mV in 10 us against 161.1 mV predicted (1.5%), and the stored 1 fell 3.3 mV against 2.5 mV, too little to compare as a percentage.
 
