@@ -41,6 +41,18 @@ With the timing block's dummy bitline read by eight data cells in place of repli
 | As designed | 5.21 | 46.8 | 6.45 | one X (the stored 1) |
 | Fault applied | 2.39 | 21.6 | 3.62 | both X |
 
+## Direct hold at sf, 1.62 V, 70 C
+
+`make retention-direct` checks the leakage law of the model, and so the retention bench's DC ladder, against a transient hold on transistors at the crossed corner that leaks most. One cell is written a 1 through its write wordline driver, with the write closing in the collapsed half of the ripple, and then held for 1.5 ms under the ripple with WBL low, both wordlines at VSS and RBL at VDD. The run records SN every 50 us and the time at which SN reaches the trip level. The trip level is the model's, the SN at which a read's input difference changes sign, because a read every few microseconds over 1.5 ms would cost hours on the core. The model is characterised at the same corner and holds a stored 1 to its first flipped read.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| Written level (V, against VSS) | 1.0787 | 1.0731 |
+| Trip level (V) | 0.8682 | 0.8682 |
+| Time to the trip level (us) | 848.7 | 832.8 (-1.9%) |
+
+These figures come from `make retention-direct` on the sources of commit 6fc4cf5 (schematic leaf blocks, 225 s of CPU for the transistor hold). SN fell almost linearly, by 12.4 mV every 50 us, because at this corner the write nfet's off-current changes little with its drain voltage.
+
 ## Known limits
 
 The model's read margin is lower than the transistors'. At tt, 0 C it gives 69 mV where the extracted core gives 98 mV, and at fs, 0 C 47 mV against 77 mV, so the worst corner reads one X in the access bench's cycles while the transistors read right. On the extracted core REFBL falls at about 38 mV/ns at tt, 0 C, against the 49 mV/ns that the model's I_ref and C_REFBL give, while RBL falls as the model predicts. The cause was not isolated. The access time is not affected by it, because the strobe comes from the dummy bitline, whose development the model takes from the timing block itself.
