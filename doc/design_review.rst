@@ -185,8 +185,9 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        configuration, and would pass 90 min with them.
      - The two configurations run side by side, the longest benches come first, and the
        retention ladder is taken from DC runs.
-     - CI's wall time on a clean clone (5,149 s at commit 173f925, set by two waves of
-       whole-macro runs); the README's bench table.
+     - CI's wall time on a clean clone (5,269 s at commit a7524fb, with the model, the
+       sequencer, the flow and four faults, set by two waves of whole-macro runs with the typ run
+       in the first); the README's bench table.
    * - R23
      - medium
      - The strobe fired with 130 to 140 mV between a fresh bit and REFBL at fs, 0 C, so access

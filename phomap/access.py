@@ -137,11 +137,15 @@ def main():
     figures = measure(waves)
     figures["i_ratio"] = current_ratio((current.parent / macro_bench.LOG).read_text())
 
-    # the model, from the leaf runs alone
-    params, _ = model.write_parameters(folder / "model", settings, texts)
-    records = model.replay(folder / "model" / "replay", params, sequence())
-    figures.update(model.access_figures(records, READ_ONE, READ_ZERO))
-    if "t_ns" in figures:
+    # The model, from the leaf runs alone. A model that cannot be built leaves its figures out, so
+    # its row fails while the transistors' figures still print.
+    try:
+        params, _ = model.write_parameters(folder / "model", settings, texts)
+        records = model.replay(folder / "model" / "replay", params, sequence())
+        figures.update(model.access_figures(records, READ_ONE, READ_ZERO))
+    except BenchError as error:
+        progress(f"access: no model figures: {error}")
+    if "t_ns" in figures and "t_model_ns" in figures:
         figures["model_err_pct"] = model.error_pct(figures["t_model_ns"], figures["t_ns"])
         progress(f"access: transistors {figures['t_ns']:.3f} ns, model {figures['t_model_ns']:.3f} ns")
     else:

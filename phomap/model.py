@@ -367,7 +367,10 @@ def tran_parameters(log_text, vdd):
     figures["tau_ns"] = (delays[0] - delays[1]) / math.log(large / small)
     for name in ("t_clkp_ns", "t_rwl_ns", "t_iso_ns", "t_sae_ns", "t_latch_ns", "i_ref_ua"):
         require(figures[name] > 0, f"leaf figure {name} is {figures[name]:g}")
-    require(figures["v_one"] > figures["v_zero"], f"written 1 at {figures['v_one']:g} V, 0 at {figures['v_zero']:g} V")
+    # A write driver that stores inverted data gives a 1 below the 0, and the model keeps that, so
+    # that it reads what such a macro would read.
+    for name in ("v_one", "v_zero", "k_wbl"):
+        require(math.isfinite(figures[name]), f"leaf figure {name} is {figures[name]:g}")
     return figures
 
 

@@ -353,7 +353,12 @@ def main():
         cpu += used
 
     figures = evaluate(folder)
-    figures.update(model_figures(settings, folder, texts, figures))
+
+    # a model that cannot be built leaves its figures out, so its row fails while the rest print
+    try:
+        figures.update(model_figures(settings, folder, texts, figures))
+    except BenchError as error:
+        progress(f"retention: no model figures: {error}")
     figures["cpu_s"] = cpu
     return figures
 

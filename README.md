@@ -28,13 +28,13 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 173f925, which ran `signoff run` on both configurations side by side in 5,149 s (86 min) of wall time. The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the core's extraction. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit a7524fb, which ran `signoff run` on both configurations side by side in 5,269 s (88 min) of wall time. Every row met its limit there. The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the core's extraction. The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
 | Row | Limit | Worst value | Corner | From |
 |---|---|---|---|---|
-| typ_errors | 0 bits | 0 bits | tt | schematic macro, separate run (below) |
-| typ_bits | at least 512 | 768 | tt | schematic macro, separate run |
-| power | at most 200 uW | 95.5 uW | tt | schematic macro, separate run |
+| typ_errors | 0 bits | 0 bits | tt | schematic macro |
+| typ_bits | at least 512 | 768 | tt | schematic macro |
+| power | at most 200 uW | 95.5 uW | tt | schematic macro |
 | patterns_errors | 0 bits | 0 bits | every corner | schematic macro |
 | patterns_bits | at least 512 | 2,304 | every corner | schematic macro |
 | patterns_cycles | at most 200 | 178 | every corner | schematic macro |
@@ -47,18 +47,22 @@ The figures below come from `.ci/run` on a clean clone of commit 173f925, which 
 | retention_stretch | at least 50 us | 1,081 us | sf | extracted core |
 | margin | at least 60 mV | 85.8 mV | fs | extracted core |
 | offset | at most 12 mV, sigma | 10.76 mV (latch 4.78 mV, cell with replica 8.54 mV) | tt, 30 samples | schematic leaf blocks |
+| model_access | at most 20% | 4.7% (model 6.18 ns, transistors 6.49 ns) | ss, 0 C | model against extracted core |
+| model_retention | at most 20% | 14.1% (model 2,842 us, transistors 2,491 us) | ss | model against extracted core |
+| sequencer_failures | 0 checks | 0 of 120,385 checks; 13 centroids found, each within 0.5 pixel | none | RTL and model in Icarus |
+| sequencer_reset | 0 outputs | 0 of 68 output bits | none | RTL in Icarus |
+| flow_violations | 0 | 0 | slow and fast | sequencer routed on sky130hd |
+| flow_setup | at least 0 ns | 27.62 ns | slow | sequencer routed on sky130hd |
+| flow_hold | at least 0 ns | 0.198 ns | fast | sequencer routed on sky130hd |
 | access, `signoff/phomap_core.toml` | at most 8 ns | 6.65 ns, SIGNOFF PASS with DRC, LVS and extraction | fs, 0 C | extracted core |
-| model_access, model_retention | at most 20% | not built, pending | | model |
-| sequencer_failures, sequencer_reset | 0 | not built, pending | | logic |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built, pending | | logic |
 
-In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS and `signoff run signoff/phomap.toml` ended SIGNOFF FAIL for one reason: the typ bench reached its 60-minute time-out, because it waited about 40 minutes for a whole-macro slot behind the first pattern runs. Its time-out is now 110 minutes, and the typ figures above come from `signoff sim signoff/phomap.toml typ --corner tt` on the same clone after the CI run (1,469 s of CPU). Every other failed row of that run is on the pending list, and the three planted faults were caught (`faults` passed in both configurations). The offset's split shows the latch inside its 5 mV share and the cell with its replica 0.54 mV over its 8 mV share, with the total inside the specification. The crossed corners are in `doc/crossed_corners.md`, and the integration check of every bench in `doc/simulation.md`.
+In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS, with its layout fault caught. `signoff run signoff/phomap.toml` met all 20 rows, caught the dummy-bitline fault, and ended SIGNOFF FAIL on the write-driver fault: with the write driver inverted, the model's leaf run found a written 1 below the written 0, the model stopped the access bench with an error, and the bench printed no read_errors at all, so the fault was not caught by a failing row. The model now takes the levels as they are and reads what such a macro would read, and a model that cannot be built leaves its own figures out without stopping the bench. On a patched copy at tt the access bench then printed 3 wrong reads (and 2 on the model), and the read_errors row failed. The repair came after the run above. The offset's split shows the latch inside its 5 mV share and the cell with its replica 0.54 mV over its 8 mV share, with the total inside the specification. The crossed corners are in `doc/crossed_corners.md`, and the integration check of every bench in `doc/simulation.md`.
 
-Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints.
+Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. The pending list is empty.
 
 ![Read of a stored 1 and a stored 0](doc/datasheet_read.png)
 
-The plot shows the access bench's reads at tt, 1.8 V, 0 C on the extracted core, drawn by `make datasheet` from the run's folder. ISO isolates the sense inputs about 2.5 ns after the read wordline rises, and Q settles about 1 ns later. The ISO edge then lifts both isolated bitlines through their coupling to it, which no longer matters to the latched data. `doc/datasheet.md` holds the rest of the datasheet: the port and timing table, every row with its worst corner, and plots of access time, the hold, the offset samples, power and the model.
+The plot shows the access bench's reads at fs, 1.62 V, 0 C on the extracted core, the corner of the longest access, drawn by `make datasheet` from the CI run's folder. `doc/datasheet.md` holds the rest of the datasheet: the port and timing table, every row with its worst corner, the trade against the kit's latch, and plots of access time, the hold, the offset samples, power and the model.
 
 ## Using the macro
 

@@ -97,3 +97,7 @@ With the strobe right, the model still gave 2.86 ns at tt, 0 C against 3.48 ns o
 ## Access runs timed out behind the retention holds
 
 With the model's leaf runs inside the access bench, each access run took four ngspice slots of the eight core slots, and with four retention corners holding their direct runs, seven of ten access runs waited past their 20 minutes. Leaf decks now take slots of their own (six, under 0.6 GB each), and the access bench's time-out is 60 minutes.
+
+## The write-driver fault stopped the access bench
+
+In the clean-clone run at commit a7524fb the inverted write driver reached the model's leaf run too, which found a written 1 below the written 0 and stopped the access bench with an error. The bench printed no figures, so read_errors had no value and the fault was not counted as caught. The model now keeps the levels as they come, so it stores inverted data as such a macro would, and a model that cannot be built leaves its figures out while the transistors' figures still print. On a patched copy at tt the access bench printed 3 wrong reads, 2 on the model, and read_errors failed.

@@ -32,6 +32,28 @@ The retention bench characterises the leaf blocks with the written levels taken 
 
 `make model` characterises the leaf blocks at every corner at 0 C and 70 C, runs the model, and prints the agreement table against the transistor figures of the last `signoff run` (`build/signoff/phomap`). It also writes `model/params_sf.txt`, the parameters of the sf corner with the written levels under the ripple, which the sequencer bench uses as the worst corner. That file is generated, and says so in its first line.
 
+## Agreement
+
+These figures come from the clean-clone `.ci/run` at commit a7524fb (the access and retention benches of `signoff/phomap.toml`). The transistor figures are the extracted core's. The retention error is the worse of the hold-time error of the stored 1 and the droop error of the stored 0's direct run. The stored 1's droop stayed under 5 mV at every corner, so it is not compared.
+
+| Corner | Access, transistors (ns) | Access, model (ns) | Error | Temperature |
+|---|---|---|---|---|
+| tt | 3.482 / 3.697 | 3.364 / 3.588 | 3.4% / 3.0% | 0 C / 70 C |
+| ss | 6.488 / 6.262 | 6.182 / 6.040 | 4.7% / 3.5% | 0 C / 70 C |
+| ff | 2.276 / 2.546 | 2.210 / 2.491 | 2.9% / 2.2% | 0 C / 70 C |
+| fs | 6.653 / 6.084 | 6.452 / 5.914 | 3.0% / 2.8% | 0 C / 70 C |
+| sf | 2.323 / 2.627 | 2.231 / 2.546 | 4.0% / 3.1% | 0 C / 70 C |
+
+| Corner, 70 C | Hold, transistors (us) | Hold, model (us) | Stored 0's droop in 10 us, transistors (mV) | The same, model (mV) | model_err_pct |
+|---|---|---|---|---|---|
+| tt | 2,169 | 2,402 | 155.5 | 161.2 | 10.8% |
+| ss | 2,491 | 2,842 | 148.1 | 156.1 | 14.1% |
+| ff | 1,662 | 1,812 | 156.8 | 161.7 | 9.0% |
+| fs | 3,527 | 4,022 | 141.8 | 143.1 | 14.0% |
+| sf | 1,081 | 1,179 | 158.7 | 163.4 | 9.1% |
+
+The model's hold time is 9% to 14% long at every corner. Its written 1 comes from a leaf run of one cell on the schematic, and on the extracted core the wiring couples the written 1 down by a further 7 to 9 mV (`doc/failures.md`), which the model does not see.
+
 ## The dummy-bitline fault in the model
 
 With the timing block's dummy bitline read by eight data cells in place of replica cells (`tests/faults/dummy_bitline_data_cells.patch`), the leaf runs give the model a larger I_dbl, and the model's strobe time and read margin both fall. At fs, 1.62 V, 0 C (`python3 -m phomap.model params --corner fs --temp 0`, then the access bench's cycles replayed on the model, on the sources of commit b5635bc):
