@@ -52,7 +52,7 @@ These figures come from the clean-clone `.ci/run` at commit a7524fb (the access 
 | fs | 3,527 | 4,022 | 141.8 | 143.1 | 14.0% |
 | sf | 1,081 | 1,179 | 158.7 | 163.4 | 9.1% |
 
-The model's hold time is 9% to 14% long at every corner. Its written 1 comes from a leaf run of one cell on the schematic, and on the extracted core the wiring couples the written 1 down by a further 7 to 9 mV (`doc/failures.md`), which the model does not see.
+The model's hold time is 9% to 14% long at every corner. Its written 1 comes from a leaf run of one cell on the schematic and stands above the extracted core's (at sf 1.382 V against 1.353 V in the same run), so it starts further from the trip level. Whether that offset accounts for the whole difference was not checked.
 
 ## The dummy-bitline fault in the model
 
