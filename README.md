@@ -28,7 +28,7 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a7524fb, which ran `signoff run` on both configurations side by side in 5,269 s (88 min) of wall time. Every row met its limit there. The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the core's extraction. The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit a7524fb, which ran `signoff run` on both configurations side by side in 5,269 s (88 min) of wall time. Every row met its limit there. `.ci/run` on a clean clone of commit 142700f, which carries the repair described below, gave the same worst value for every row, ended SIGNOFF PASS on both configurations with all four planted faults caught, and took 5,245 s (87 min). The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the core's extraction. The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
 | Row | Limit | Worst value | Corner | From |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The figures below come from `.ci/run` on a clean clone of commit a7524fb, which 
 | flow_hold | at least 0 ns | 0.198 ns | fast | sequencer routed on sky130hd |
 | access, `signoff/phomap_core.toml` | at most 8 ns | 6.65 ns, SIGNOFF PASS with DRC, LVS and extraction | fs, 0 C | extracted core |
 
-In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS, with its layout fault caught. `signoff run signoff/phomap.toml` met all 20 rows, caught the dummy-bitline fault, and ended SIGNOFF FAIL on the write-driver fault: with the write driver inverted, the model's leaf run found a written 1 below the written 0, the model stopped the access bench with an error, and the bench printed no read_errors at all, so the fault was not caught by a failing row. The model now takes the levels as they are and reads what such a macro would read, and a model that cannot be built leaves its own figures out without stopping the bench. On a patched copy at tt the access bench then printed 3 wrong reads (and 2 on the model), and the read_errors row failed. The repair came after the run above. The offset's split shows the latch inside its 5 mV share and the cell with its replica 0.54 mV over its 8 mV share, with the total inside the specification. The crossed corners are in `doc/crossed_corners.md`, and the integration check of every bench in `doc/simulation.md`.
+In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS, with its layout fault caught. `signoff run signoff/phomap.toml` met all 20 rows, caught the dummy-bitline fault, and ended SIGNOFF FAIL on the write-driver fault: with the write driver inverted, the model's leaf run found a written 1 below the written 0, the model stopped the access bench with an error, and the bench printed no read_errors at all, so the fault was not caught by a failing row. The model now takes the levels as they are and reads what such a macro would read, and a model that cannot be built leaves its own figures out without stopping the bench. On a patched copy at tt the access bench then printed 3 wrong reads (and 2 on the model), and the read_errors row failed. The repair came after that run, and the run at 142700f caught the fault. The offset's split shows the latch inside its 5 mV share and the cell with its replica 0.54 mV over its 8 mV share, with the total inside the specification. The crossed corners are in `doc/crossed_corners.md`, and the integration check of every bench in `doc/simulation.md`.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. The pending list is empty.
 
