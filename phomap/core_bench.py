@@ -65,12 +65,7 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     lines += fixture() + [""]
 
     # rails
-    if collapse_ns is None:
-        lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0"]
-    else:
-        supply, ground = stimulus.ripple_waves(vdd, collapse_ns, stop, shift)
-        lines += [f"* ripple collapsing {collapse_ns:g} ns after each rising edge"]
-        lines += [f"vsupply vdd 0 {stimulus.pwl(supply)}", f"vground vss 0 {stimulus.pwl(ground)}"]
+    lines += stimulus.rail_sources(vdd, collapse_ns, stop, shift)
 
     # sources through standard-cell drivers
     buffer_pins = cell_pins(settings["cells"], "sky130_fd_sc_hd__buf_2")

@@ -75,12 +75,7 @@ def deck_text(title, cycles, header, netlist, cells, vdd, collapse_ns=None, powe
     lines += [f".include {cells}", ".option num_threads=1 klu method=gear", ""]
 
     # rails
-    if collapse_ns is None:
-        lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0"]
-    else:
-        supply, ground = stimulus.ripple_waves(vdd, collapse_ns, stop)
-        lines += [f"* ripple collapsing {collapse_ns:g} ns after each rising edge"]
-        lines += [f"vsupply vdd 0 {stimulus.pwl(supply)}", f"vground vss 0 {stimulus.pwl(ground)}"]
+    lines += stimulus.rail_sources(vdd, collapse_ns, stop)
 
     # macro supply apart from the drivers
     lines += ["vmacro vdd vdd_macro 0", ""]

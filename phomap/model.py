@@ -200,12 +200,7 @@ def tran_deck(settings, collapse_ns=None):
              ".option num_threads=1 klu gmin=1e-15 method=gear", ""]
 
     # rails
-    if collapse_ns is None:
-        lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0"]
-    else:
-        supply, ground = stimulus.ripple_waves(vdd, collapse_ns, stop)
-        lines += [f"* ripple collapsing {collapse_ns:g} ns after each rising edge"]
-        lines += [f"vsupply vdd 0 {stimulus.pwl(supply)}", f"vground vss 0 {stimulus.pwl(ground)}"]
+    lines += stimulus.rail_sources(vdd, collapse_ns, stop)
 
     def drive(name, points):
         return [f"v{name} {name}_in 0 {stimulus.pwl(points)}",

@@ -254,6 +254,15 @@ def ripple_waves(vdd, collapse_ns, stop_ns, shift=None):
     return supply, ground
 
 
+def rail_sources(vdd, collapse_ns, stop_ns, shift=None):
+    """Return the VDD and VSS sources: steady without collapse_ns, else the ripple of ripple_waves."""
+    if collapse_ns is None:
+        return [f"vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    supply, ground = ripple_waves(vdd, collapse_ns, stop_ns, shift)
+    return [f"* ripple collapsing {collapse_ns:g} ns after each rising edge",
+            f"vsupply vdd 0 {pwl(supply)}", f"vground vss 0 {pwl(ground)}"]
+
+
 def pwl(points):
     """Return a SPICE PWL argument for points in ns and V."""
     pairs = [f"{time:.4f}n {volts:.4f}" for time, volts in points]
