@@ -131,7 +131,11 @@ def main():
         runs = {"core": (macro_bench.start_run(deck), deck.parent),
                 "current": (macro_bench.start_run(current, "leaf"), current.parent)}
         cpu = macro_bench.finish_all(runs)
-        texts, model_cpu = leaves.result()
+        try:
+            texts, model_cpu = leaves.result()
+        except BenchError as error:
+            progress(f"access: the model's leaf runs failed: {error}")
+            texts, model_cpu = None, 0.0
 
     waves = macro_bench.read_waves(deck.parent / core_bench.WAVES, SAVES)
     figures = measure(waves)
@@ -140,6 +144,7 @@ def main():
     # The model, from the leaf runs alone. A model that cannot be built leaves its figures out, so
     # its row fails while the transistors' figures still print.
     try:
+        require(texts is not None, "no leaf runs")
         params, _ = model.write_parameters(folder / "model", settings, texts)
         records = model.replay(folder / "model" / "replay", params, sequence())
         figures.update(model.access_figures(records, READ_ONE, READ_ZERO))
@@ -149,7 +154,7 @@ def main():
         figures["model_err_pct"] = model.error_pct(figures["t_model_ns"], figures["t_ns"])
         progress(f"access: transistors {figures['t_ns']:.3f} ns, model {figures['t_model_ns']:.3f} ns")
     else:
-        progress("access: no transistor access time to compare the model with")
+        progress("access: no model error, for want of a transistor or a model access time")
     figures["cpu_s"] = sum(cpu.values()) + model_cpu
     return figures
 

@@ -349,13 +349,18 @@ def main():
         # leakage ladders from each written level to the trip level
         cpu += run_ladder(settings, ladders_from(one_level, zero_level, trip))
         cpu += sum(used for _, used in direct.result())
-        texts, used = leaves.result()
-        cpu += used
+        try:
+            texts, used = leaves.result()
+            cpu += used
+        except BenchError as error:
+            progress(f"retention: the model's leaf runs failed: {error}")
+            texts = None
 
     figures = evaluate(folder)
 
     # a model that cannot be built leaves its figures out, so its row fails while the rest print
     try:
+        require(texts is not None, "no leaf runs")
         figures.update(model_figures(settings, folder, texts, figures))
     except BenchError as error:
         progress(f"retention: no model figures: {error}")
