@@ -33,6 +33,22 @@ def reference(refbl):
     return lines
 
 
+# The macro's strobe wires, until the macro is drawn: its 16 sense amplifiers stand three deep, six
+# 9.78 um pitches a tier, and ISO also runs along the 16 RBL dummies. Metal2 at 0.16 fF/um.
+MACRO_STROBE = (
+    ("* ISO: three tiers of 59 um, their 25 um spine and 59 um along the RBL dummies, about 260 um", "iso", "42f"),
+    ("* SAE: three tiers of 59 um and their 25 um spine to the 16 latch tails, about 200 um", "sae", "32f"),
+)
+
+
+def strobes():
+    """Return the macro's ISO and SAE wire capacitors."""
+    lines = []
+    for comment, net, value in MACRO_STROBE:
+        lines += [comment, f"cwire{net} {net} vss {value}"]
+    return lines
+
+
 def wordlines(rows):
     """Return the row wires of every read and write wordline and of RWWL."""
     comment, value = WORDLINE

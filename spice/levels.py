@@ -68,6 +68,7 @@ def macro():
     lines = [banner("256-bit gain-cell macro"), f".subckt phomap {ports}"]
     lines.append("* timing")
     lines.append("xtiming clk re clkp clkn pre_b rwbl iso sae saed vdd vss timing")
+    lines += wires.strobes()
     lines.append("* wordline drivers")
     for row in range(ROWS):
         lines.append(f"xrwl{row} rsel{row} clkp saed rwl{row} vdd vss rwl_driver")

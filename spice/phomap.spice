@@ -4,6 +4,10 @@
 .subckt phomap clk re wb rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss
 * timing
 xtiming clk re clkp clkn pre_b rwbl iso sae saed vdd vss timing
+* ISO: three tiers of 59 um, their 25 um spine and 59 um along the RBL dummies, about 260 um
+cwireiso iso vss 42f
+* SAE: three tiers of 59 um and their 25 um spine to the 16 latch tails, about 200 um
+cwiresae sae vss 32f
 * wordline drivers
 xrwl0 rsel0 clkp saed rwl0 vdd vss rwl_driver
 xwwl0 wsel0 clkn wwl0 vdd vss wwl_driver
