@@ -3,19 +3,13 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from phomap import core_bench, macro_bench, model, stimulus
-from phomap.core_bench import ROW, input_difference, node, printed, read_bit, require
-from phomap.macro_bench import BenchError, first_crossing, progress, value_at
-from phomap.stimulus import Cycle
+from phomap import core_bench, decks, model, stimulus
+from phomap.core_bench import input_difference, node, read_bit
+from phomap.decks import BenchError, first_crossing, printed, progress, require, value_at
+from phomap.stimulus import ONE, READ_ONE, READ_ZERO, ROW, ZERO
 
 FROM_MV = 30.0
 TO_MV = 90.0
-OTHER_ROW = ROW - 1
-ONE, ZERO = 1, 0
-
-# cycle numbers of the two timed reads
-READ_ONE = 4
-READ_ZERO = 5
 
 CURRENT_BODY = """* clear both storage nodes, write a fresh 1 into both cells, then read with the bitlines held at VDD
 vwwl wwl 0 pwl(0 0 5n 0 5.2n {vdd} 45n {vdd} 45.2n 0)
@@ -32,18 +26,6 @@ meas tran i_ref find i(vrefbl) at=69n
 .endc
 .end
 """
-
-
-def sequence():
-    """Return the cycles: write a 1 and a 0, read the 0, the 1, then the rewritten 0."""
-    return [
-        Cycle(),
-        Cycle(write=ROW, data=ONE),
-        Cycle(write=OTHER_ROW, data=ZERO),
-        Cycle(read=OTHER_ROW),
-        Cycle(read=ROW, write=ROW, data=ZERO),
-        Cycle(read=ROW),
-    ]
 
 
 SAVES = ["v(vdd)", "v(vss)", "v(q0)", node(f"rwl{ROW}"), node("refbl"), node("rbl"), node("iso")]
@@ -117,36 +99,36 @@ def current_ratio(log_text):
 
 
 def main():
-    settings = macro_bench.settings_from_environment()
+    settings = decks.settings_from_environment()
     folder = settings["folder"]
     title = f"phomap access bench, corner {settings['corner']}, vdd {settings['vdd']:g} V"
 
     # start the core run and the current run side by side, and the model's leaf runs beside them
-    deck = core_bench.write_deck(folder / "core", "access",
-                                 core_bench.deck_text(title, sequence(), settings, SAVES))
-    current = core_bench.write_deck(folder / "current", "current",
-                                    core_bench.cell_pair_deck(title + ", cell currents", settings, CURRENT_BODY))
+    deck = decks.write_deck(folder / "core", "access",
+                            core_bench.deck_text(title, stimulus.access_sequence(), settings, SAVES))
+    current = decks.write_deck(folder / "current", "current",
+                               core_bench.cell_pair_deck(title + ", cell currents", settings, CURRENT_BODY))
     with ThreadPoolExecutor(max_workers=1) as pool:
         leaves = pool.submit(model.characterise, settings, folder / "model")
-        runs = {"core": (macro_bench.start_run(deck), deck.parent),
-                "current": (macro_bench.start_run(current, "leaf"), current.parent)}
-        cpu = macro_bench.finish_all(runs)
+        runs = {"core": (decks.start_run(deck), deck.parent),
+                "current": (decks.start_run(current, "leaf"), current.parent)}
+        cpu = decks.finish_all(runs)
         try:
             texts, model_cpu = leaves.result()
         except BenchError as error:
             progress(f"access: the model's leaf runs failed: {error}")
             texts, model_cpu = None, 0.0
 
-    waves = macro_bench.read_waves(deck.parent / core_bench.WAVES, SAVES)
+    waves = decks.read_waves(deck.parent / core_bench.WAVES, SAVES)
     figures = measure(waves)
-    figures["i_ratio"] = current_ratio((current.parent / macro_bench.LOG).read_text())
+    figures["i_ratio"] = current_ratio((current.parent / decks.LOG).read_text())
 
     # The model, from the leaf runs alone. A model that cannot be built leaves its figures out, so
     # its row fails while the transistors' figures still print.
     try:
         require(texts is not None, "no leaf runs")
         params, _ = model.write_parameters(folder / "model", settings, texts)
-        records = model.replay(folder / "model" / "replay", params, sequence())
+        records = model.replay(folder / "model" / "replay", params, stimulus.access_sequence())
         figures.update(model.access_figures(records, READ_ONE, READ_ZERO))
     except BenchError as error:
         progress(f"access: no model figures: {error}")
@@ -160,4 +142,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(macro_bench.run_command("access", main))
+    sys.exit(decks.run_command("access", main))

@@ -1,53 +1,14 @@
 """Core benches: phomap_core with its drivers, timing and a write driver"""
 
-import pathlib
-
-from phomap import kit, stimulus, wires
-from phomap.macro_bench import BenchError, cell_instance, cell_pins, first_crossing, value_at
+from phomap import stimulus
+from phomap.decks import (BenchError, cell_instance, cell_pins, first_crossing, fixture, level_includes, require,
+                          subcircuits, value_at)
 from phomap.stimulus import ROWS
 
 # blocks around the drawn core, included from spice/ unless the netlist defines them
 LEVELS = ("timing", "rwl_driver", "wwl_driver", "write_driver", "gc3t_ref", "precharge", "sa_load")
 WAVES = "waves.txt"
 STEP_NS = 1.0
-ROW = ROWS - 1
-
-# Loads that the macro's other 15 columns put on the shared nets, from the leaf sizes
-# (gate area at 8.5 fF/um2 plus 0.25 fF/um of overlap on each side).
-OTHER_COLUMNS = {
-    "rwl": ("11f", "15 read gates, 0.42/0.15 um, 0.75 fF each"),
-    "wwl": ("65f", "15 write gates, 0.6/0.8 um, 4.3 fF each"),
-    "clkp": ("45f", "15 write drivers' clock inverters and latch gates, 3 fF each"),
-    "iso": ("15f", "15 isolation pairs, 0.42/0.15 um, 1 fF a pair"),
-    "sae": ("150f", "15 latch tails, reset gates and gate boosts, 7.4 um of gate and 10 fF each"),
-}
-
-
-def fixture():
-    """Return the subcircuit that wraps phomap_core with the macro's drivers and timing."""
-    rows = range(ROWS)
-    ports = ["clk", "re", "wb"] + [f"rsel{row}" for row in rows] + [f"wsel{row}" for row in rows]
-    ports += ["d0", "q0", "vdd", "vss"]
-    lines = [".subckt core_fixture " + " ".join(ports)]
-    lines.append("xtiming clk re clkp clkn pre_b rwbl iso sae saed vdd vss timing")
-    for row in rows:
-        lines.append(f"xrwl{row} rsel{row} clkp saed rwl{row} vdd vss rwl_driver")
-        lines.append(f"xwwl{row} wsel{row} clkn wwl{row} vdd vss wwl_driver")
-    lines.append("xrwwl vdd clkn rwwl vdd vss wwl_driver")
-    lines.append("xwrite d0 q0 wb clkp wbl vdd vss write_driver")
-    wordlines = " ".join(f"wwl{row}" for row in rows) + " " + " ".join(f"rwl{row}" for row in rows)
-    lines.append(f"xcore wbl rbl refbl {wordlines} rwwl rwbl pre_b iso sae q0 qb vdd vss phomap_core")
-
-    # the row wires and the other columns' gates; the core's own wires come from its extraction
-    lines += wires.wordlines(ROWS)
-    for net, (value, reason) in OTHER_COLUMNS.items():
-        lines.append(f"* {reason}")
-        if net in ("rwl", "wwl"):
-            lines += [f"c{net}load{row} {net}{row} vss {value}" for row in rows]
-        else:
-            lines.append(f"c{net}load {net} vss {value}")
-    lines.append(".ends core_fixture")
-    return lines
 
 
 def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extra=()):
@@ -91,41 +52,9 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     return "\n".join(lines)
 
 
-def subcircuits(path):
-    fields = [line.split() for line in pathlib.Path(path).read_text(errors="replace").splitlines()]
-    return {words[1].lower() for words in fields if len(words) > 1 and words[0].lower() == ".subckt"}
-
-
-def level_includes(settings, levels):
-    """Return .include lines for the blocks that neither the netlist nor the header defines."""
-    defined = subcircuits(settings["netlist"])
-
-    # blocks that the header brings in from the project count as defined too
-    for line in pathlib.Path(settings["header"]).read_text(errors="replace").splitlines():
-        words = line.split(maxsplit=1)
-        if len(words) == 2 and words[0].lower() == ".include":
-            path = pathlib.Path(words[1].strip("\"'"))
-            if path.is_relative_to(kit.ROOT) and path.is_file():
-                defined |= subcircuits(path)
-    return [f".include {kit.ROOT / 'spice' / (level + '.spice')}" for level in levels if level not in defined]
-
-
-def write_deck(folder, name, text):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.spice"
-    path.write_text(text)
-    return path
-
-
 def node(name):
     """Return the saved vector of a net inside the fixture."""
     return f"v(xdut.{name})"
-
-
-def require(condition, message):
-    if not condition:
-        raise BenchError(message)
 
 
 def read_bit(waves, cycle):
@@ -145,18 +74,6 @@ def input_difference(waves, cycle, bit):
     require(moment is not None, f"ISO does not rise in cycle {cycle}")
     difference = value_at(waves, node("refbl"), moment) - value_at(waves, node("rbl"), moment)
     return 1000 * (difference if bit else -difference)
-
-
-def printed(log_text, name):
-    """Return the number that ngspice printed as 'name = value'."""
-    for line in log_text.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[0] == name and fields[1] == "=":
-            try:
-                return float(fields[2])
-            except ValueError:
-                raise BenchError(f"'{line.strip()}' is not a number") from None
-    raise BenchError(f"ngspice printed no {name}")
 
 
 def cell_pair_deck(title, settings, body):

@@ -14,7 +14,8 @@ import tomllib
 
 from phomap import access, kit, plots, retention, stimulus
 from phomap.core_bench import WAVES, node
-from phomap.macro_bench import BenchError, average_power, read_waves
+from phomap.decks import BenchError, read_waves
+from phomap.macro_bench import average_power
 
 ROOT = kit.ROOT
 CONFIG = ROOT / "signoff" / "phomap.toml"
@@ -541,11 +542,11 @@ def draw_read(result, run, out):
     folder = run_folder(result.worst.run, "access", result.worst.where)
     waves = read_waves(folder / "core" / WAVES, access.SAVES)
     panels = []
-    for cycle, name in ((access.READ_ONE, "stored 1"), (access.READ_ZERO, "stored 0")):
+    for cycle, name in ((stimulus.READ_ONE, "stored 1"), (stimulus.READ_ZERO, "stored 0")):
         start = stimulus.rising_edge(cycle) - 1
         indices = [index for index, time in enumerate(waves["time"]) if start <= time <= start + 12]
         traces = {}
-        for vector, label in ((node(f"rwl{access.ROW}"), "RWL"), (node("rbl"), "RBL"), (node("refbl"), "REFBL"),
+        for vector, label in ((node(f"rwl{stimulus.ROW}"), "RWL"), (node("rbl"), "RBL"), (node("refbl"), "REFBL"),
                               (node("iso"), "ISO"), ("v(q0)", "Q")):
             traces[label] = [waves[vector][index] for index in indices]
         panels.append((name, [waves["time"][index] - start - 1 for index in indices], traces))

@@ -9,7 +9,7 @@ import shutil
 import subprocess
 import sys
 
-from phomap.macro_bench import BenchError, progress, run_command
+from phomap.decks import BenchError, progress, run_command
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"

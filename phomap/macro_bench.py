@@ -2,57 +2,20 @@
 
 import argparse
 import bisect
-import fcntl
-import math
-import os
-import pathlib
-import re
-import subprocess
 import sys
-import time
 
 from phomap import kit, stimulus
+from phomap.decks import (BenchError, cell_instance, cell_pins, finish_all, first_crossing, interpolate, progress,
+                          read_waves, run_command, settings_from_environment, start_run, value_at)
 from phomap.stimulus import COLUMNS
 
 LEVELS = ("bitcolumn.spice", "refcolumn.spice", "phomap.spice")
 WAVES = "waves.txt"
-LOG = "ngspice.log"
 STEP_NS = 1.0
-EDGE_SLACK_NS = 1e-3
 REFBL_FROM_MV = 30.0
 REFBL_TO_MV = 90.0
 MARCH_COLLAPSE_NS = 2.0
 CHECKER_COLLAPSE_NS = 88.0
-ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-# Standard cells
-
-def cell_pins(path, cell):
-    """Return the pin order of a standard cell from its .subckt line."""
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-                return fields[2:]
-    raise BenchError(f"{path} defines no {cell}")
-
-
-def cell_instance(name, cell, pins, input_node, output_node):
-    nodes = {"A": input_node, "X": output_node, "Y": output_node,
-             "VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
-    unknown = [pin for pin in pins if pin not in nodes]
-    if unknown:
-        raise BenchError(f"{cell} has pins {unknown} that the bench cannot connect")
-    return f"{name} {' '.join(nodes[pin] for pin in pins)} {cell}"
 
 
 # Deck
@@ -119,76 +82,6 @@ def write_deck(folder, name, cycles, settings, collapse_ns=None, power=False):
     path = folder / f"{name}.spice"
     path.write_text(text)
     return path
-
-
-# Waveforms
-
-def read_waves(path, names):
-    """Return the columns of a wrdata file by vector name, with time in ns."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise BenchError(f"{path} has no header line")
-        missing = [name for name in names if name not in header]
-        if missing:
-            raise BenchError(f"{path} lacks {missing}")
-        columns = {name: [] for name in header}
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(header):
-                raise BenchError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise BenchError(f"{path} line {number} is not numeric") from None
-            if not all(math.isfinite(value) for value in values):
-                raise BenchError(f"{path} line {number} holds a value that is not finite")
-            for name, value in zip(header, values):
-                columns[name].append(value)
-    times = [value * 1e9 for value in columns["time"]]
-    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path} has too few points or time running backwards")
-    columns["time"] = times
-    return columns
-
-
-def interpolate(times, values, time, name="vector"):
-    """Interpolate linearly at a time in ns inside the run."""
-    if not times[0] - EDGE_SLACK_NS <= time <= times[-1] + EDGE_SLACK_NS:
-        raise BenchError(f"{name} has no sample at {time:g} ns (run spans {times[0]:g} to {times[-1]:g} ns)")
-    index = bisect.bisect_left(times, time)
-    if index == 0:
-        return values[0]
-    if index == len(times):
-        return values[-1]
-    before, after = times[index - 1], times[index]
-    share = (time - before) / (after - before) if after > before else 1.0
-    return values[index - 1] + share * (values[index] - values[index - 1])
-
-
-def value_at(waves, name, time):
-    if name not in waves:
-        raise BenchError(f"no vector {name}")
-    return interpolate(waves["time"], waves[name], time, name)
-
-
-def first_crossing(times, values, level, start, stop):
-    """Return the first time in [start, stop] at which values reach level from below, or None."""
-    previous_time, previous_value = start, interpolate(times, values, start)
-    if previous_value >= level:
-        return start
-    for index in range(bisect.bisect_right(times, start), len(times)):
-        if times[index] > stop:
-            break
-        value = values[index]
-        if value >= level:
-            step = (level - previous_value) / (value - previous_value)
-            return previous_time + step * (times[index] - previous_time)
-        previous_time, previous_value = times[index], value
-    return None
 
 
 # Measurements
@@ -285,113 +178,6 @@ def refbl_fall_rate(waves, cycles):
     return sum(rates) / len(rates)
 
 
-# Runs
-
-def settings_from_environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {missing}")
-    settings = {
-        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
-        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        "cells": kit.standard_cells(),
-    }
-    for key in ("header", "netlist"):
-        if not settings[key].is_file():
-            raise BenchError(f"missing {settings[key]}")
-    try:
-        settings["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from None
-    return settings
-
-
-# The kit's models are subcircuits with many parameters, and ngspice's default parser takes
-# time that grows with the square of the instance count (150 s for the macro). Its HSPICE
-# mode for library files parses the same netlist in 7 s. The decks also ask for KLU, which
-# took the macro from 32 s to 12 s a cycle with the same waveforms. A relative tolerance of 3e-3
-# would save another fifth, but with trapezoidal integration it let REFBL and Q ring above VDD
-# and misread rows, so the default stays.
-SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
-
-
-# Every kit device instance costs ngspice about 0.7 MB, so a whole-macro run holds 1.9 GB and a
-# core run 0.65 GB. signoff starts eight benches at once and each may start several runs, so the
-# runs share numbered lock files and wait for a free one, which keeps the machine's 24 GB in hand.
-# Leaf decks of a few hundred devices hold under 0.6 GB and take slots of their own, so that they
-# never queue behind the long core runs.
-SLOTS = {"macro": 6, "core": 8, "leaf": 6}
-LOCKS = kit.ROOT / "build" / "locks"
-_held = {}
-
-
-def acquire(kind):
-    """Return an open lock file once one of the kind's slots is free."""
-    LOCKS.mkdir(parents=True, exist_ok=True)
-    waited = False
-    while True:
-        for index in range(SLOTS[kind]):
-            handle = open(LOCKS / f"{kind}{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        if not waited:
-            progress(f"waiting for a free {kind} slot")
-            waited = True
-        time.sleep(2)
-
-
-def start_run(deck, kind="core"):
-    slot = acquire(kind)
-    progress(f"starting ngspice on {deck}")
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
-    with open(deck.parent / LOG, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    _held[process.pid] = slot
-    return process
-
-
-def finish_run(process, folder):
-    """Wait for one ngspice run and return its CPU seconds, or raise when it failed."""
-    _, status, usage = os.wait4(process.pid, 0)
-    slot = _held.pop(process.pid, None)
-    if slot:
-        slot.close()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    progress(f"ngspice in {folder} ended with code {process.returncode} after {cpu:.1f} s of CPU")
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited with {process.returncode}, see {folder / LOG}")
-    check_log(folder / LOG)
-    return cpu
-
-
-def check_log(path):
-    # ngspice exits 0 after most errors, so the log is searched as well
-    text = pathlib.Path(path).read_text(errors="replace")
-    for line in text.splitlines():
-        if re.search(r"error|abort|timestep too small", line, re.IGNORECASE):
-            raise BenchError(f"ngspice reported '{line.strip()}' in {path}")
-
-
-def finish_all(runs):
-    """Wait for every run, then raise the first failure."""
-    results, failure = {}, None
-    for name, (process, folder) in runs.items():
-        try:
-            results[name] = finish_run(process, folder)
-        except BenchError as error:
-            failure = failure or error
-    if failure:
-        raise failure
-    return results
-
-
 def measure(name, cycles, folder, power=False):
     reads = stimulus.expected_reads(cycles)
     waves = read_waves(folder / WAVES, saved_vectors(power))
@@ -451,18 +237,6 @@ def run_patterns(settings, dry_run):
             figures[key] = figures.get(key, 0) + value
             figures[f"{name}_{key}"] = value
     return figures
-
-
-def run_command(name, body):
-    """Run a bench, print its figures as name = value, and return the exit code."""
-    try:
-        figures = body()
-    except (BenchError, ValueError, RuntimeError, OSError) as error:
-        progress(f"{name}: failed: {error}")
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    return 0
 
 
 def main(argv=None):

@@ -9,10 +9,10 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from phomap import core_bench, kit, macro_bench, stimulus, wires
-from phomap.core_bench import OTHER_COLUMNS, printed, require
-from phomap.macro_bench import BenchError, cell_instance, cell_pins, progress
-from phomap.stimulus import Cycle, rising_edge
+from phomap import kit, stimulus, wires
+from phomap.decks import (LOG, OTHER_COLUMNS, BenchError, cell_instance, cell_pins, finish_all, level_includes, printed,
+                          progress, require, start_run, write_deck)
+from phomap.stimulus import COMPARE_MV, READ_ONE, READ_ZERO, WRITE_COLLAPSE_NS, Cycle, rising_edge
 
 MODEL = kit.ROOT / "model" / "phomap_model.sv"
 REPLAY = kit.ROOT / "model" / "tb_replay.sv"
@@ -59,7 +59,7 @@ def dc_deck(settings):
     swing = stimulus.RIPPLE_MV / 2000
     lines = [f"phomap model, leaf operating points, corner {settings['corner']}, vdd {vdd:g} V",
              f".include {settings['header']}", f".include {settings['netlist']}",
-             *core_bench.level_includes(settings, LEAVES),
+             *level_includes(settings, LEAVES),
              f".option num_threads=1 gmin={LEAK_GMIN:g}", f"vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
 
     # read current against SN, RWL and RBL at VDD
@@ -196,7 +196,7 @@ def tran_deck(settings, collapse_ns=None):
     load_pins = cell_pins(cells, "sky130_fd_sc_hd__inv_1")
     lines = [f"phomap model, leaf transients, corner {settings['corner']}, vdd {vdd:g} V",
              f".include {settings['header']}", f".include {settings['netlist']}",
-             *core_bench.level_includes(settings, LEAVES), f".include {cells}",
+             *level_includes(settings, LEAVES), f".include {cells}",
              ".option num_threads=1 klu gmin=1e-15 method=gear", ""]
 
     # rails
@@ -421,18 +421,18 @@ def characterise(settings, folder, ripple_ns=None):
     """
     folder = pathlib.Path(folder)
     title = f"corner {settings['corner']}"
-    decks = {"dc": core_bench.write_deck(folder / "dc", "dc", dc_deck(settings)),
-             "tran": core_bench.write_deck(folder / "tran", "tran", tran_deck(settings))}
+    decks = {"dc": write_deck(folder / "dc", "dc", dc_deck(settings)),
+             "tran": write_deck(folder / "tran", "tran", tran_deck(settings))}
     if ripple_ns is not None:
-        decks["levels"] = core_bench.write_deck(folder / "levels", "levels", tran_deck(settings, ripple_ns))
+        decks["levels"] = write_deck(folder / "levels", "levels", tran_deck(settings, ripple_ns))
     (folder / "dc" / LEAF_TABLE).unlink(missing_ok=True)
     progress(f"model: characterising the leaf blocks at {title}")
-    cpu = macro_bench.finish_all({name: (macro_bench.start_run(deck, "leaf"), deck.parent) for name, deck in decks.items()})
+    cpu = finish_all({name: (start_run(deck, "leaf"), deck.parent) for name, deck in decks.items()})
     table = folder / "dc" / LEAF_TABLE
     require(table.is_file(), f"ngspice wrote no {table}")
-    texts = {"dc": table.read_text(), "tran": (folder / "tran" / macro_bench.LOG).read_text()}
+    texts = {"dc": table.read_text(), "tran": (folder / "tran" / LOG).read_text()}
     if ripple_ns is not None:
-        texts["levels"] = (folder / "levels" / macro_bench.LOG).read_text()
+        texts["levels"] = (folder / "levels" / LOG).read_text()
     return texts, sum(cpu.values())
 
 
@@ -587,7 +587,6 @@ def retention_error(figures):
     It is the worst of the hold-time error of each bit with a finite transistor hold and the
     droop error of each direct run whose transistor SN moved COMPARE_MV or more.
     """
-    from phomap.retention import COMPARE_MV
     errors = {}
     for bit in (1, 0):
         if f"hold{bit}_us" in figures:
@@ -642,17 +641,16 @@ def bench_log(run, bench, corner, temp):
 
 def agreement(corner, temp, run, folder):
     """Characterise the leaf blocks at a corner and temperature, run the model, and return table rows."""
-    from phomap import access, retention
     rows = []
     settings = standalone_settings(corner, pathlib.Path(folder) / f"{corner}_{temp:g}", temp)
-    ripple = retention.WRITE_COLLAPSE_NS if temp == RETENTION_TEMP else None
+    ripple = WRITE_COLLAPSE_NS if temp == RETENTION_TEMP else None
     texts, _ = characterise(settings, settings["folder"], ripple)
 
     # access, on the levels written without ripple
     plain = {key: value for key, value in texts.items() if key != "levels"}
     params, _ = write_parameters(settings["folder"] / "access", settings, plain)
-    records = replay(settings["folder"] / "access" / "replay", params, access.sequence())
-    figure = access_figures(records, access.READ_ONE, access.READ_ZERO)["t_model_ns"]
+    records = replay(settings["folder"] / "access" / "replay", params, stimulus.access_sequence())
+    figure = access_figures(records, READ_ONE, READ_ZERO)["t_model_ns"]
     measured = logged(bench_log(run, "access", corner, temp), "t_ns")
     rows.append(("access (ns)", corner, temp, measured, figure, error_pct(figure, measured)))
 
@@ -687,7 +685,6 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "params":
-            from phomap.retention import WRITE_COLLAPSE_NS
             settings = standalone_settings(arguments.corner, arguments.out, arguments.temp)
             texts, cpu = characterise(settings, settings["folder"], WRITE_COLLAPSE_NS if arguments.ripple else None)
             path, _ = write_parameters(settings["folder"], settings, texts)

@@ -5,19 +5,17 @@ import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from phomap import core_bench, macro_bench, model, stimulus
-from phomap.core_bench import ROW, input_difference, node, printed, read_bit, require
-from phomap.macro_bench import BenchError, progress, value_at
-from phomap.stimulus import Cycle
+from phomap import core_bench, decks, model, stimulus
+from phomap.core_bench import input_difference, node, read_bit
+from phomap.decks import BenchError, printed, progress, require, value_at
+from phomap.stimulus import COMPARE_MV, ROW, WRITE_COLLAPSE_NS, Cycle
 
 HOLD_CYCLES = 100
-WRITE_COLLAPSE_NS = 88.0
 HOLD_SHIFT_NS = 25.0
 OTHER_ROWS = ROW
 LADDER_LEVELS = 33
 RAIL_STATES = {"high": 1, "low": -1}
 LADDER_TABLE = "ladder.txt"
-COMPARE_MV = 5.0
 
 # The ladder runs at a gmin of 1e-18 S, because 1e-15 S carries about 1% of the 90 fA that a
 # settled 0 leaks. SN capacitance is taken at 1 kHz, slow against the hold, so the small-signal
@@ -215,9 +213,9 @@ def trip_level(settings, low, high):
     folder = settings["folder"] / "trip"
     title = f"phomap retention bench, trip level, corner {settings['corner']}"
     body = TRIP_BODY.replace("{{low}}", f"{low:.5f}").replace("{{high}}", f"{high:.5f}")
-    deck = core_bench.write_deck(folder, "trip", core_bench.cell_pair_deck(title, settings, body))
-    cpu = macro_bench.finish_run(macro_bench.start_run(deck, "leaf"), folder)
-    return trip_from_log((folder / macro_bench.LOG).read_text(), low, high), cpu
+    deck = decks.write_deck(folder, "trip", core_bench.cell_pair_deck(title, settings, body))
+    cpu = decks.finish_run(decks.start_run(deck, "leaf"), folder)
+    return trip_from_log((folder / decks.LOG).read_text(), low, high), cpu
 
 
 def trip_from_log(log_text, low, high):
@@ -283,11 +281,11 @@ def ladder_prints(ladders, quantity, state, expression):
 def run_ladder(settings, ladders):
     """Run the ladder deck and return its CPU seconds."""
     folder = settings["folder"] / "ladder"
-    deck = core_bench.write_deck(folder, "ladder", ladder_deck(settings, ladders))
+    deck = decks.write_deck(folder, "ladder", ladder_deck(settings, ladders))
 
     # remove an earlier table, since the deck appends to it
     (folder / LADDER_TABLE).unlink(missing_ok=True)
-    return macro_bench.finish_run(macro_bench.start_run(deck, "leaf"), folder)
+    return decks.finish_run(decks.start_run(deck, "leaf"), folder)
 
 
 def run_decks(settings, jobs):
@@ -296,8 +294,8 @@ def run_decks(settings, jobs):
         name, cycles, saves, extra = job
         title = f"phomap retention bench, {name}, corner {settings['corner']}, vdd {settings['vdd']:g} V"
         text = core_bench.deck_text(title, cycles, settings, saves, WRITE_COLLAPSE_NS, shift(), extra)
-        deck = core_bench.write_deck(settings["folder"] / name, name, text)
-        cpu = macro_bench.finish_run(macro_bench.start_run(deck), deck.parent)
+        deck = decks.write_deck(settings["folder"] / name, name, text)
+        cpu = decks.finish_run(decks.start_run(deck), deck.parent)
         return deck.parent, cpu
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -320,12 +318,12 @@ def check_storage_nodes(netlist):
 
 
 def written_levels(folder):
-    written = macro_bench.read_waves(folder / "written" / core_bench.WAVES, WRITE_SAVES)
+    written = decks.read_waves(folder / "written" / core_bench.WAVES, WRITE_SAVES)
     return level(written, SN, write_close(2) + 5.0), level(written, NEIGHBOUR_SN, write_close(3) + 5.0)
 
 
 def main():
-    settings = macro_bench.settings_from_environment()
+    settings = decks.settings_from_environment()
     check_storage_nodes(settings["netlist"])
     folder = settings["folder"]
     cpu = 0.0
@@ -402,7 +400,7 @@ def model_figures(settings, folder, texts, figures):
 def evaluate(folder):
     """Return the bench's figures from the runs in folder."""
     one_level, zero_level = written_levels(folder)
-    trip = trip_from_log((folder / "trip" / macro_bench.LOG).read_text(), zero_level, one_level)
+    trip = trip_from_log((folder / "trip" / decks.LOG).read_text(), zero_level, one_level)
 
     # leakage ladders from each written level to the trip level
     table = folder / "ladder" / LADDER_TABLE
@@ -437,7 +435,7 @@ def evaluate(folder):
     margins = []
     for bit in (1, 0):
         cycles = direct_sequence(bit)
-        waves = macro_bench.read_waves(folder / f"direct{bit}" / core_bench.WAVES, SAVES)
+        waves = decks.read_waves(folder / f"direct{bit}" / core_bench.WAVES, SAVES)
         last = len(cycles) - 1
         got = read_bit(waves, last)
         if got != bit:
@@ -461,4 +459,4 @@ def evaluate(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(macro_bench.run_command("retention", main))
+    sys.exit(decks.run_command("retention", main))

@@ -4,10 +4,9 @@ import argparse
 import pathlib
 import sys
 
-from phomap import core_bench, kit, macro_bench, model, stimulus
-from phomap.core_bench import printed, require
-from phomap.macro_bench import BenchError, cell_instance, cell_pins, progress
-from phomap.retention import WRITE_COLLAPSE_NS
+from phomap import decks, model, stimulus
+from phomap.decks import BenchError, cell_instance, cell_pins, printed, progress, require
+from phomap.stimulus import WRITE_COLLAPSE_NS
 
 CORNER = "sf"
 VDD = 1.62
@@ -94,9 +93,9 @@ def main(argv=None):
 
         # the cell on transistors
         text, close, samples = hold_deck(settings, trip)
-        deck = core_bench.write_deck(settings["folder"] / "hold", "hold", text)
-        cpu = macro_bench.finish_run(macro_bench.start_run(deck, "leaf"), deck.parent)
-        log = (deck.parent / macro_bench.LOG).read_text(errors="replace")
+        deck = decks.write_deck(settings["folder"] / "hold", "hold", text)
+        cpu = decks.finish_run(decks.start_run(deck, "leaf"), deck.parent)
+        log = (deck.parent / decks.LOG).read_text(errors="replace")
         written = printed(log, "written")
         try:
             reached = (printed(log, "t_trip") * 1e9 - close) / 1000

@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 from phomap import kit
-from phomap.macro_bench import BenchError, progress, run_command
+from phomap.decks import BenchError, progress, run_command
 
 RTL = kit.ROOT / "rtl" / "phomap_ctrl.sv"
 MODEL = kit.ROOT / "model" / "phomap_model.sv"

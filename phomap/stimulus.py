@@ -19,6 +19,19 @@ REFRESH_EVERY = 5
 
 TYP_PATTERN = 0xA5C3
 
+# core bench rows and bits
+ROW = ROWS - 1
+OTHER_ROW = ROW - 1
+ONE, ZERO = 1, 0
+
+# cycle numbers of the access sequence's two timed reads
+READ_ONE = 4
+READ_ZERO = 5
+
+# retention writes and droops
+WRITE_COLLAPSE_NS = 88.0
+COMPARE_MV = 5.0
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -115,6 +128,18 @@ def checker_sequence():
     cycles += [Cycle(read=row, write=row, data=checkerboard(row), write_back=True) for row in rows]
     cycles += [Cycle(read=row) for row in rows]
     return cycles
+
+
+def access_sequence():
+    """Return the access bench's cycles: write a 1 and a 0, read the 0, the 1, then the rewritten 0."""
+    return [
+        Cycle(),
+        Cycle(write=ROW, data=ONE),
+        Cycle(write=OTHER_ROW, data=ZERO),
+        Cycle(read=OTHER_ROW),
+        Cycle(read=ROW, write=ROW, data=ZERO),
+        Cycle(read=ROW),
+    ]
 
 
 # Expected data

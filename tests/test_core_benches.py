@@ -5,9 +5,9 @@ import pathlib
 
 import pytest
 
-from phomap import access, core_bench, retention, stimulus
+from phomap import access, core_bench, kit, retention, stimulus
 from phomap.core_bench import node
-from phomap.macro_bench import BenchError
+from phomap.decks import BenchError
 
 VDD = 1.8
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -208,12 +208,12 @@ def core_settings(folder, netlist_text, header_text="* models\n"):
 def test_core_deck_refuses_a_netlist_without_the_drawn_core(tmp_path):
     settings = core_settings(tmp_path, ".subckt sense_amp inp inn iso sae q qb vdd vss\n.ends\n")
     with pytest.raises(BenchError, match="phomap_core"):
-        core_bench.deck_text("title", access.sequence(), settings, access.SAVES)
+        core_bench.deck_text("title", stimulus.access_sequence(), settings, access.SAVES)
 
 
 def test_core_deck_takes_the_core_from_the_netlist(tmp_path):
     settings = core_settings(tmp_path, ".subckt phomap_core a b\n.ends\n.SUBCKT timing a b\n.ends\n")
-    text = core_bench.deck_text("title", access.sequence(), settings, access.SAVES)
+    text = core_bench.deck_text("title", stimulus.access_sequence(), settings, access.SAVES)
     included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     names = {pathlib.Path(path).name for path in included}
     assert {"rwl_driver.spice", "wwl_driver.spice", "write_driver.spice", "gc3t_ref.spice"} <= names
@@ -222,9 +222,9 @@ def test_core_deck_takes_the_core_from_the_netlist(tmp_path):
 
 
 def test_core_deck_skips_blocks_that_the_header_includes_from_the_project(tmp_path):
-    header = f'.include "{core_bench.kit.ROOT / "spice" / "gc3t_ref.spice"}"\n'
+    header = f'.include "{kit.ROOT / "spice" / "gc3t_ref.spice"}"\n'
     settings = core_settings(tmp_path, ".subckt phomap_core a b\n.ends\n", header)
-    text = core_bench.deck_text("title", access.sequence(), settings, access.SAVES)
+    text = core_bench.deck_text("title", stimulus.access_sequence(), settings, access.SAVES)
     assert not any(line.endswith("/gc3t_ref.spice") for line in text.splitlines() if line.startswith(".include"))
 
 

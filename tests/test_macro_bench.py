@@ -5,8 +5,8 @@ import subprocess
 
 import pytest
 
-from phomap import kit, macro_bench, stimulus
-from phomap.macro_bench import BenchError
+from phomap import decks, kit, macro_bench, stimulus
+from phomap.decks import BenchError
 from phomap.stimulus import Cycle, Read
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -141,45 +141,45 @@ def test_refbl_that_does_not_fall_raises():
 # Waveform files
 
 def test_good_waves_file_reads_in_ns():
-    waves = macro_bench.read_waves(CASES / "macro_waves_good.txt", ["v(vdd)", "v(vss)"])
+    waves = decks.read_waves(CASES / "macro_waves_good.txt", ["v(vdd)", "v(vss)"])
     assert waves["time"] == pytest.approx([0.0, 1.0, 2.0])
     assert waves["v(vss)"] == [0.0, -0.05, 0.05]
-    assert macro_bench.value_at(waves, "v(vdd)", 1.5) == pytest.approx(1.8)
+    assert decks.value_at(waves, "v(vdd)", 1.5) == pytest.approx(1.8)
 
 
 @pytest.mark.parametrize("name", ["macro_waves_garbled.txt", "macro_waves_short_row.txt",
                                   "macro_waves_no_header.txt", "macro_waves_backwards.txt", "absent.txt"])
 def test_bad_waves_file_raises(name):
     with pytest.raises(BenchError):
-        macro_bench.read_waves(CASES / name, ["v(vdd)"])
+        decks.read_waves(CASES / name, ["v(vdd)"])
 
 
 def test_waves_lacking_a_vector_or_holding_nan_raise(tmp_path):
     with pytest.raises(BenchError):
-        macro_bench.read_waves(CASES / "macro_waves_good.txt", ["v(q0)"])
+        decks.read_waves(CASES / "macro_waves_good.txt", ["v(q0)"])
     path = tmp_path / "waves.txt"
     path.write_text(" time v(vdd)\n 0 1.8\n 1e-9 nan\n")
     with pytest.raises(BenchError):
-        macro_bench.read_waves(path, ["v(vdd)"])
+        decks.read_waves(path, ["v(vdd)"])
 
 
 # ngspice runs
 
 def test_log_errors_raise():
-    macro_bench.check_log(CASES / "macro_ngspice_good.log")
+    decks.check_log(CASES / "macro_ngspice_good.log")
     for name in ("macro_ngspice_error.log", "macro_ngspice_abort.log"):
         with pytest.raises(BenchError):
-            macro_bench.check_log(CASES / name)
+            decks.check_log(CASES / name)
 
 
 def test_failed_process_raises(tmp_path):
-    (tmp_path / macro_bench.LOG).write_text((CASES / "macro_ngspice_good.log").read_text())
-    assert macro_bench.finish_run(subprocess.Popen(["true"]), tmp_path) >= 0.0
+    (tmp_path / decks.LOG).write_text((CASES / "macro_ngspice_good.log").read_text())
+    assert decks.finish_run(subprocess.Popen(["true"]), tmp_path) >= 0.0
     with pytest.raises(BenchError):
-        macro_bench.finish_run(subprocess.Popen(["sh", "-c", "exit 3"]), tmp_path)
-    (tmp_path / macro_bench.LOG).write_text((CASES / "macro_ngspice_error.log").read_text())
+        decks.finish_run(subprocess.Popen(["sh", "-c", "exit 3"]), tmp_path)
+    (tmp_path / decks.LOG).write_text((CASES / "macro_ngspice_error.log").read_text())
     with pytest.raises(BenchError):
-        macro_bench.finish_all({"one": (subprocess.Popen(["true"]), tmp_path)})
+        decks.finish_all({"one": (subprocess.Popen(["true"]), tmp_path)})
 
 
 # Deck
@@ -221,9 +221,9 @@ def test_pattern_deck_ripples_and_saves_no_power():
 
 def test_unknown_cell_or_pin_raises():
     with pytest.raises(BenchError):
-        macro_bench.cell_pins(CASES / "macro_cells.spice", "sky130_fd_sc_hd__buf_8")
+        decks.cell_pins(CASES / "macro_cells.spice", "sky130_fd_sc_hd__buf_8")
     with pytest.raises(BenchError):
-        macro_bench.cell_instance("x1", "cell", ["A", "KAPWR", "X"], "a", "x")
+        decks.cell_instance("x1", "cell", ["A", "KAPWR", "X"], "a", "x")
 
 
 def bench_environment(tmp_path, monkeypatch):

@@ -7,7 +7,7 @@ import shutil
 import pytest
 
 from phomap import model
-from phomap.macro_bench import BenchError
+from phomap.decks import BenchError
 from phomap.stimulus import Cycle
 
 CASES = pathlib.Path(__file__).parent / "cases"

@@ -5,7 +5,7 @@ import pathlib
 import pytest
 
 from phomap import sequencer
-from phomap.macro_bench import BenchError
+from phomap.decks import BenchError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
