@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 from phomap import kit
-from phomap.decks import BenchError, progress, run_command
+from phomap.decks import BenchError, progress, require, run_command
 
 RTL = kit.ROOT / "rtl" / "phomap_ctrl.sv"
 MODEL = kit.ROOT / "model" / "phomap_model.sv"
@@ -30,11 +30,6 @@ RESET_FIGURES = ("output_bits", "samples", "unknowns")
 FIGURE = re.compile(r"^(\w+) (\w+) = (\S+)$")
 CENTROID = re.compile(r"^centroid (\w+) object (\d+) pixels (\d+) true (\S+) (\S+) found "
                       r"(?:(\S+) (\S+) error (\S+) period (\d+)|none)$")
-
-
-def require(condition, message):
-    if not condition:
-        raise BenchError(message)
 
 
 # Images
