@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the requirements, the plan and the
 locked limits and working concrete cases through them. The findings below are kept with the fix
 that the design took and the run that covers each. R1 to R12 came from the first review, R13 to
-R16 from a second one, and R17 to R27 from a review of the first cut. A case marked "not built
+R16 from a second one, R17 to R27 from a review of the first cut, and R28 to R39 from a review of the signed-off macro. A case marked "not built
 yet" stands in ``signoff/pending`` under the part that will carry the fix.
 
 .. list-table::
@@ -227,3 +227,94 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        moved 5 mV or more, and model_retention takes the worse. ``make retention-direct`` holds a
        cell at sf, 1.62 V, 70 C to its trip level beside the model's prediction
        (``doc/model.md``).
+   * - R28
+     - medium
+     - The model imported sequences and constants from the access and retention benches, which
+       import the model: three modules in a circle.
+     - Shared sequences and constants live in ``phomap/stimulus.py``, and the deck, run and
+       waveform helpers that every bench takes live in ``phomap/decks.py`` beneath the benches.
+       Every deck the benches write was generated before and after the move and is byte-identical.
+     - ``tests/test_imports.py`` (no import cycle in ``phomap/``, the model and the lower modules
+       import no bench).
+   * - R29
+     - medium
+     - The offset row's sigma comes from 30 samples (10.76 mV), whose 95% upper bound, about 1.28
+       times the estimate, lies above the 12 mV limit.
+     - A run of 200 samples at tt, once, outside CI, recorded with its sigma and confidence bound;
+       the 30-sample row stays.
+     - ``doc/offset.md``, 200-sample run.
+   * - R30
+     - high
+     - On the extracted core REFBL fell at about half the schematic's rate and the data column
+       developed about 0.8 times as fast against REFBL; the replica was lengthened to fit one
+       extraction, and the model reads X at ss and fs, 0 C.
+     - Cause isolated node by node (``doc/failures.md``): about 100 fF of wiring on the sense
+       inputs' gate nodes behind the on isolation pfets, absent from the schematic, the dummy
+       bitline and the model, and 27 mV of extra feedthrough onto the data cell's fresh 1. Taking
+       the model's cell and bitline parameters from the drawn core, with a model_read_errors row,
+       is built with the drawn periphery (not built yet).
+     - ``access`` (read_margin_mv, refbl_fall_mv_ns) on the extracted core; model_read_errors is
+       not built yet.
+   * - R31
+     - medium
+     - The timing block's dummy bitline carries an ideal 26 fF capacitor copying REFBL's extracted
+       wire by hand, so the strobe drifts from REFBL when the core's wiring changes, and LVS would
+       refuse the drawn block.
+     - The dummy bitline is drawn as REFBL's twin when the periphery is drawn (not built yet).
+     - Not built yet: LVS of timing, access at every corner.
+   * - R32
+     - medium
+     - The macro schematic carried no ISO or SAE wire, so the pattern runs strobed on an ideal ISO.
+     - ``phomap/wires.py`` places ISO (about 260 um, 42 fF) and SAE (about 200 um, 32 fF) estimates
+       at the macro level, for the amplifiers stacked three deep.
+     - ``patterns`` and ``typ`` on the macro schematic.
+   * - R33
+     - high
+     - The datasheet compares the bit with one kit latch and the storage's static current alone;
+       the macro's own idle and standby current is measured by no bench.
+     - A standby bench from a settled transient at every corner, 0 C and 70 C, and the register
+       file synthesised through the project's flow as the datasheet's comparison (not built yet).
+     - Not built yet: the standby bench and the datasheet's trade table.
+   * - R34
+     - high
+     - With CLK stopped low the replicas' storage nodes climb on the write nfet's subthreshold
+       tail, so the first read after a stop sees about twice the replica current.
+     - One idle cycle before any read after a stop (not built yet).
+     - Not built yet: the standby transistor run.
+   * - R35
+     - high
+     - A refresh burst that stops CLK low leaves its last write phase open, and WBL can swing to D
+       while WWL is still high.
+     - One closing cycle with RE and every WSEL low after the last refresh (not built yet).
+     - Not built yet: the standby transistor run at every corner, with D different from Q.
+   * - R36
+     - high
+     - A refresh period four times shorter than the shortest hold refreshes each row only once
+       every 16 periods.
+     - One period plus the burst lies within a quarter of the range's shortest hold, crossed
+       corners included (not built yet).
+     - Not built yet: the sequencer bench in standby at each setting.
+   * - R37
+     - high
+     - Both circuit faults patch leaves that the periphery's drawing will cover, and their fault
+       entries have no build step, so neither would be caught once those leaves have layout keys.
+     - Each circuit fault gets a build step that redraws its leaf from the patched SPICE, shown
+       caught before the layout keys land (not built yet; the leaves are still schematic, so both
+       faults still reach the simulation).
+     - The faults check (``dummy_bitline_data_cells``, ``write_driver_extra_inverter``).
+   * - R38
+     - high
+     - An extracted whole-macro typ run would be a twelfth whole-macro run and end past 90 minutes
+       of CI on its own.
+     - The macro configuration's row comes from a short extracted run of about 15 cycles, and each
+       step lands only with a measured clean-clone wall time under 90 minutes (the drawn macro is
+       not built yet).
+     - CI's wall time on a clean clone.
+   * - R39
+     - medium
+     - A sense amplifier 9.30 um wide spreads 16 columns of 3.26 um cells to its pitch, 26.4 um2 a
+       bit in the array alone.
+     - The sense amplifier is drawn no wider than 9.78 um, the pitch of three columns, so the macro
+       can stack the amplifiers three deep; the bit's parts are reported against the budget.
+     - The README's bit-area table from the drawn core; the drawn macro's area report is not built
+       yet.

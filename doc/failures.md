@@ -101,3 +101,12 @@ With the model's leaf runs inside the access bench, each access run took four ng
 ## The write-driver fault stopped the access bench
 
 In the clean-clone run at commit a7524fb the inverted write driver reached the model's leaf run too, which found a written 1 below the written 0 and stopped the access bench with an error. The bench printed no figures, so read_errors had no value and the fault was not counted as caught. The model now keeps the levels as they come, so it stores inverted data as such a macro would, and a model that cannot be built leaves its figures out while the transistors' figures still print. On a patched copy at tt the access bench printed 3 wrong reads, 2 on the model, and read_errors failed.
+
+## REFBL fell slower on the extracted core than in the schematic
+
+On the extracted core at tt, 0 C REFBL fell at 29 mV/ns and RBL, reading a fresh 1, at 72 mV/ns between 1 and 2.5 ns after the RWL edge, while the schematic core gave 54 and 145 mV/ns (`signoff sim signoff/phomap.toml access --corner tt --at temp=0`, with and without `--schematic`, commit 4d4898c). Two causes were found node by node.
+
+- Each bitline carried about 100 fF of wiring that no schematic holds. Behind every sense input's isolation pfet, which is on while the bitline develops, sits the input device's gate node, and in the first drawing each of those nodes ran along a metal2 trunk: 6.3 to 7.4 fF on each of the 15 REFBL load slots, 95 fF on the RBL dummy's merged gate node, and 8 fF on the live amplifier's. With REFBL's and RBL's 26 fF of wire that is about 126 fF on each bitline. The same schematic deck with 126 fF added to each bitline gave 31 mV/ns on REFBL and 82 mV/ns on RBL, within 8% and 13% of the extraction. The timing block's dummy bitline carried only the 26 fF of REFBL's own wire, so the strobe fired early against the heavier bitlines, and the model's C_REFBL lacked the same 100 fF.
+- The data cell's fresh 1 stood 27 mV lower on the extraction (1.054 V against 1.081 V just before the read), while the replica's matched (1.087 V against 1.089 V). The data cell's storage node is wired 0.08 fF to its own WWL and 0.05 fF to WBL, about 15 mV and 9 mV of feedthrough on its 9.6 fF when WWL falls and WBL then swings opposite. The replica's storage node couples to RWWL instead, which falls just as the read begins, so it loses its 21 mV only during the read. This is why the data column developed about 0.8 times as fast against REFBL on the extraction.
+
+The fix follows the causes. The sense-input loads are drawn compact, so their gate nodes carry little wiring, and the wiring that stays is read from the extraction onto the dummy bitline, the macro's bitlines and the model's bitline capacitance alike. The replica is balanced on the data cell's extracted written level.
