@@ -1,6 +1,7 @@
 """Core layout"""
 
 import argparse
+import csv
 import dataclasses
 import math
 import pathlib
@@ -14,16 +15,17 @@ except ImportError:
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "phomap_core.gds"
+AREAS = GDS.with_name("phomap_core_area.csv")
 ROWS = 16
 LOADS = 15
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # Rules in um, with a little margin where two rules meet
 CUT = 0.17             # licon and mcon
@@ -44,8 +46,8 @@ LINE_PITCH = 0.8
 BITLINE_RISE = 0.4     # slot top to the bitline line
 COLUMN_RISE = 1.0      # bitline line to the columns' bottom tap
 WMAX = 1.0             # widest finger, but for the input devices
-ROW_GAP = 0.4
-WELL_GAP = 0.8         # rows on either side of an nwell edge
+ROW_GAP = 0.3
+WELL_GAP = 0.5         # rows on either side of an nwell edge
 WELL_INSET = 0.65      # slot edge to nwell, so neighbouring slots' wells stay 1.3 apart
 DEVICE_INSET = 1.0
 GROUP_GAP = 0.45
@@ -114,6 +116,10 @@ class Canvas:
 
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def shifted(self, dx, dy=0.0, mirror=False):
+        """Return a canvas whose origin is at (dx, dy) of this one, optionally mirrored about it."""
+        return Canvas(self.cell, self.x(dx), self.dy + dy, self.mirror != mirror)
 
     def label(self, layer, text, x, y):
         number, kind = LABELS[layer]
@@ -192,18 +198,25 @@ class Row:
         return self.kind in ("p", "ntap")
 
 
-def pair(left, right, nets):
-    """Return a row of devices mirrored about the slot axis, the first of each list nearest it."""
-    row = Row("p" if left[0].pfet else "n")
+def pair(left, right, nets, middle=None):
+    """Return a row of devices mirrored about the slot axis, the first of each list nearest it.
+
+    A group given in place of a device is placed as it is; a middle group is centred on the axis.
+    """
+    row = Row("p" if (left + right)[0].pfet else "n")
     x = GROUP_GAP / 2
+    if middle:
+        middle.x0 = -middle.width / 2
+        row.groups.append(middle)
+        x += middle.width / 2 + GROUP_GAP / 2
     for device in right:
-        group = device_group(device, nets)
+        group = device if isinstance(device, Group) else device_group(device, nets)
         group.x0 = x
         row.groups.append(group)
         x += group.width + GROUP_GAP
-    x = -GROUP_GAP / 2
+    x = -(GROUP_GAP / 2 + (middle.width / 2 + GROUP_GAP / 2 if middle else 0))
     for device in left:
-        group = device_group(device, nets, reverse=True)
+        group = device if isinstance(device, Group) else device_group(device, nets, reverse=True)
         group.x0 = x - group.width
         row.groups.append(group)
         x -= group.width + GROUP_GAP
@@ -286,7 +299,7 @@ class Slot:
             bar = (min(l for l, _ in spans[key[1]]) - 0.06, max(r for _, r in spans[key[1]]) + 0.06)
             fingers_here = points[key]
             level = 0
-            while True:
+            while level < 12:
                 clash = any(other_level == level and overlaps(span, other, 0.21) for other_level, other, _, _ in taken)
                 crossed = any(other_level < level and any(other_bar[0] - 0.3 < x < other_bar[1] + 0.3 for x in fingers_here)
                               for other_level, _, other_bar, _ in taken)
@@ -295,6 +308,8 @@ class Slot:
                 if not (clash or crossed or crossing):
                     break
                 level += 1
+            if level == 12:
+                sys.exit(f"no gate level for {key[1]}: its bar and another's cross")
             taken.append((level, span, bar, fingers_here))
             gate_levels[key[1]] = level
 
@@ -562,48 +577,334 @@ def sense_trunks():
     return trunks
 
 
-# The input trunk keeps two free tracks on either side.
-LOAD_TRUNKS = {"in": [-0.63], "gate": [0.21], "drain": [0.63], "source": [1.05], "iso": [1.47],
-               "vdd": [-1.47, 1.89], "vss": [-1.89, 2.31]}
-
-
 def sense_rows(sense, precharge):
     nets = {"inp": "rbl", "inn": "refbl"}
     d = sense
     pull = precharge["xpull"]
     rows = [Row("ptap")]
-    for left, right in (("xkeepqn", "xkeepbn"), ("xqdn", "xqbdn"), ("xinvpn", "xinvnn"), ("xbufpn", "xbufnn"),
-                        ("xlatnp", "xlatnn")):
-        rows.append(pair([d[left]], [d[right]], nets))
-    rows.append(centred(device_group(d["xtail"], nets)))
+    rows.append(pair([d["xkeepqn"], d["xqdn"]], [d["xkeepbn"], d["xqbdn"]], nets))
+    rows.append(pair([d["xinvpn"], d["xbufpn"], d["xboostp"]], [d["xinvnn"], d["xbufnn"], d["xboostn"]], nets))
+    rows.append(pair([d["xlatnp"]], [d["xlatnn"]], nets, middle=device_group(d["xtail"], nets)))
     rows.append(centred(abba(d["xinp"], d["xinn"], nets)))
     rows.append(Row("ptap"))
-    rows.append(pair([d["xboostp"]], [d["xboostn"]], nets))
-    for left, right in (("xkeepqp", "xkeepbp"), ("xqup", "xqbup"), ("xinvpp", "xinvnp"), ("xbufpp", "xbufnp"),
-                        ("xlatpp", "xlatpn")):
-        rows.append(pair([d[left]], [d[right]], nets))
-    rows.append(pair([d["xresp"], d["xresdp"]], [d["xresn"], d["xresdn"]], nets))
+    rows.append(pair([d["xkeepqp"], d["xqup"]], [d["xkeepbp"], d["xqbup"]], nets))
+    rows.append(pair([d["xinvpp"], d["xbufpp"]], [d["xinvnp"], d["xbufnp"]], nets))
+    rows.append(pair([d["xlatpp"], d["xresp"], d["xresdp"]], [d["xlatpn"], d["xresn"], d["xresdn"]], nets))
     rows.append(Row("ntap"))
-    rows.append(pair([d["xisop"]], [d["xison"]], nets))
 
-    # bitline precharge, one for each bitline
+    # isolation pair and the bitline precharge, one for each bitline
     rbl_pull = device_group(pull, {"bl": "rbl"}, reverse=True)
     refbl_pull = device_group(pull, {"bl": "refbl"})
-    rbl_pull.x0 = -GROUP_GAP / 2 - rbl_pull.width
-    refbl_pull.x0 = GROUP_GAP / 2
-    rows.append(Row("p", [rbl_pull, refbl_pull]))
+    rows.append(pair([d["xisop"], rbl_pull], [d["xison"], refbl_pull], nets))
     return rows
 
 
-def load_rows(load):
-    d = load
-    return [Row("ptap"), centred(device_group(d["xtail"], {})), centred(device_group(d["xinput"], {}, count=2)),
-            centred(device_group(d["xboost"], {})), centred(device_group(d["xreset"], {})), Row("ntap"),
-            centred(device_group(d["xiso"], {}))]
+# Sense-input loads
+
+GAP = 0.27             # diffusion to diffusion
+FINGER_MAX = 4.0       # widest finger of a load's input and tail
+LOAD_DROPS = {"vss": 0.3, "iso": 0.8, "vdd": 1.3}
+LOAD_START = 1.9       # inner end of the block to its first load
+RISER_X = 0.3          # the bitline run's climb to the bitline line
+RUN_WIDTH = 0.4
+RUN_PITCH = 1.0
+
+
+@dataclasses.dataclass
+class Island:
+    """One diffusion: regions and fingers (gate net, length) left to right."""
+
+    regions: list
+    fingers: list
+    w: float
+    x0: float = 0.0
+    y0: float = 0.0
+
+    @property
+    def width(self):
+        return 2 * END + sum(l for _, l in self.fingers) + (len(self.fingers) - 1) * INNER
+
+    @property
+    def cuts(self):
+        return [self.y0 + y for y in cut_column(self.w)]
+
+    def gate_x(self):
+        spans, x = [], self.x0 + END
+        for _, l in self.fingers:
+            spans.append((x, x + l))
+            x += l + INNER
+        return spans
+
+    def region_x(self):
+        return [self.x0 + 0.145] + [right + 0.14 for _, right in self.gate_x()]
+
+
+def chain(fingers, start, w):
+    """Return islands for fingers (gate, l, a, b) walked left to right from region start."""
+    islands, here = [Island([start], [], w)], start
+    for gate, l, a, b in fingers:
+        if here not in (a, b):
+            islands.append(Island([a], [], w))
+            here = a
+        here = b if here == a else a
+        islands[-1].regions.append(here)
+        islands[-1].fingers.append((gate, l))
+    return [island for island in islands if island.fingers]
+
+
+def strip_finger(tail, inputs):
+    """Return the finger width shared by a load's tail and input, and their finger counts.
+
+    The tail takes one finger, or one at each end of the strip, so that no VSS contact falls
+    between the input's sources, which are joined in li.
+    """
+    for tails in (1, 2):
+        w = snap(tail.w / tails)
+        count = round(inputs.w / w)
+        if 0.42 <= w <= FINGER_MAX and abs(w * tails - tail.w) < 1e-6 and count and abs(w * count - inputs.w) < 1e-6 \
+                and (tails == 1 or count % 2 == 0):
+            return w, tails, count
+    sys.exit(f"no common finger for the load's tail ({tail.w} um) and input ({inputs.w} um)")
+
+
+def region_li(canvas, x, cuts, y, mcon=True):
+    """Draw a contact column's li from its cuts to level y, with an mcon there."""
+    canvas.rect("li", x - 0.085, min(cuts[0], y) - 0.165, x + 0.085, max(cuts[-1], y) + 0.165)
+    if mcon:
+        canvas.square("mcon", x, y, CUT)
+
+
+def gate_pad(canvas, span, x, y, mcon=True):
+    """Draw a poly pad at (x, y) joined to a finger, with its licon and li."""
+    canvas.rect("poly", min(span[0], x - 0.135), y - 0.165, max(span[1], x + 0.135), y + 0.165)
+    canvas.square("licon", x, y, CUT)
+    canvas.rect("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    if mcon:
+        canvas.square("mcon", x, y, CUT)
+
+
+def via1(canvas, x, y):
+    canvas.square("via", x, y, VIA)
+    canvas.rect("met1", x - 0.17, y - 0.13, x + 0.17, y + 0.13)
+    canvas.rect("met2", x - TRUNK / 2, y - 0.16, x + TRUNK / 2, y + 0.16)
+
+
+class LoadUnit:
+    """Places in one sense input, x from its strip's outer end, y up from the strip.
+
+    The input and tail share one strip of equal fingers, the boost stands beside it and its poly
+    runs on up as the reset pfet's gate, and the isolation pfet sits over the strip.
+    """
+
+    def __init__(self, load):
+        iso, boost, inputs, reset, tail = (load[name] for name in ("xiso", "xboost", "xinput", "xreset", "xtail"))
+        self.bitline, self.iso_net, self.gate, self.vdd = iso.nets
+        self.drain, _, self.source, self.vss = inputs.nets
+        expected = {"xboost": [self.gate, self.vss, self.gate, self.vss], "xinput": [self.drain, self.gate, self.source, self.vss],
+                    "xreset": [self.drain, self.vss, self.vdd, self.vdd], "xtail": [self.source, self.vss, self.vss, self.vss]}
+        if any(load[name].nets != nets for name, nets in expected.items()):
+            sys.exit("spice/sa_load.spice no longer wires its devices as drawn")
+
+        # strip: the tail at one end or both, the input fingers between
+        self.w, tails, count = strip_finger(tail, inputs)
+        tail_finger = (self.vss, tail.l, self.source, self.vss)
+        input_finger = (self.gate, inputs.l, self.drain, self.source)
+        order = [tail_finger] * ((tails + 1) // 2) + [input_finger] * count + [tail_finger] * (tails // 2)
+        self.strip = chain(order, self.vss, self.w)
+        x = 0.0
+        for island in self.strip:
+            island.x0 = x
+            x += island.width + GAP
+        self.boost = Island([self.gate, self.gate], [(self.vss, boost.l)], boost.w, x)
+        self.boost_x = x + END + boost.l / 2
+        self.reset = Island([self.drain, self.vdd], [(self.vss, reset.l)], reset.w, self.boost_x - END - reset.l / 2)
+        self.iso = Island([self.bitline, self.gate], [(self.iso_net, iso.l)], iso.w)
+        self.iso.x0 = self.reset.x0 - GAP - self.iso.width
+        self.width = max(self.boost.x0 + self.boost.width, self.reset.x0 + self.reset.width)
+        riser = self.iso.region_x()[1]
+        strip_regions = [(net, x) for island in self.strip for net, x in zip(island.regions, island.region_x())]
+        sources = [x for net, x in strip_regions if net == self.source]
+        self.source_x = sources[len(sources) // 2]
+        if self.iso.x0 < 0 or any(net == self.drain and abs(x - riser) < 0.35 for net, x in strip_regions) \
+                or any(net == self.vss and min(sources) < x < max(sources) for net, x in strip_regions):
+            sys.exit("the load's strip leaves no room for its risers")
+
+        # levels
+        self.tap_y = -0.95
+        self.pad_y = -0.42
+        self.source_y = -0.32
+        self.gate_y = max(self.w, boost.w) + 0.52
+        self.drain_y = self.gate_y + 0.52
+        self.pfet_y = self.drain_y + 0.35
+        self.iso_y = self.pfet_y + max(iso.w, reset.w) + 0.52
+        self.bitline_y = self.iso_y + 0.5
+        self.ntap_y = self.bitline_y + 0.45
+        self.well_y = self.pfet_y - 0.5
+        self.iso.y0 = self.reset.y0 = self.pfet_y
+
+    def draw(self, canvas):
+        for island in self.strip + [self.boost, self.iso, self.reset]:
+            canvas.rect("diff", island.x0, island.y0, island.x0 + island.width, island.y0 + island.w)
+            for x in island.region_x():
+                for y in island.cuts:
+                    canvas.square("licon", x, y, CUT)
+
+        # strip: sources down to their strap, drains up, input gates up and tail gates down to VSS
+        gate_pads = []
+        for island in self.strip:
+            xs, spans = island.region_x(), island.gate_x()
+            for net, x in zip(island.regions, xs):
+                if net == self.vss:
+                    region_li(canvas, x, island.cuts, self.tap_y, mcon=False)
+                elif net == self.source:
+                    region_li(canvas, x, island.cuts, self.source_y, mcon=False)
+                else:
+                    region_li(canvas, x, island.cuts, self.drain_y)
+            pads = []
+            for index, ((gate, _), span) in enumerate(zip(island.fingers, spans)):
+                sides = island.regions[index:index + 2]
+                if gate == self.vss:
+                    canvas.rect("poly", span[0], self.pad_y, span[1], island.w + POLY_END)
+                    gate_pad(canvas, span, xs[index + sides.index(self.vss)], self.pad_y, mcon=False)
+                else:
+                    canvas.rect("poly", span[0], -POLY_END, span[1], self.gate_y)
+                    pads.append(xs[index + sides.index(self.source)])
+                    gate_pad(canvas, span, pads[-1], self.gate_y)
+            inputs = [span for (gate, _), span in zip(island.fingers, spans) if gate == self.gate]
+            if inputs:
+                canvas.rect("poly", min(inputs[0][0], min(pads) - 0.135), self.gate_y - 0.165,
+                            max(inputs[-1][1], max(pads) + 0.135), self.gate_y + 0.165)
+            gate_pads += pads
+        sources = [x for island in self.strip for net, x in zip(island.regions, island.region_x()) if net == self.source]
+        canvas.rect("li", min(sources) - 0.085, self.source_y - 0.085, max(sources) + 0.085, self.source_y + 0.085)
+        canvas.square("mcon", self.source_x, self.source_y, CUT)
+        via1(canvas, self.source_x, self.source_y)
+
+        # boost and reset on one poly line, tied to VSS below
+        boost_span, reset_span = self.boost.gate_x()[0], self.reset.gate_x()[0]
+        canvas.rect("poly", boost_span[0], self.pad_y, boost_span[1], self.pfet_y)
+        canvas.rect("poly", reset_span[0], self.pfet_y - POLY_END, reset_span[1], self.pfet_y + self.reset.w + POLY_END)
+        gate_pad(canvas, boost_span, self.boost_x, self.pad_y, mcon=False)
+        canvas.rect("li", self.boost_x - 0.085, self.tap_y, self.boost_x + 0.085, self.pad_y)
+        for x in self.boost.region_x():
+            region_li(canvas, x, self.boost.cuts, self.gate_y)
+        drain, vdd = self.reset.region_x()
+        region_li(canvas, drain, self.reset.cuts, self.drain_y)
+        region_li(canvas, vdd, self.reset.cuts, self.ntap_y, mcon=False)
+
+        # isolation pfet: bitline up, gate node down, gate up to the ISO line
+        bitline, riser = self.iso.region_x()
+        region_li(canvas, bitline, self.iso.cuts, self.bitline_y)
+        region_li(canvas, riser, self.iso.cuts, self.gate_y)
+        span = self.iso.gate_x()[0]
+        canvas.rect("poly", span[0], self.pfet_y - POLY_END, span[1], self.iso_y)
+        gate_pad(canvas, span, riser, self.iso_y)
+
+        # straps of the gate and drain nodes, each with a via for the joining line
+        ends = {self.gate_y: gate_pads + self.boost.region_x() + [riser], self.drain_y: [drain] + [
+            x for island in self.strip for net, x in zip(island.regions, island.region_x()) if net == self.drain]}
+        for y, xs in ends.items():
+            canvas.rect("met1", min(xs) - 0.145, y - STRAP / 2, max(xs) + 0.145, y + STRAP / 2)
+        canvas.square("via", riser, self.gate_y, VIA)
+        canvas.square("via", drain, self.drain_y, VIA)
+        for x, y in ((riser, self.gate_y), (drain, self.drain_y)):
+            canvas.rect("met1", x - 0.17, y - STRAP / 2, x + 0.17, y + STRAP / 2)
+
+
+def draw_loads(canvas, unit, joined, bus_y, top_y, length):
+    """Draw the sense inputs in a row, their rails and the bitline's run over them; return the places.
+
+    The run climbs to the bitline line at top_y and is length long in all; bus_y gives each supply
+    line's y, and joined makes the loads one copies=15 dummy.
+    """
+    first = len(canvas.cell.polygons)
+    x, origins = LOAD_START, []
+    for index in range(LOADS):
+        origins.append(x)
+        if index % 2 == 0:
+            unit.draw(canvas.shifted(x))
+            x += unit.width + GAP
+        else:
+            unit.draw(canvas.shifted(x + unit.width, mirror=True))
+            x += unit.width - END
+    end = max(origin + unit.width for origin in origins)
+
+    # taps, rails and lines along the row
+    tap(canvas, LOAD_START, end, unit.tap_y)
+    tap(canvas, LOAD_START, end, unit.ntap_y)
+    stack_x = end + 0.5
+    rails = {"vss": unit.tap_y, "vdd": unit.ntap_y, "iso": unit.iso_y}
+    for net, y in rails.items():
+        canvas.rect("met1", LOAD_DROPS[net] - 0.17, y - STRAP / 2, end, y + STRAP / 2)
+        via1(canvas, LOAD_DROPS[net], y)
+    canvas.rect("met1", LOAD_START, unit.bitline_y - STRAP / 2, stack_x + 0.17, unit.bitline_y + STRAP / 2)
+    # The dummy's gate, drain and source nodes each run through all its loads. REFBL's loads keep
+    # their own nodes on pieces of the same lines, so both bitlines pass over the same metal.
+    for y in (unit.source_y, unit.gate_y, unit.drain_y):
+        if joined:
+            canvas.rect("met2", LOAD_START + 0.25, y - TRUNK / 2, end - 0.25, y + TRUNK / 2)
+        else:
+            for origin in origins:
+                canvas.rect("met2", origin + 0.25, y - TRUNK / 2, origin + unit.width - 0.25, y + TRUNK / 2)
+
+    # implants and well
+    left, right = LOAD_START - 0.2, end + 0.2
+    canvas.rect("psdm", left, unit.tap_y - 0.33, right, unit.tap_y + 0.33)
+    canvas.rect("nsdm", left, unit.tap_y + 0.33, right, unit.well_y)
+    canvas.rect("psdm", left, unit.well_y, right, unit.ntap_y - 0.33)
+    canvas.rect("nsdm", left, unit.ntap_y - 0.33, right, unit.ntap_y + 0.33)
+    canvas.rect("nwell", left - 0.2, unit.well_y, right + 0.2, unit.ntap_y + 0.4)
+    for y in (unit.pad_y, unit.gate_y, unit.iso_y):
+        canvas.rect("npc", LOAD_START, y - 0.185, end, y + 0.185)
+
+    mark = len(canvas.cell.polygons)
+
+    # supplies down to their lines
+    for net, y in rails.items():
+        canvas.rect("met2", LOAD_DROPS[net] - TRUNK / 2, bus_y[net], LOAD_DROPS[net] + TRUNK / 2, y)
+        via2(canvas, LOAD_DROPS[net], bus_y[net])
+
+    # bitline: a stack from the loads' line up to metal4
+    via1(canvas, stack_x, unit.bitline_y)
+    via2(canvas, stack_x, unit.bitline_y)
+    canvas.rect("met3", stack_x - 0.25, unit.bitline_y - 0.25, stack_x + 0.25, unit.bitline_y + 0.25)
+    canvas.square("via3", stack_x, unit.bitline_y, VIA2)
+
+    # the run: down from the bitline line, then folded over the loads
+    half = RUN_WIDTH / 2
+    canvas.square("via3", RISER_X, top_y, VIA2)
+    canvas.rect("met3", RISER_X - 0.25, top_y - half, RISER_X + 0.25, top_y + half)
+    remaining = length - (top_y - unit.bitline_y)
+    canvas.rect("met4", RISER_X - half, unit.bitline_y - half, RISER_X + half, top_y + half)
+    line, y, lines = stack_x - RISER_X, unit.bitline_y, 0
+    needed = max(1, math.ceil(remaining / (line + RUN_PITCH) - 1e-9))
+    step = min(RUN_PITCH, (unit.bitline_y - unit.tap_y) / max(1, needed - 1))
+    if step < RUN_WIDTH + 0.3:
+        sys.exit("the bitline's run does not fit over the loads")
+    while remaining > 1e-6:
+        piece = min(line, remaining)
+        start, stop = (RISER_X, RISER_X + piece) if lines % 2 == 0 else (stack_x - piece, stack_x)
+        canvas.rect("met4", start - half, y - half, stop + half, y + half)
+        remaining -= piece
+        if remaining > 1e-6:
+            turn = stop if lines % 2 == 0 else start
+            drop = min(step, remaining)
+            canvas.rect("met4", turn - half, y - drop - half, turn + half, y + half)
+            remaining -= drop
+            y -= drop
+        lines += 1
+    return {"end": end, "lines": lines, "block": extent(canvas.cell, first, mark)}
 
 
 def widest(rows):
     return max((group.x0 + group.width for row in rows for group in row.groups), default=0)
+
+
+def extent(cell, start, stop=None):
+    """Return the width and height of the polygons added to a cell from index start to stop."""
+    boxes = [polygon.bounding_box() for polygon in cell.polygons[start:stop]]
+    return (max(box[1][0] for box in boxes) - min(box[0][0] for box in boxes),
+            max(box[1][1] for box in boxes) - min(box[0][1] for box in boxes))
 
 
 # Core
@@ -622,53 +923,47 @@ def build():
     top = library.new_cell("phomap_core")
 
     # slot pitch: the wider of the trunks and the rows
-    sense_list, load_list = sense_rows(sense, precharge), load_rows(load)
+    sense_list = sense_rows(sense, precharge)
     trunks = sense_trunks()
     span = 2 * max(abs(x) for xs in trunks.values() for x in xs) + TRUNK + 0.14
-    pitch = math.ceil(max(span, 2 * max(widest(sense_list), widest(load_list)) + 2 * DEVICE_INSET) * 10) / 10
+    pitch = math.ceil(max(span, 2 * widest(sense_list) + 2 * DEVICE_INSET) * 10) / 10
 
-    # sense amplifier in the middle slot, loads on REFBL to the right, the dummy on RBL mirrored to the left
+    # sense amplifier in the middle, the bitline line above it and the supply lines below
     sense_slot = Slot(Canvas(top, 0, 0), trunks, pitch)
     sense_slot.build(sense_list)
-    load_cell = library.new_cell("sa_load_slot")
-    load_slot = Slot(Canvas(load_cell), LOAD_TRUNKS, pitch)
-    load_slot.build(load_list)
-    # Only the bitlines run above the slots, so no other trunk passes under them; every other
-    # bus line runs below the loads, and the columns take VSS down a sense amplifier trunk.
+    sense_box = extent(top, 0)
     line_y = {"bitline": snap(sense_slot.top + BITLINE_RISE)}
-    lift = snap(sense_slot.top - load_slot.top)
-    y = lift - 1.0
-    for name in ("vdd", "iso", "gate", "drain", "source", "vss"):
-        line_y[name] = snap(y)
-        y -= LINE_PITCH
+    for index, name in enumerate(("vdd", "iso", "vss")):
+        line_y[name] = snap(-1.0 - index * LINE_PITCH)
     line_y["rbl"] = line_y["refbl"] = line_y["bitline"]
-    run = LOADS + 0.5
+
+    # In the macro the amplifiers stand three deep on the pitch of three columns, so REFBL crosses
+    # six amplifier pitches in each tier and climbs through all three.
+    amplifier_pitch = 3 * (data_plan.width + 0.27)
+    run = 3 * 6 * amplifier_pitch + 3 * sense_slot.top
+    if pitch > amplifier_pitch:
+        sys.exit(f"the sense amplifier ({pitch:.2f} um) is wider than three columns")
+
+    # loads on REFBL to the right, the dummy on RBL mirrored to the left, both under their runs
+    unit = LoadUnit(load)
+    origin = snap(pitch / 2 + 0.2)
+    blocks = {}
+    for side, net, joined in ((1, "refbl", False), (-1, "rbl", True)):
+        canvas = Canvas(top, side * origin, -unit.tap_y, mirror=side < 0)
+        local = {name: line_y[name] + unit.tap_y for name in ("vdd", "iso", "vss")}
+        blocks[net] = draw_loads(canvas, unit, joined, local, line_y["bitline"] + unit.tap_y, run)
+    outer = origin + blocks["refbl"]["end"] + 0.7
     board = Canvas(top)
     for name in ("vss", "vdd", "iso"):
-        board.rect("met3", -run * pitch, line_y[name] - LINE / 2, run * pitch, line_y[name] + LINE / 2)
+        board.rect("met3", -outer, line_y[name] - LINE / 2, outer, line_y[name] + LINE / 2)
 
-    # RBL runs left and REFBL right on one line, each from its sense trunk to its last load's trunk.
+    # RBL runs left and REFBL right on one line, each from its sense trunk to its run
     inner = trunks["refbl"][0] - LINE / 2
-    outer = LOADS * pitch + LOAD_TRUNKS["in"][0] + LINE / 2
-    board.rect("met3", -outer, line_y["bitline"] - LINE / 2, -inner, line_y["bitline"] + LINE / 2)
-    board.rect("met3", inner, line_y["bitline"] - LINE / 2, outer, line_y["bitline"] + LINE / 2)
+    reach = origin + RISER_X + 0.25
+    board.rect("met3", -reach, line_y["bitline"] - LINE / 2, -inner, line_y["bitline"] + LINE / 2)
+    board.rect("met3", inner, line_y["bitline"] - LINE / 2, reach, line_y["bitline"] + LINE / 2)
 
-    # the dummy's gate, drain and source run through all its slots; each load's stay in its own
-    for name in ("gate", "drain", "source"):
-        board.rect("met3", -run * pitch, line_y[name] - LINE / 2, -0.5 * pitch - 0.3, line_y[name] + LINE / 2)
-        for slot in range(1, LOADS + 1):
-            centre = slot * pitch
-            board.rect("met3", centre - pitch / 2 + 0.3, line_y[name] - LINE / 2, centre + pitch / 2 - 0.3, line_y[name] + LINE / 2)
-
-    # loads raised so that their input rows stand level with the sense amplifier's, under the bitlines
-    for net, xs in LOAD_TRUNKS.items():
-        for x in xs:
-            load_slot.reach(net, x, line_y[{"in": "bitline"}.get(net, net)] - lift)
-    for slot in range(1, LOADS + 1):
-        top.add(gdstk.Reference(load_cell, (slot * pitch, lift)))
-        top.add(gdstk.Reference(load_cell, (-slot * pitch, lift), rotation=math.pi, x_reflection=True))
-
-    # sense amplifier trunks onto the bus
+    # sense amplifier trunks onto the lines
     for net in ("iso", "vdd", "vss", "rbl", "refbl"):
         for x in trunks[net]:
             sense_slot.reach(net, x, line_y[net])
@@ -682,7 +977,9 @@ def build():
         board.square("via", x, low_tap, VIA)
     wires = {"bitline_bottom": line_y["bitline"], "vss_drop": inner_vss - COLUMN_GAP / 2}
     data_x, (low_tap, high_tap) = draw_column(top, data_plan, 0, base, -1, False, wires)
+    first = len(top.polygons)
     ref_x, _ = draw_column(top, ref_plan, 0, base, 1, True, wires)
+    replica_box = extent(top, first)
 
     # rows across both columns
     left = -COLUMN_GAP / 2 - data_plan.width - 0.2
@@ -704,7 +1001,7 @@ def build():
         x = trunks[net][0]
         ys = [y for _, y in sense_slot.vias[net]]
         board.label("met2", net, x, (min(ys) + max(ys)) / 2)
-    for net, x in (("vss", 0), ("vdd", 0), ("iso", 0), ("rbl", -pitch), ("refbl", pitch)):
+    for net, x in (("vss", 0), ("vdd", 0), ("iso", 0), ("rbl", -origin), ("refbl", origin)):
         board.label("met3", net, x, line_y[net])
 
     GDS.parent.mkdir(parents=True, exist_ok=True)
@@ -712,9 +1009,31 @@ def build():
     box = top.bounding_box()
     width, height = box[1][0] - box[0][0], box[1][1] - box[0][1]
     print(f"wrote {GDS.relative_to(ROOT)}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
-    print(f"gain cell {data_plan.width + 0.27:.2f} x {data_plan.pitch:.2f} um, replica cell "
-          f"{ref_plan.width + 0.27:.2f} x {ref_plan.pitch:.2f} um, slot pitch {pitch:.2f} um, "
-          f"sense amplifier {sense_slot.top:.2f} um high, load {load_slot.top:.2f} um high")
+    print(f"gain cell {data_plan.width + 0.27:.2f} x {data_plan.pitch:.2f} um, sense amplifier "
+          f"{sense_box[0]:.2f} x {sense_box[1]:.2f} um, load blocks {blocks['rbl']['block'][0]:.2f} x "
+          f"{blocks['rbl']['block'][1]:.2f} um, bitline runs {run:.1f} um in {blocks['rbl']['lines']} lines")
+
+    # area a bit against the budget
+    area = lambda box: box[0] * box[1]
+    parts = [("data cell", (data_plan.width + 0.27) * data_plan.pitch, 9.3),
+             ("sense amplifier with both precharges, a sixteenth", area(sense_box) / ROWS, 5.0),
+             ("dummy on RBL, a sixteenth", area(blocks["rbl"]["block"]) / ROWS, 2.0),
+             ("replica column and REFBL loads, a 256th", (area(replica_box) + area(blocks["refbl"]["block"])) / ROWS ** 2, 1.0),
+             ("dummy rows, a sixteenth (drivers, timing and write drivers not drawn)",
+              2 * (data_plan.width + 0.27) * data_plan.pitch / ROWS, 3.0)]
+    parts.append(("bit without the periphery", sum(drawn for _, drawn, _ in parts), sum(budget for _, _, budget in parts)))
+    parts.append(("core outline, a sixteenth", width * height / ROWS, None))
+    print(f"{'part':72} {'drawn um2':>10} {'budget um2':>11}")
+    for name, drawn, budget in parts:
+        print(f"{name:72} {drawn:10.2f} {budget if budget else '':>11}")
+
+    # area table for the datasheet
+    with open(AREAS, "w", newline="") as handle:
+        handle.write("# written by layout/phomap_core.py from the drawn core\n")
+        writer = csv.writer(handle)
+        writer.writerow(["part", "drawn_um2", "budget_um2"])
+        writer.writerows([name, f"{drawn:.2f}", "" if budget is None else f"{budget:.1f}"] for name, drawn, budget in parts)
+    print(f"wrote {AREAS.relative_to(ROOT)}")
 
 
 def picture(path):
@@ -723,6 +1042,16 @@ def picture(path):
     view = lay.LayoutView()
     view.load_layout(str(GDS))
     view.max_hier()
+
+    # show the bitline runs in red over the loads
+    layer = view.begin_layers()
+    while not layer.at_end():
+        if layer.current().source.startswith("%d/%d" % LAYERS["met4"]):
+            properties = layer.current().dup()
+            properties.fill_color = properties.frame_color = 0xffff3030
+            properties.dither_pattern = 1
+            view.set_layer_properties(layer, properties)
+        layer.next()
     box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
     view.zoom_box(box)
     view.save_image(str(path), 1600, round(1600 * box.height() / box.width()))

@@ -22,6 +22,9 @@ CONFIG = ROOT / "signoff" / "phomap.toml"
 CORE_CONFIG = ROOT / "signoff" / "phomap_core.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
+AREAS = ROOT / "build" / "layout" / "phomap_core_area.csv"
+CELL_PART = "data cell"
+BIT_PART = "bit without the periphery"
 LAYOUT_PNG = ROOT / "doc" / "layout.png"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 LOG = "command.log"
@@ -471,14 +474,27 @@ def readme_ports(path=README, heading="## Using the macro"):
     return table
 
 
-def readme_areas(path=README):
-    """Return the bit area with its dummies and the data cell's area in um2, from the README's layout section."""
-    text = pathlib.Path(path).read_text()
-    bit = re.search(r"about ([\d,.]+) um2 a bit", text)
-    cell = re.search(r"^\| Data cell \(gc3t\) \|[^|]*\| ([\d.]+) um2 \|", text, re.MULTILINE)
-    if not bit or not cell:
-        raise DatasheetError(f"{path} states no bit area ('about N um2 a bit') or no data cell row")
-    return float(bit.group(1).replace(",", "")), float(cell.group(1))
+def layout_areas(path=AREAS):
+    """Return [(part, drawn um2, budget um2 or None)] from the area table that the layout script writes."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: draw the core first (python3 layout/phomap_core.py)")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows or rows[0] != ["part", "drawn_um2", "budget_um2"]:
+        raise DatasheetError(f"{path} has no header 'part,drawn_um2,budget_um2'")
+    parts = []
+    for row in rows[1:]:
+        try:
+            name, drawn, budget = row
+            parts.append((name, float(drawn), float(budget) if budget else None))
+        except ValueError:
+            raise DatasheetError(f"{path}: garbled row {row}") from None
+    names = [name for name, _, _ in parts]
+    for needed in (CELL_PART, BIT_PART):
+        if needed not in names:
+            raise DatasheetError(f"{path} has no row '{needed}'")
+    return parts
 
 
 def latch_area(pdk):
@@ -862,7 +878,9 @@ def write_datasheet(arguments):
 
 def trade_section(by_name, owner, energies, pdk):
     """Return the comparison with the kit's smallest latch."""
-    bit, cell = readme_areas()
+    parts = layout_areas()
+    drawn = {name: area for name, area, _ in parts}
+    bit, cell = drawn[BIT_PART], drawn[CELL_PART]
     latch = latch_area(pdk)
     leaks = {corner: latch_leakage(pdk, corner) for corner in LATCH_CORNERS}
     refresh_ns = stimulus.REFRESH_EVERY * stimulus.PERIOD_NS
@@ -875,8 +893,11 @@ def trade_section(by_name, owner, energies, pdk):
     text += [f"A bit of the macro takes about {number(bit)} um2 with its share of the sense amplifier, the "
              f"dummies and the replica column, against {latch:.1f} um2 for the latch. The cell alone takes "
              f"{number(cell)} um2, {cell / latch:.2f} of the latch's area. In this drawing the bit "
-             f"takes {ratio_text(bit / latch)} times the latch's area, because the dummies that keep RBL's load "
-             "equal to REFBL's cost most of it.", ""]
+             f"takes {ratio_text(bit / latch)} times the latch's area. The table gives each part of the bit "
+             "as drawn in the core (`layout/phomap_core.py`) against its budget.", ""]
+    text += table(["Part of a bit", "Drawn (um2)", "Budget (um2)"],
+                  [[name, f"{area:.2f}", "" if budget is None else f"{budget:.1f}"] for name, area, budget in parts])
+    text += [""]
 
     # static current
     lines = [[f"{LATCH}, {liberty_label(corner)}", current_text(leaks[corner][0]),

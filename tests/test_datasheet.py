@@ -126,3 +126,20 @@ def test_access_plot_writes_a_png(tmp_path):
     print(f"wrote {path} ({size} bytes)")
     assert 0 < size < 100_000
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# Area table of the drawn core
+
+def test_area_table_reads_every_part():
+    parts = datasheet.layout_areas(CASES / "layout_area_good.csv")
+    print(f"parts: {parts}")
+    assert parts[0] == ("data cell", 9.26, 9.3)
+    assert parts[1] == ("sense amplifier with both precharges, a sixteenth", 18.59, 5.0)
+    assert parts[-1] == ("core outline, a sixteenth", 626.79, None)
+
+
+@pytest.mark.parametrize("name", ["layout_area_garbled.csv", "layout_area_no_bit.csv", "no_such_area.csv"])
+def test_bad_or_missing_area_table_fails(name):
+    print(f"checking that {name} is refused")
+    with pytest.raises(DatasheetError):
+        datasheet.layout_areas(CASES / name)
