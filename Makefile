@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 T ?= 70
 
-.PHONY: tables typ retention check test levels core model datasheet retention-direct
+.PHONY: tables typ retention check test levels core model datasheet retention-direct offset-contributors
 
 tables:
 	$(PYTHON) -m phomap.tables --out build/tables
@@ -63,3 +63,6 @@ datasheet:
 
 retention-direct:
 	$(PYTHON) -m phomap.retention_direct --out build/retention_direct
+
+offset-contributors:
+	$(PYTHON) -m phomap.offset_contributors --out build/offset_contributors

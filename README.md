@@ -106,19 +106,31 @@ Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of t
 
 ### Layout
 
-`layout/phomap_core.py` draws the core with gdstk: the data column and the replica column side by side, mirrored about the sense amplifier, with a dummy row at both ends of each column, the sense amplifier's input pair in common centroid (ABBA) and its isolation pair mirrored, the 15 sense-input loads on REFBL over 16 sense-amplifier pitches, and the RBL dummy of 15 mirrored on the other side, drawn as 15 slots whose gate, drain and source nodes are joined in metal so that LVS merges them into the schematic's `copies=15`. The script reads every device's size and terminal nets from the leaf SPICE files, so a resized device needs no layout edit. Only the bitline line runs over the load slots, which keeps each bitline's extracted wire at about 26 fF, matched to 1% between RBL and REFBL.
+`layout/phomap_core.py` draws the core with gdstk: the data column and the replica column side by side, mirrored about the sense amplifier, with a dummy row at both ends of each column, the sense amplifier's input pair in common centroid (ABBA) and its isolation pair mirrored. Each bitline's 15 sense-input loads stand in one block beside the sense amplifier, one load after another with neighbours mirrored and sharing their contacts. On RBL metal2 lines join the loads' gate, drain and source nodes, so LVS merges them into the schematic's `copies=15`. On REFBL the same lines are cut between loads, because REFBL's loads stand for 15 separate amplifiers. Each bitline then runs in metal4 over its load block in five folded lines, 272.8 um in all, the length of REFBL's run in the macro (three tiers of six 9.78 um sense-amplifier pitches and the spine down them). The script reads every device's size and terminal nets from the leaf SPICE files, so a resized device needs no layout edit.
 
 ![Core layout](doc/layout.png)
+
+The extracted bitlines carry 33.3 fF (RBL) and 33.1 fF (REFBL) of wire, and the loads' gate nodes behind the isolation pfets carry 48.4 fF (RBL, its dummy and the live amplifier) and 51.5 fF (REFBL, 15 loads and the live amplifier) more, which a bitline sees while its isolation pfets are on. The first drawing carried about 100 fF on those gate nodes, which is why REFBL fell slower on its extraction than in the schematic (`doc/failures.md`).
 
 | Item | Size | Area |
 |---|---|---|
 | Data cell (gc3t) | 3.26 x 2.84 um | 9.3 um2 |
-| Replica cell (gc3t_ref) | 6.21 x 2.84 um | 17.6 um2 |
-| Sense amplifier with both precharges | 9.30 x 40.71 um | 379 um2 |
-| Sense-input load slot (sa_load) | 9.30 x 14.71 um | 137 um2 |
-| Core (phomap_core) | 288.30 x 94.70 um | 27,301 um2 |
+| Sense amplifier with both precharges | 9.14 x 32.55 um | 298 um2 |
+| Load block of 15 sense inputs | 51.39 x 8.96 um | 460 um2 |
+| Core (phomap_core) | 112.89 x 88.83 um | 10,029 um2 |
 
-In the macro a bit carries its own cell (9.3 um2), a sixteenth of its column's sense amplifier (23.7 um2) and of its dummy rows (1.2 um2), a sixteenth of its column's dummy of 15 sense inputs (128.3 um2), and a 256th of the replica column and the 15 REFBL loads (9.3 um2): about 172 um2 a bit, against 15 um2 for the kit's smallest latch. The cell alone is smaller than the latch, but in this drawing the dummies that keep RBL's load equal to REFBL's cost more than ten latches a bit, because each load slot is drawn on the sense amplifier's wide pitch with a metal2 trunk for every net. A denser load slot is the first thing to draw again.
+The bit's parts against the budget, from the drawn core (`python3 layout/phomap_core.py`, which also writes them to `build/layout/phomap_core_area.csv` for the datasheet):
+
+| Part of a bit | Drawn | Budget |
+|---|---|---|
+| Data cell | 9.26 um2 | 9.3 um2 |
+| Sense amplifier with both precharges, a sixteenth | 18.59 um2 | 5.0 um2 |
+| Dummy of 15 sense inputs on RBL, a sixteenth | 28.78 um2 | 2.0 um2 |
+| Replica column and REFBL loads, a 256th | 3.31 um2 | 1.0 um2 |
+| Dummy rows, a sixteenth (drivers, timing and write drivers are not drawn) | 1.16 um2 | 3.0 um2 |
+| Bit without the periphery | 61.09 um2 | 20.3 um2 |
+
+A bit costs about 61 um2 without the periphery, against 172 um2 in the first drawing and 15.0 um2 for the kit's smallest latch. The cell meets its budget. The dummy misses it because 15 copies of the front end, each with its 8/0.5 um input device and 4/0.15 um tail, hold about 205 um of gate width. The input pair could not shrink yet (`doc/offset.md`, `doc/failures.md`). The sense amplifier misses its budget because each of its 22 nets climbs to its own metal2 column, so its rows stack up to four gate-contact levels and four strap levels over diffusions mostly 0.42 to 1 um tall. It does meet the 9.78 um width of three columns, so the macro can stack the amplifiers three deep. Both are from one drawing attempt.
 
 ## Commands
 

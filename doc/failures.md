@@ -110,3 +110,16 @@ On the extracted core at tt, 0 C REFBL fell at 29 mV/ns and RBL, reading a fresh
 - The data cell's fresh 1 stood 27 mV lower on the extraction (1.054 V against 1.081 V just before the read), while the replica's matched (1.087 V against 1.089 V). The data cell's storage node is wired 0.08 fF to its own WWL and 0.05 fF to WBL, about 15 mV and 9 mV of feedthrough on its 9.6 fF when WWL falls and WBL then swings opposite. The replica's storage node couples to RWWL instead, which falls just as the read begins, so it loses its 21 mV only during the read. This is why the data column developed about 0.8 times as fast against REFBL on the extraction.
 
 The fix follows the causes. The sense-input loads are drawn compact, so their gate nodes carry little wiring, and the wiring that stays is read from the extraction onto the dummy bitline, the macro's bitlines and the model's bitline capacitance alike. The replica is balanced on the data cell's extracted written level.
+
+## The gate boost carries a third of the latch's offset
+
+The contributors' run (`make offset-contributors`, `doc/offset.md`) put 2.3 mV of the latch's 4.4 mV in the two gate-boost nfets, which the earlier attempt had not suspected, beside 2.8 mV in the input pair and 2.4 mV in the latch nfets. The boost is a minimum nfet used as a capacitor from SAE to the sampled gate, and its threshold sets how much of its channel forms as SAE rises, so its mismatch reaches the gate directly. Three resized amplifiers were run at tt for the offset (30 samples) and at ss for speed (`sa_speed`, 20 mV at VDD and at VDD - 0.3 V), with sa_load resized to match each:
+
+| Input pair, tail, latch nfets, boost | Latch sigma | Cell sigma | Total | Resolves 20 mV at VDD - 0.3 V, ss |
+|---|---|---|---|---|
+| 8/0.5, 4/0.15, 3/0.33, 0.84/0.15 um (as built) | 4.78 mV | 8.54 mV | 10.76 mV | 0.88 ns |
+| 4/0.5, 2/0.15, 3/0.5 um, no boost | 4.22 mV | 7.68 mV | 8.84 mV | never: both gates fall from 1.35 V to 0.77 V with the tail and the latch takes the wrong side |
+| 4/0.5, 2/0.15, 3/0.5, 0.42/0.15 um | 6.72 mV | 7.98 mV | 11.5 mV | 1.24 ns |
+| 6/0.5, 3/0.15, 6/0.33, 0.84/0.15 um | 5.03 mV | 8.35 mV | 10.8 mV | 1.12 ns (0.95 ns at fs) |
+
+Without the boost the offset is well inside its share, but the sampled gates lose their overdrive at ss and the amplifier fails at a low common mode. A half-size boost on a half-size gate couples as much as before with a larger threshold spread, so the latch part rises. The 6/0.5 um pair with doubled latch nfets, the best of the sizes that `make offset-contributors` compared, keeps the latch at its share only to within the spread of 30 samples and resolves 20 mV at the low common mode 0.12 ns past the amplifier's 1 ns at ss. The input pair therefore stays at 8/0.5 um. The boost ends in strong inversion because the tail pulls the floating gate down by about 1 V, so its share grows with the square root of its area. The next step is a gate boost whose capacitance does not hang on a threshold, or a smaller tail swing, before the pair shrinks.
