@@ -1,10 +1,13 @@
 """Wire load estimates"""
 
-# The bitline loads are those of the drawn core's extraction (Magic, capacitance only), because
-# the macro's columns carry the same wires: metal2 down the column and a metal3 run across 15
-# sense-input slots of 9.3 um, about half of it to VSS. The wordline estimate is
-# 0.16 fF/um of metal1 with neighbours on both sides. They stand at the macro level and in the
-# timing block's dummy bitline, never inside a drawn level, because LVS refuses ideal capacitors.
+# The bitline loads are those of the first drawing of the core (Magic, capacitance only): metal2
+# down the column and a metal3 run across 15 sense-input slots of 9.3 um, about half of it to VSS.
+# The compact drawing extracts 33 fF on each bitline, with its run folded to the macro's length,
+# and about 50 fF more on the sense inputs' gate nodes behind the isolation pfets. The macro and
+# the timing block's dummy bitline keep the first drawing's 26 fF until the periphery is drawn and
+# the dummy bitline becomes REFBL's drawn twin. The wordline estimate is 0.16 fF/um of metal1 with
+# neighbours on both sides. They stand at the macro level and in the timing block's dummy
+# bitline, never inside a drawn level, because LVS refuses ideal capacitors.
 WORDLINE = ("* 48 um of metal1 across 17 cells", "8f")
 BITLINE = (
     ("* extracted: RBL down the column and across its 15 dummy slots", (("rbl", "26f"),)),
@@ -59,11 +62,11 @@ def wordlines(rows):
     return lines
 
 
-# Strobe wires and the sense amplifier's own wiring, from the same extraction. The core benches
-# take them from the extraction itself; the model's leaf runs place them as loads.
+# Strobe wires and the sense amplifier's own wiring, from the compact drawing's extraction. The
+# core benches take them from the extraction itself; the model's leaf runs place them as loads.
 STROBE = (
-    ("* extracted: ISO across the sense amplifier and 30 sense-input slots", "iso", "180f"),
-    ("* extracted: SAE to the latch tail", "sae", "7f"),
+    ("* extracted: ISO across the sense amplifier and both load blocks", "iso", "55f"),
+    ("* extracted: SAE to the latch tail", "sae", "9f"),
 )
 SENSE_NODES = ("* extracted: about 8 fF of wiring on each node inside the sense amplifier", "8f",
                ("gp", "gn", "dp", "dn", "tail", "outp", "outn", "sp", "sn", "spb", "snb", "q", "qb"))

@@ -59,7 +59,7 @@ xdoff6 dbl vss dwwl rwbl vss gc3t_ref
 xdoff7 dbl vss dwwl rwbl vss gc3t_ref
 * sixteen sense inputs, as on REFBL; the copies share one mismatch draw, harmless for a load
 xdload dbl vss vdd vss sa_load copies=16
-* REFBL's wire as extracted from the drawn core
+* REFBL's wire as extracted from the first drawing of the core; the compact drawing extracts 33 fF
 cdbl dbl vss 26f
 
 * detect the replica bitline's fall
