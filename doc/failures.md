@@ -109,7 +109,7 @@ On the extracted core at tt, 0 C REFBL fell at 29 mV/ns and RBL, reading a fresh
 - Each bitline carried about 100 fF of wiring that no schematic holds. Behind every sense input's isolation pfet, which is on while the bitline develops, sits the input device's gate node, and in the first drawing each of those nodes ran along a metal2 trunk: 6.3 to 7.4 fF on each of the 15 REFBL load slots, 95 fF on the RBL dummy's merged gate node, and 8 fF on the live amplifier's. With REFBL's and RBL's 26 fF of wire that is about 126 fF on each bitline. The same schematic deck with 126 fF added to each bitline gave 31 mV/ns on REFBL and 82 mV/ns on RBL, within 8% and 13% of the extraction. The timing block's dummy bitline carried only the 26 fF of REFBL's own wire, so the strobe fired early against the heavier bitlines, and the model's C_REFBL lacked the same 100 fF.
 - The data cell's fresh 1 stood 27 mV lower on the extraction (1.054 V against 1.081 V just before the read), while the replica's matched (1.087 V against 1.089 V). The data cell's storage node is wired 0.08 fF to its own WWL and 0.05 fF to WBL, about 15 mV and 9 mV of feedthrough on its 9.6 fF when WWL falls and WBL then swings opposite. The replica's storage node couples to RWWL instead, which falls just as the read begins, so it loses its 21 mV only during the read. This is why the data column developed about 0.8 times as fast against REFBL on the extraction.
 
-The fix follows the causes. The sense-input loads are drawn compact, so their gate nodes carry little wiring, and the wiring that stays is read from the extraction onto the dummy bitline, the macro's bitlines and the model's bitline capacitance alike. The replica is balanced on the data cell's extracted written level.
+The fix follows the causes. The sense-input loads are now drawn compact, one block for each bitline, so their gate nodes carry about 50 fF in all, matched within 3 fF between RBL and REFBL. On that drawing at tt, 0 C, REFBL falls at 35 mV/ns and the ratio of REFBL's fall rate to RBL's is 0.388, against a cell-current ratio of 0.385, so the two bitlines now carry equal capacitance and the replica's current alone sets the balance. With the replica's 4.8 um storage gate kept, which absorbs the data cell's lower written level, a fresh 1 and a fresh 0 read with 79.7 mV and 80.9 mV at fs, 0 C and 82.6 mV and 79.5 mV at ss, 0 C (`signoff sim signoff/phomap.toml access` on commit a07bd0d). The dummy bitline, the macro's bitline loads and the model's bitline capacitance still carry the first drawing's 26 fF of wire and none of the gate-node wiring, so they are to follow once the periphery is drawn (`signoff/pending`).
 
 ## The gate boost carries a third of the latch's offset
 
