@@ -250,10 +250,12 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        extraction, and the model reads X at ss and fs, 0 C.
      - Cause isolated node by node (``doc/failures.md``): about 100 fF of wiring on the sense
        inputs' gate nodes behind the on isolation pfets, absent from the schematic, the dummy
-       bitline and the model, and 27 mV of extra feedthrough onto the data cell's fresh 1. Taking
-       the model's cell and bitline parameters from the drawn core, with a model_read_errors row,
-       is built with the drawn periphery (not built yet).
-     - ``access`` (read_margin_mv, refbl_fall_mv_ns) on the extracted core; model_read_errors is
+       bitline and the model, and 27 mV of extra feedthrough onto the data cell's fresh 1. The
+       compact drawing carries about 50 fF on those nodes, matched within 3 fF between the
+       bitlines, and REFBL's fall ratio against RBL (0.388) now equals the cell-current ratio
+       (0.385) at tt, 0 C. The model's cell and bitline parameters from the drawn core, with a
+       model_read_errors row, are not built yet.
+     - ``access`` (read_margin_mv, fall_ratio, i_ratio) on the extracted core; model_read_errors is
        not built yet.
    * - R31
      - medium
