@@ -629,7 +629,8 @@ def draw_offset(result, run, out):
     title = f"Offset of {len(samples)} mismatch samples, {result.source}, sigma {number(result.worst.value)} mV"
     path = plots.offset_plot(samples, limit, out / "datasheet_offset.png", title, stamp(run, result.source))
     return path, (f"The offset of each of the {len(samples)} mismatch samples of the {result.source}, with the "
-                  f"sigma limit of {number(limit)} mV")
+                  f"sigma limit of {number(limit)} mV. Each device's share of the offset, by sensitivity, and a "
+                  "200-sample run are in `doc/offset.md`")
 
 
 def typ_current(folder):

@@ -28,37 +28,47 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a7524fb, which ran `signoff run` on both configurations side by side in 5,269 s (88 min) of wall time. Every row met its limit there. `.ci/run` on a clean clone of commit 142700f, which carries the repair described below, gave the same worst value for every row, ended SIGNOFF PASS on both configurations with all four planted faults caught, and took 5,245 s (87 min). The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the core's extraction. The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit 6c8a74e, beside `../shared` and with an empty HOME, which ran `signoff run` on both configurations side by side and ended SIGNOFF PASS on both, with all four planted faults caught. It took 5,441 s (90.7 min) of wall time, 41 s over the project's 90-minute budget (see Benches). The core rows simulate the extracted core of the compact drawing (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
 | Row | Limit | Worst value | Corner | From |
 |---|---|---|---|---|
 | typ_errors | 0 bits | 0 bits | tt | schematic macro |
 | typ_bits | at least 512 | 768 | tt | schematic macro |
-| power | at most 200 uW | 95.5 uW | tt | schematic macro |
+| power | at most 200 uW | 98.0 uW | tt | schematic macro |
 | patterns_errors | 0 bits | 0 bits | every corner | schematic macro |
 | patterns_bits | at least 512 | 2,304 | every corner | schematic macro |
 | patterns_cycles | at most 200 | 178 | every corner | schematic macro |
 | patterns_strobe (own row) | 0 read phases | 0 | every corner | schematic macro |
-| access | at most 8 ns | 6.65 ns | fs, 0 C | extracted core |
-| access_stretch | at most 5 ns | 6.65 ns, missed at ss and fs | fs, 0 C | extracted core |
+| access | at most 8 ns | 6.26 ns | fs, 0 C | extracted core |
+| access_stretch | at most 5 ns | 6.26 ns, missed at ss and fs | fs, 0 C | extracted core |
 | read_errors (own row) | 0 reads | 0 | every corner, 0 C and 70 C | extracted core |
-| read_margin (own row) | at least 60 mV | 77.4 mV | fs, 70 C | extracted core |
+| read_margin (own row) | at least 60 mV | 79.5 mV | ss, 0 C | extracted core |
 | retention | at least 10 us | 1,081 us | sf | extracted core |
 | retention_stretch | at least 50 us | 1,081 us | sf | extracted core |
-| margin | at least 60 mV | 85.8 mV | fs | extracted core |
+| margin | at least 60 mV | 92.6 mV | ss | extracted core |
 | offset | at most 12 mV, sigma | 10.76 mV (latch 4.78 mV, cell with replica 8.54 mV) | tt, 30 samples | schematic leaf blocks |
-| model_access | at most 20% | 4.7% (model 6.18 ns, transistors 6.49 ns) | ss, 0 C | model against extracted core |
-| model_retention | at most 20% | 14.1% (model 2,842 us, transistors 2,491 us) | ss | model against extracted core |
+| model_access | at most 20% | 2.9% (model 5.82 ns, transistors 6.00 ns) | ss, 0 C | model against extracted core |
+| model_retention | at most 20% | 14.0% (model 4,022 us, transistors 3,528 us) | fs | model against extracted core |
 | sequencer_failures | 0 checks | 0 of 120,385 checks; 13 centroids found, each within 0.5 pixel | none | RTL and model in Icarus |
-| sequencer_reset | 0 outputs | 0 of 68 output bits | none | RTL in Icarus |
+| sequencer_reset | 0 outputs | 0 unknown outputs after reset | none | RTL in Icarus |
 | flow_violations | 0 | 0 | slow and fast | sequencer routed on sky130hd |
 | flow_setup | at least 0 ns | 27.62 ns | slow | sequencer routed on sky130hd |
 | flow_hold | at least 0 ns | 0.198 ns | fast | sequencer routed on sky130hd |
-| access, `signoff/phomap_core.toml` | at most 8 ns | 6.65 ns, SIGNOFF PASS with DRC, LVS and extraction | fs, 0 C | extracted core |
+| access, `signoff/phomap_core.toml` | at most 8 ns | 6.26 ns, SIGNOFF PASS with DRC, LVS and extraction | fs, 0 C | extracted core |
 
-In that run `signoff run signoff/phomap_core.toml` ended SIGNOFF PASS, with its layout fault caught. `signoff run signoff/phomap.toml` met all 20 rows, caught the dummy-bitline fault, and ended SIGNOFF FAIL on the write-driver fault: with the write driver inverted, the model's leaf run found a written 1 below the written 0, the model stopped the access bench with an error, and the bench printed no read_errors at all, so the fault was not caught by a failing row. The model now takes the levels as they are and reads what such a macro would read, and a model that cannot be built leaves its own figures out without stopping the bench. On a patched copy at tt the access bench then printed 3 wrong reads (and 2 on the model), and the read_errors row failed. The repair came after that run, and the run at 142700f caught the fault. The offset's split shows the latch inside its 5 mV share and the cell with its replica 0.54 mV over its 8 mV share, with the total inside the specification. The crossed corners are in `doc/crossed_corners.md`, and the integration check of every bench in `doc/simulation.md`.
+The access time and the model's at every corner, from the same run, on the extracted core:
 
-Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. The pending list is empty.
+| Corner | 0 C | 70 C | Model, 0 C | Model, 70 C | Read margin, 0 C | Read margin, 70 C |
+|---|---|---|---|---|---|---|
+| tt | 3.20 ns | 3.41 ns | 3.13 ns | 3.37 ns | 100.0 mV | 101.7 mV |
+| ss | 6.00 ns | 5.85 ns | 5.82 ns | 5.71 ns | 79.5 mV | 82.6 mV |
+| ff | 2.09 ns | 2.35 ns | 2.05 ns | 2.33 ns | 123.3 mV | 124.5 mV |
+| fs | 6.26 ns | 5.73 ns | 6.16 ns | 5.63 ns | 79.7 mV | 82.8 mV |
+| sf | 2.10 ns | 2.41 ns | 2.05 ns | 2.37 ns | 119.8 mV | 121.9 mV |
+
+Against the first drawing's extraction (commit 142700f), the compact drawing took the worst access from 6.65 ns to 6.26 ns, the worst read margin from 77.4 mV to 79.5 mV and the worst retention margin from 85.8 mV to 92.6 mV, because each bitline lost about 50 fF of wiring on the sense inputs' gate nodes. The ISO and SAE wire estimates now placed on the macro schematic took its power from 95.5 uW to 98.0 uW. The offset's 200-sample run (`doc/offset.md`) gave 9.22 mV with a 95% upper bound of 10.22 mV.
+
+Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. No row of either configuration is on it. It lists, under keys of the project's own, the bit's parts that miss their area budget, the input pair that could not shrink yet, the sense inputs' wiring that the macro does not carry yet, and the parts planned past the specification that are not built.
 
 ![Read of a stored 1 and a stored 0](doc/datasheet_read.png)
 
@@ -146,7 +156,8 @@ You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts und
 | `make levels` | Rewrites the level netlists (`spice/bitcolumn.spice`, `refcolumn.spice`, `phomap_core.spice`, `phomap.spice`) from `spice/levels.py` |
 | `make model` | Characterises the leaf blocks at every corner at 0 C and 70 C, runs the model in Icarus and prints its agreement with the transistor figures of the last `signoff run` (`build/signoff/phomap`); writes `model/params_sf.txt` for the sequencer bench |
 | `make retention-direct` | Holds a stored 1 on transistors at sf, 1.62 V, 70 C under the ripple until it reaches the trip level, beside the model's prediction |
-| `make datasheet` | Writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations and the drawn core's area table |
+| `make offset-contributors` | Finds each device's share of the sense offset at tt by a 1 mV source in series with its gate and a short mismatch run of the device alone, and writes the table to `build/offset_contributors` (`doc/offset.md`); about 4 minutes, outside CI |
 
 The sequencer and flow benches run alone with `signoff sim signoff/phomap.toml sequencer` and `signoff sim signoff/phomap.toml flow`, or by hand with `python3 -m phomap.sequencer --out DIR` and `python3 -m phomap.flow --out DIR`.
 
@@ -156,16 +167,18 @@ Each bench feeds every macro input through a kit standard-cell buffer on the sha
 
 | Bench | Holds | CPU at one corner | Runs in CI |
 |---|---|---|---|
-| typ | whole macro at tt, 65 cycles | 1,469 s | 1 |
-| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 3,456 to 4,121 s, both runs | 5 |
-| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states, and the model's leaf runs and Icarus runs | 2,152 to 2,335 s | 5 |
-| offset | sense_amp and its loads, and a data cell against a replica, with mismatch | about 16 s a sample (not printed by the bench) | 30 |
-| access | the extracted core with its wordline drivers, timing and a write driver, writing and reading a 1 and a 0, with the cell-current deck and the model's two leaf decks beside it | 81 to 93 s | 10 in each configuration, and 10 for each of the two circuit faults |
-| sequencer | phomap_ctrl around the model in Icarus at the sf parameters: the contour-reduction replay on five images of 13 objects, the refresh-age check in every cycle, a read followed by a refresh, a 1.5 ms idle hold with a read-back, and the reset test | 25 s | 1, and 1 for the pointer fault |
+| typ | whole macro at tt, 65 cycles | 1,312 s | 1 |
+| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 3,600 to 4,005 s, both runs | 5 |
+| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states, and the model's leaf runs and Icarus runs | 1,924 to 2,043 s | 5 |
+| offset | sense_amp and its loads, and a data cell against a replica, with mismatch | about 17 s a sample (not printed by the bench) | 30 |
+| access | the extracted core with its wordline drivers, timing and a write driver, writing and reading a 1 and a 0, with the cell-current deck and the model's two leaf decks beside it | 80 to 98 s | 10 in each configuration, and 10 for each of the two circuit faults |
+| sequencer | phomap_ctrl around the model in Icarus at the sf parameters: the contour-reduction replay on five images of 13 objects, the refresh-age check in every cycle, a read followed by a refresh, a 1.5 ms idle hold with a read-back, and the reset test | 23 s | 1, and 1 for the pointer fault |
 | flow | phomap_ctrl through OpenROAD-flow-scripts on sky130hd, repaired and timed at the slow and fast corners, on 2 cores | about 330 s (4 minutes of wall time) | 1 |
 | sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | 18.5 s | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
 
-The CPU figures of typ and patterns come from the clean-clone run at commit 173f925, and the others from `signoff sim` runs of each bench on this commit's sources, taken while other runs filled the machine. The benches start in that order. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once. The eleven whole-macro runs go in two waves, which sets CI's wall time. Each bench's `minutes` covers the time it may wait for a slot.
+The CPU figures of typ, patterns, retention, access and sequencer come from the clean-clone run at commit 6c8a74e, each bench's own `cpu_s`. The offset figure comes from a `signoff sim` run of its 30 samples at tt on this session's first commit (8.6 CPU minutes, same leaf blocks), and the flow's from an earlier run, because neither bench prints its CPU time. The benches start in that order. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once. The eleven whole-macro runs go in two waves, which sets CI's wall time. Each bench's `minutes` covers the time it may wait for a slot.
+
+In the clean-clone run at 6c8a74e the second wave of whole-macro runs started about 51 minutes in, because the first wave shared the eight cores with the retention bench's ten direct holds and the core and leaf runs, and for its last 35 minutes only four cores were busy. That put `signoff run` at 90 minutes and `.ci/run` at 5,441 s, 41 s over the budget, with no run added since the 87-minute run at 142700f. The saving to find is in that tail: holding the core benches' long runs back while whole-macro runs wait for a slot would let the second wave start earlier and the core runs fill the idle cores.
 
 The retention bench takes the leakage into the storage node from DC operating points of one cell at each held level, with the write bitline opposite, both wordlines at VSS and the read bitline at VDD, at both rail states of the ripple, averaged, with gmin at 1e-18 S. The storage node's capacitance comes from a small-signal run at 1 kHz at each level. The hold time is the integral of C dV over I from the written level, taken after the next write has swung WBL opposite, to the trip level. At every corner the stored 0 settles between 0.05 V and 0.11 V, far below its trip level, so it never fails, and the row takes the stored 1's hold. The bench prints the direct runs' droop beside the ladder's prediction: at sf the stored 0 rose 158.7 mV in 10 us against 161.1 mV predicted (1.5%), and the stored 1 fell 3.3 mV against 2.5 mV, too little to compare as a percentage.
 

@@ -77,6 +77,6 @@ These figures come from `make retention-direct` on the sources of commit 6fc4cf5
 
 ## Known limits
 
-The model's read margin is lower than the transistors'. At tt, 0 C it gives 69 mV where the extracted core gives 98 mV, and at fs, 0 C 47 mV against 77 mV, so the worst corner reads one X in the access bench's cycles while the transistors read right. On the extracted core REFBL falls at about 38 mV/ns at tt, 0 C, against the 49 mV/ns that the model's I_ref and C_REFBL give, while RBL falls as the model predicts. The cause was not isolated. The access time is not affected by it, because the strobe comes from the dummy bitline, whose development the model takes from the timing block itself.
+The model's read margin is lower than the transistors'. On the compact core's extraction (clean-clone run at commit 6c8a74e) it gives 65 mV at tt, 0 C where the extracted core gives 100 mV, and 45 mV against 80 mV at fs and ss, 0 C, so at those two corners it reads one X in the access bench's cycles while the transistors read right. The cause was found on the first drawing (`doc/failures.md`): the extracted bitlines carry wiring on the sense inputs' gate nodes and the data cell's extracted fresh 1 stands about 27 mV lower, and the model takes its bitline capacitance and written levels from schematic leaf runs. Taking them from the drawn core is not built yet (`signoff/pending`, model_read_errors). The access time is not affected by it, because the strobe comes from the dummy bitline, whose development the model takes from the timing block itself.
 
 The model has no ripple. Its leakage is the mean of the two rail states, and the retention bench's written levels are taken under the ripple.
