@@ -120,7 +120,7 @@ Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of t
 
 ![Core layout](doc/layout.png)
 
-The extracted bitlines carry 33.3 fF (RBL) and 33.1 fF (REFBL) of wire, and the loads' gate nodes behind the isolation pfets carry 48.4 fF (RBL, its dummy and the live amplifier) and 51.5 fF (REFBL, 15 loads and the live amplifier) more, which a bitline sees while its isolation pfets are on. The first drawing carried about 100 fF on those gate nodes, which is why REFBL fell slower on its extraction than in the schematic (`doc/failures.md`).
+In the extraction of the clean-clone run at commit 6c8a74e (Magic, capacitance only) the bitlines carry 33.3 fF (RBL) and 33.1 fF (REFBL) of wire, and the loads' gate nodes behind the isolation pfets carry 48.4 fF (RBL, its dummy and the live amplifier) and 51.5 fF (REFBL, 15 loads and the live amplifier) more, which a bitline sees while its isolation pfets are on. The first drawing carried about 100 fF on those gate nodes, which is why REFBL fell slower on its extraction than in the schematic (`doc/failures.md`).
 
 | Item | Size | Area |
 |---|---|---|

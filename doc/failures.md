@@ -123,3 +123,7 @@ The contributors' run (`make offset-contributors`, `doc/offset.md`) put 2.3 mV o
 | 6/0.5, 3/0.15, 6/0.33, 0.84/0.15 um | 5.03 mV | 8.35 mV | 10.8 mV | 1.12 ns (0.95 ns at fs) |
 
 Without the boost the offset is well inside its share, but the sampled gates lose their overdrive at ss and the amplifier fails at a low common mode. A half-size boost on a half-size gate couples as much as before with a larger threshold spread, so the latch part rises. The 6/0.5 um pair with doubled latch nfets, the best of the sizes that `make offset-contributors` compared, keeps the latch at its share only to within the spread of 30 samples and resolves 20 mV at the low common mode 0.12 ns past the amplifier's 1 ns at ss. The input pair therefore stays at 8/0.5 um. The boost ends in strong inversion because the tail pulls the floating gate down by about 1 V, so its share grows with the square root of its area. The next step is a gate boost whose capacitance does not hang on a threshold, or a smaller tail swing, before the pair shrinks.
+
+## CI ran 41 s over its budget
+
+The clean-clone `.ci/run` at commit 6c8a74e took 5,441 s, 41 s over the 90-minute budget, with no run added since the 87-minute run at 142700f. The second wave of whole-macro runs (the sf and tt pattern runs) started about 51 minutes in, because the first wave shared the eight cores with the retention bench's ten direct holds and the core and leaf runs, and for its last 35 minutes only four cores were busy. The fix, not applied yet because a scheduling change needs a measured clean-clone run, is to hold the core benches' long runs back while whole-macro runs wait for a slot, so that the second wave starts earlier and the held runs fill the idle cores.
