@@ -107,6 +107,9 @@ class Canvas:
     def x(self, x):
         return self.dx + (-x if self.mirror else x)
 
+    def y(self, y):
+        return self.dy + y
+
     def rect(self, layer, x0, y0, x1, y1):
         xa, xb = sorted((snap(self.x(x0)), snap(self.x(x1))))
         ya, yb = sorted((snap(self.dy + y0), snap(self.dy + y1)))
@@ -223,150 +226,6 @@ def pair(left, right, nets, middle=None):
     return row
 
 
-def centred(group):
-    group.x0 = -group.width / 2
-    return Row("p" if group.pfet else "n", [group])
-
-
-class Slot:
-    """Rows of devices over metal2 trunks at fixed places, one net a trunk (vdd and vss two)."""
-
-    def __init__(self, canvas, trunks, pitch):
-        self.canvas, self.trunks, self.pitch = canvas, trunks, pitch
-        self.vias = {net: [] for net in trunks}
-        self.top = 0.0
-
-    def trunk_x(self, net, near):
-        if net not in self.trunks:
-            sys.exit(f"no trunk for net {net}")
-        return min(self.trunks[net], key=lambda x: abs(x - near))
-
-    def build(self, rows):
-        placed, y = [], 0.0
-        for index, row in enumerate(rows):
-            levels = self.plan(row)
-            bottom, top = levels["extent"]
-            gap = 0.0 if index == 0 else WELL_GAP if rows[index - 1].well != row.well else ROW_GAP
-            base = y + gap - bottom
-            placed.append((row, levels, base, base + bottom, gap))
-            y = base + top
-        self.top = y
-        for index, (row, levels, base, low, gap) in enumerate(placed):
-            below = low - (gap / 2 if index else ROW_GAP / 2)
-            above = placed[index + 1][3] - placed[index + 1][4] / 2 if index + 1 < len(placed) else self.top + ROW_GAP / 2
-            self.draw(row, levels, base)
-            self.wells(row, below, above)
-        self.draw_trunks()
-
-    def plan(self, row):
-        """Give every net of the row a strap level: sources and drains downwards, gates upwards."""
-        if row.kind in ("ptap", "ntap"):
-            return {"regions": {}, "gates": {}, "extent": (-0.33, 0.33)}
-        wmin = min(group.w for group in row.groups)
-        wmax = max(group.w for group in row.groups)
-        points = {}
-        for group in row.groups:
-            for net, x in zip(group.regions, group.region_x()):
-                points.setdefault(("region", net), []).append(x)
-        spans = {}
-        for group in row.groups:
-            for net, (left, right) in zip(group.gates, group.gate_x()):
-                points.setdefault(("gate", net), []).append((left + right) / 2)
-                spans.setdefault(net, []).append((left, right))
-
-        def strap_span(key, margin):
-            xs = points[key] + [self.trunk_x(key[1], sum(points[key]) / len(points[key]))]
-            return min(xs) - margin, max(xs) + margin
-
-        def overlaps(a, b, gap):
-            return a[0] < b[1] + gap and b[0] < a[1] + gap
-
-        # pack region nets onto levels whose straps do not overlap
-        region_levels, taken = {}, []
-        for key in [key for key in points if key[0] == "region"]:
-            span = strap_span(key, 0.2)
-            level = 0
-            while any(other_level == level and overlaps(span, other, 0.14) for other_level, other in taken):
-                level += 1
-            taken.append((level, span))
-            region_levels[key[1]] = level
-
-        # narrow gate spans first; a poly bar never crosses a finger that rises past it
-        gate_levels, taken = {}, []
-        width = lambda net: max(r for _, r in spans[net]) - min(l for l, _ in spans[net])
-        for key in sorted((key for key in points if key[0] == "gate"), key=lambda key: width(key[1])):
-            span = strap_span(key, max(0.2, max(r - l for l, r in spans[key[1]]) / 2 + 0.06))
-            bar = (min(l for l, _ in spans[key[1]]) - 0.06, max(r for _, r in spans[key[1]]) + 0.06)
-            fingers_here = points[key]
-            level = 0
-            while level < 12:
-                clash = any(other_level == level and overlaps(span, other, 0.21) for other_level, other, _, _ in taken)
-                crossed = any(other_level < level and any(other_bar[0] - 0.3 < x < other_bar[1] + 0.3 for x in fingers_here)
-                              for other_level, _, other_bar, _ in taken)
-                crossing = any(other_level > level and any(bar[0] - 0.3 < x < bar[1] + 0.3 for x in other_fingers)
-                               for other_level, _, _, other_fingers in taken)
-                if not (clash or crossed or crossing):
-                    break
-                level += 1
-            if level == 12:
-                sys.exit(f"no gate level for {key[1]}: its bar and another's cross")
-            taken.append((level, span, bar, fingers_here))
-            gate_levels[key[1]] = level
-
-        lowest = wmin / 2 - NET_PITCH * max(region_levels.values(), default=0)
-        highest = wmax + GATE_TO_PAD + GATE_PITCH * max(gate_levels.values(), default=0)
-        extent = (min(-POLY_END, lowest - STRAP / 2), highest + 0.175)
-        return {"regions": region_levels, "gates": gate_levels, "wmin": wmin, "wmax": wmax, "extent": extent}
-
-    def draw(self, row, levels, base):
-        canvas = self.canvas
-        if row.kind in ("ptap", "ntap"):
-            net = "vss" if row.kind == "ptap" else "vdd"
-            left, right = -self.pitch / 2 + DEVICE_INSET, self.pitch / 2 - DEVICE_INSET
-            tap(canvas, left, right, base)
-            xs = self.trunks[net]
-            canvas.rect("met1", min(xs + [left]) - 0.2, base - STRAP / 2, max(xs + [right]) + 0.2, base + STRAP / 2)
-            self.vias[net] += [(x, base) for x in xs]
-            return
-        wmin, wmax = levels["wmin"], levels["wmax"]
-        region_y = {net: base + wmin / 2 - NET_PITCH * level for net, level in levels["regions"].items()}
-        gate_y = {net: base + wmax + GATE_TO_PAD + GATE_PITCH * level for net, level in levels["gates"].items()}
-        straps = {}
-        for group in row.groups:
-            draw_group(canvas, group, base, region_y, gate_y, straps)
-        licons = [(left + right) / 2 for group in row.groups for left, right in group.gate_x()]
-        if gate_y:
-            canvas.rect("npc", min(licons) - 0.185, min(gate_y.values()) - 0.185,
-                        max(licons) + 0.185, max(gate_y.values()) + 0.185)
-        for (_, net), (xs, y) in straps.items():
-            trunk = self.trunk_x(net, sum(xs) / len(xs))
-            canvas.rect("met1", min(xs + [trunk]) - 0.16, y - STRAP / 2, max(xs + [trunk]) + 0.16, y + STRAP / 2)
-            self.vias[net].append((trunk, y))
-
-    def wells(self, row, low, high):
-        if row.well:
-            self.canvas.rect("nwell", -self.pitch / 2 + WELL_INSET, low, self.pitch / 2 - WELL_INSET, high)
-        implant = "psdm" if row.kind in ("p", "ptap") else "nsdm"
-        self.canvas.rect(implant, -self.pitch / 2 + 0.2, low, self.pitch / 2 - 0.2, high)
-
-    def draw_trunks(self):
-        for net, points in self.vias.items():
-            for x in self.trunks[net]:
-                ys = [y for px, y in points if abs(px - x) < 1e-6]
-                for y in ys:
-                    self.canvas.square("via", x, y, VIA)
-                if ys:
-                    self.canvas.rect("met2", x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
-
-    def reach(self, net, x, y, land=via2):
-        """Extend a trunk up or down to y, and land it there with the given via."""
-        ys = [py for px, py in self.vias[net] if abs(px - x) < 1e-6] or [y]
-        end = VIA2 / 2 + 0.085
-        self.canvas.rect("met2", x - TRUNK / 2, min(ys + [y - end]), x + TRUNK / 2, max(ys + [y + end]))
-        if land:
-            land(self.canvas, x, y)
-
-
 def tap(canvas, left, right, y):
     """Draw a tap strip with contacts and a metal1 strap over them; the implant is the caller's."""
     canvas.rect("tap", left, y - 0.205, right, y + 0.205)
@@ -378,33 +237,6 @@ def tap(canvas, left, right, y):
         canvas.square("mcon", x, y, CUT)
     canvas.rect("li", xs[0] - 0.165, y - 0.085, xs[-1] + 0.165, y + 0.085)
     canvas.rect("met1", xs[0] - 0.145, y - STRAP / 2, xs[-1] + 0.145, y + STRAP / 2)
-
-
-def draw_group(canvas, group, base, region_y, gate_y, straps):
-    """Draw one diffusion with its fingers, contacts and the li up or down to each net's level."""
-    top = base + group.w
-    canvas.rect("diff", group.x0, base, group.x0 + group.width, top)
-    cuts = [base + y for y in cut_column(group.w)]
-    for net, x in zip(group.regions, group.region_x()):
-        for y in cuts:
-            canvas.square("licon", x, y, CUT)
-        level = region_y[net]
-        canvas.rect("li", x - CUT / 2, min(cuts[0] - 0.165, level - 0.1), x + CUT / 2, max(cuts[-1] + 0.165, level + 0.1))
-        canvas.square("mcon", x, level, CUT)
-        straps.setdefault(("region", net), ([], level))[0].append(x)
-    bars = {}
-    for net, (left, right) in zip(group.gates, group.gate_x()):
-        level = gate_y[net]
-        centre = (left + right) / 2
-        canvas.rect("poly", left, base - POLY_END, right, level)
-        canvas.square("licon", centre, level, CUT)
-        canvas.square("mcon", centre, level, CUT)
-        bars.setdefault(net, []).append((min(left, centre - 0.135), max(right, centre + 0.135), centre))
-        straps.setdefault(("gate", net), ([], level))[0].append(centre)
-    for net, pieces in bars.items():
-        level = gate_y[net]
-        canvas.rect("poly", min(p[0] for p in pieces), level - 0.165, max(p[1] for p in pieces), level + 0.165)
-        canvas.rect("li", min(p[2] for p in pieces) - 0.085, level - 0.175, max(p[2] for p in pieces) + 0.085, level + 0.175)
 
 
 # Gain cells
@@ -560,43 +392,21 @@ def draw_column(top, plan, axis, base, side, replica, wires):
     return {name: canvas.x(getattr(plan, name)) for name in ("rbl_x", "wbl_x", "wwl_x", "vss_x")}, (low_tap, high_tap)
 
 
-# Sense amplifier and loads
+# Precharges
 
-def sense_trunks():
-    """Return the sense amplifier's trunk places, mirrored pairs outwards from its axis.
-
-    The bitline trunks sit between supply trunks, away from ISO, whose edge would otherwise
-    kick both bitlines up by a tenth of a volt.
-    """
-    left = ["vdd", "rbl", "vss", "gp", "dp", "outp", "sp", "spb", "q", "pre_b", "iso"]
-    right = ["vdd", "refbl", "vss", "gn", "dn", "outn", "sn", "snb", "qb", "tail", "sae"]
-    trunks = {}
-    for index, (a, b) in enumerate(zip(left, right)):
-        trunks.setdefault(a, []).append(-(index + 0.5) * TRUNK_PITCH)
-        trunks.setdefault(b, []).append((index + 0.5) * TRUNK_PITCH)
-    return trunks
-
-
-def sense_rows(sense, precharge):
+def precharge_row(sense, precharge):
+    """Return the isolation pfets and the bitline precharges as one row, mirrored about the axis."""
     nets = {"inp": "rbl", "inn": "refbl"}
     d = sense
     pull = precharge["xpull"]
-    rows = [Row("ptap")]
-    rows.append(pair([d["xkeepqn"], d["xqdn"]], [d["xkeepbn"], d["xqbdn"]], nets))
-    rows.append(pair([d["xinvpn"], d["xbufpn"], d["xboostp"]], [d["xinvnn"], d["xbufnn"], d["xboostn"]], nets))
-    rows.append(pair([d["xlatnp"]], [d["xlatnn"]], nets, middle=device_group(d["xtail"], nets)))
-    rows.append(centred(abba(d["xinp"], d["xinn"], nets)))
-    rows.append(Row("ptap"))
-    rows.append(pair([d["xkeepqp"], d["xqup"]], [d["xkeepbp"], d["xqbup"]], nets))
-    rows.append(pair([d["xinvpp"], d["xbufpp"]], [d["xinvnp"], d["xbufnp"]], nets))
-    rows.append(pair([d["xlatpp"], d["xresp"], d["xresdp"]], [d["xlatpn"], d["xresn"], d["xresdn"]], nets))
-    rows.append(Row("ntap"))
+    rows = []
 
     # isolation pair and the bitline precharge, one for each bitline
     rbl_pull = device_group(pull, {"bl": "rbl"}, reverse=True)
     refbl_pull = device_group(pull, {"bl": "refbl"})
     rows.append(pair([d["xisop"], rbl_pull], [d["xison"], refbl_pull], nets))
     return rows
+
 
 
 # Sense-input loads
@@ -896,8 +706,435 @@ def draw_loads(canvas, unit, joined, bus_y, top_y, length):
     return {"end": end, "lines": lines, "block": extent(canvas.cell, first, mark)}
 
 
-def widest(rows):
-    return max((group.x0 + group.width for row in rows for group in row.groups), default=0)
+# Sense amplifier
+
+JOG = 0.34             # contact region where two finger widths meet: 0.25 of diffusion past each gate
+PAD_GAP = 0.48         # centres of two poly pads side by side
+LEVEL = 0.4            # metal1 strap pitch
+RISER = 0.28           # metal2 riser
+
+
+@dataclasses.dataclass
+class Chain:
+    """One diffusion of abutted fingers: contact regions and fingers (gate, l, w), left to right."""
+
+    regions: list
+    fingers: list
+    x0: float = 0.0
+    jogs: tuple = ()       # contact regions drawn as wide as a jog, to line up with another chain's
+
+    def steps(self):
+        return [INNER if abs(a[2] - b[2]) < 1e-6 and index + 1 not in self.jogs else JOG
+                for index, (a, b) in enumerate(zip(self.fingers, self.fingers[1:]))]
+
+    def gate_x(self):
+        spans, x = [], self.x0 + END
+        for (_, l, _), step in zip(self.fingers, self.steps() + [0.0]):
+            spans.append((x, x + l))
+            x += l + step
+        return spans
+
+    def region_x(self):
+        spans = self.gate_x()
+        return [self.x0 + 0.145] + [(a[1] + b[0]) / 2 for a, b in zip(spans, spans[1:])] + [spans[-1][1] + 0.14]
+
+    def region_w(self):
+        """Return each contact column's height, that of the narrower finger beside it."""
+        w = [finger[2] for finger in self.fingers]
+        return [w[0]] + [min(a, b) for a, b in zip(w, w[1:])] + [w[-1]]
+
+    @property
+    def width(self):
+        return self.gate_x()[-1][1] + END - self.x0
+
+    @property
+    def end(self):
+        return self.x0 + self.width
+
+    def x_of(self, net, index=0):
+        """Return the centre of the net's region, counted from the left."""
+        return [x for name, x in zip(self.regions, self.region_x()) if name == net][index]
+
+    def finger_x(self, net, index=0):
+        return [(a + b) / 2 for (gate, _, _), (a, b) in zip(self.fingers, self.gate_x()) if gate == net][index]
+
+
+def aligned(first, second):
+    """Give two chains of the same finger lengths the same region widths, so their gates line up."""
+    jogs = tuple(index + 1 for index, (a, b) in enumerate(zip(first.steps(), second.steps())) if JOG in (a, b))
+    return dataclasses.replace(first, jogs=jogs), dataclasses.replace(second, jogs=jogs)
+
+
+def part(device, nets=None, first="drain", count=None):
+    """Return a device as a chain of equal fingers, beginning at its drain or its source."""
+    nets = nets or {}
+    drain, gate, source = (nets.get(net, net) for net in device.nets[:3])
+    count = count or fingers(device.w)
+    ends = (drain, source) if first == "drain" else (source, drain)
+    return Chain([ends[index % 2] for index in range(count + 1)], [(gate, device.l, snap(device.w / count))] * count)
+
+
+def from_group(group):
+    return Chain(list(group.regions), [(gate, group.l, group.w) for gate in group.gates])
+
+
+def place(x, parts, gap=0.27):
+    """Return the parts left to right from x, abutted where the nets at their ends meet."""
+    chains = []
+    for item in parts:
+        if chains and chains[-1].regions[-1] == item.regions[0]:
+            last = chains[-1]
+            chains[-1] = Chain(last.regions + item.regions[1:], last.fingers + item.fingers, last.x0)
+            continue
+        if chains:
+            x = chains[-1].end + gap
+        chains.append(Chain(list(item.regions), list(item.fingers), x))
+    return chains
+
+
+class Wiring:
+    """Contacts by net and level, joined by metal1 straps, metal2 risers and metal3 tracks at the end."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.board = Canvas(cell)
+        self.points = {}
+        self.extra = {}
+        self.cuts = {}
+        self.risers = []
+        self.tracks = []
+        self.npc = []
+
+    def contact(self, canvas, net, x, y):
+        self.points.setdefault((net, snap(canvas.y(y))), []).append(snap(canvas.x(x)))
+
+    def reach(self, canvas, net, x, y):
+        """Carry a net's strap on to x without a contact there."""
+        self.extra.setdefault((net, snap(canvas.y(y))), []).append(snap(canvas.x(x)))
+
+    def cut(self, canvas, x, y):
+        """Keep every strap at level y from running across x."""
+        self.cuts.setdefault(snap(canvas.y(y)), []).append(snap(canvas.x(x)))
+
+    def riser(self, canvas, net, x, low, high, via_levels=()):
+        """Run a net up in metal2 from low to high, with a via onto its strap at each end and at via_levels."""
+        levels = [snap(canvas.y(level)) for level in (low, high, *via_levels)]
+        self.risers.append((net, snap(canvas.x(x)), levels))
+
+    def track(self, canvas, net, y, x0, x1):
+        self.tracks.append((net, snap(canvas.y(y)), snap(canvas.x(x0)), snap(canvas.x(x1))))
+
+    def finish(self):
+        board = self.board
+        vias = {}
+        for net, x, levels in self.risers:
+            for level in levels:
+                if (net, level) in self.points:
+                    vias.setdefault((net, level), []).append(x)
+            board.rect("met2", x - RISER / 2, min(levels) - 0.16, x + RISER / 2, max(levels) + 0.16)
+        for net, y, x0, x1 in self.tracks:
+            board.rect("met3", min(x0, x1) - 0.2, y - 0.2, max(x0, x1) + 0.2, y + 0.2)
+            for x in (x0, x1):
+                via2(board, x, y)
+        # A strap stops where another net's contact or a cut stands between two of its own.
+        for (net, y), xs in self.points.items():
+            ends = sorted(xs + vias.get((net, y), []) + self.extra.get((net, y), []))
+            blocks = sorted(self.cuts.get(y, []) + [x for (other, level), others in self.points.items()
+                                                    if other != net and abs(level - y) < 1e-6 for x in others])
+            pieces = [[ends[0]]]
+            for x in ends[1:]:
+                if any(pieces[-1][-1] < block < x for block in blocks):
+                    pieces.append([])
+                pieces[-1].append(x)
+            for piece in pieces:
+                board.rect("met1", piece[0] - 0.17, y - STRAP / 2, piece[-1] + 0.17, y + STRAP / 2)
+            for x in vias.get((net, y), []):
+                board.square("via", x, y, VIA)
+
+        # Gate contacts closer than the npc spacing share one npc rectangle.
+        boxes = [list(box) for box in self.npc]
+        merged = True
+        while merged:
+            merged = False
+            for a in range(len(boxes)):
+                for b in range(a + 1, len(boxes)):
+                    (ax0, ay0), (ax1, ay1) = boxes[a]
+                    (bx0, by0), (bx1, by1) = boxes[b]
+                    if bx0 < ax1 + 0.3 and ax0 < bx1 + 0.3 and by0 < ay1 + 0.3 and ay0 < by1 + 0.3:
+                        boxes[a] = [(min(ax0, bx0), min(ay0, by0)), (max(ax1, bx1), max(ay1, by1))]
+                        del boxes[b]
+                        merged = True
+                        break
+                if merged:
+                    break
+        for (x0, y0), (x1, y1) in boxes:
+            board.rect("npc", x0, y0, x1, y1)
+
+
+def draw_chain(canvas, wiring, chain, edge, away, pads, levels):
+    """Draw a chain whose diffusion runs from edge towards away (+1 up, -1 down), gates on the other side.
+
+    pads gives each gate net's contact level and levels each region net's; a level given as a
+    one-tuple is reached in li alone, as a tap strip's.
+    """
+    spans, widths = chain.gate_x(), [finger[2] for finger in chain.fingers]
+    count = len(spans)
+    for index, ((left, right), w) in enumerate(zip(spans, widths)):
+        low = chain.x0 if index == 0 else spans[index - 1][1] if w <= widths[index - 1] + 1e-6 else left - 0.25
+        high = right + END if index == count - 1 else spans[index + 1][0] if w <= widths[index + 1] + 1e-6 else right + 0.25
+        canvas.rect("diff", low, edge, high, edge + away * w)
+
+    # contact columns to their levels
+    for net, x, h in zip(chain.regions, chain.region_x(), chain.region_w()):
+        cuts = sorted(edge + away * y for y in cut_column(h))
+        for y in cuts:
+            canvas.square("licon", x, y, CUT)
+        level = levels[net]
+        if isinstance(level, tuple):
+            low, high = min(cuts[0] - 0.165, level[0]), max(cuts[-1] + 0.165, level[0])
+            canvas.rect("li", x - 0.085, low, x + 0.085, high)
+        else:
+            region_li(canvas, x, cuts, level)
+            wiring.contact(canvas, net, x, level)
+
+    # gate contacts, spread where two nets' pads stand side by side
+    gates = [finger[0] for finger in chain.fingers]
+    pad_y = {net: level[0] if isinstance(level, tuple) else level for net, level in pads.items()}
+    xs = [(a + b) / 2 for a, b in spans]
+    for index in range(count - 1):
+        a, b = gates[index], gates[index + 1]
+        if a != b and abs(pad_y[a] - pad_y[b]) < 1e-6 and xs[index + 1] - xs[index] < PAD_GAP:
+            shift = (PAD_GAP - xs[index + 1] + xs[index]) / 2
+            xs[index] -= shift
+            xs[index + 1] += shift
+    for index, ((left, right), w, gate, x) in enumerate(zip(spans, widths, gates, xs)):
+        y, reach = pads[gate] if isinstance(pads[gate], tuple) else (pads[gate], pads[gate])
+        canvas.rect("poly", left, edge + away * (w + POLY_END), right, y)
+        gate_pad(canvas, (left, right), x, y, mcon=False)
+        canvas.rect("li", x - 0.085, min(y, reach) - 0.165, x + 0.085, max(y, reach) + 0.165)
+        canvas.square("mcon", x, reach, CUT)
+        wiring.contact(canvas, gate, x, reach)
+        wiring.npc.append(((canvas.x(x) - 0.185, canvas.y(y) - 0.185), (canvas.x(x) + 0.185, canvas.y(y) + 0.185)))
+        if index + 1 < count and gates[index + 1] == gate:
+            canvas.rect("poly", x, y - 0.165, xs[index + 1], y + 0.165)
+            canvas.rect("li", x, y - 0.085, xs[index + 1], y + 0.085)
+
+
+def stack(canvas, x, y):
+    """Draw a via stack from metal1 up to metal4."""
+    canvas.square("via", x, y, VIA)
+    canvas.rect("met2", x - 0.16, y - 0.185, x + 0.16, y + 0.185)
+    canvas.square("via2", x, y, VIA2)
+    canvas.rect("met3", x - 0.32, y - 0.2, x + 0.32, y + 0.2)
+    canvas.square("via3", x, y, VIA2)
+    canvas.rect("met4", x - 0.32, y - 0.2, x + 0.32, y + 0.2)
+
+
+class SenseAmp:
+    """The sense amplifier with both precharges: its right half drawn and mirrored, the input pair centred.
+
+    From the bottom: an ntap, the output pfets (gates up) and nfets (gates down), a ptap, the
+    input pair between the tail halves under the gate boosts and the latch nfets, and the
+    isolation pair with the precharges, the latch pfets and the resets under the top ntap.
+    VDD, VSS and ISO climb in metal4; Q and QB cross the axis in metal3.
+    """
+
+    HALF = 4.75            # axis to the outer edge of wells and implants
+    SUPPLY_X = {"vdd": 4.45, "vss": 1.7, "iso": 0.0}
+
+    def __init__(self, sense, precharge):
+        self.d = sense
+        self.nets = {"inp": "rbl", "inn": "refbl"}
+        row = precharge_row(sense, precharge)[0]
+        self.top_groups = {side: sorted((group for group in row.groups if group.x0 * side > 0), key=lambda g: abs(g.x0))
+                           for side in (1, -1)}
+
+        # levels, from the bottom
+        out_w = max(self.d[name].w / (2 if name in ("xqup", "xqbup") else 1) for name in ("xqup", "xqbdn", "xinvnn", "xinvnp", "xbufnp"))
+        tail_w = self.d["xtail"].w / 2
+        boost_w = self.d["xboostn"].w
+        latch_w = self.d["xlatnn"].w / 2
+        top_w = max(precharge["xpull"].w, self.d["xlatpn"].w, self.d["xison"].w)
+        y = {"ntap": 0.0, "qb_cross": 0.44, "p_net": 0.84}
+        y["p_edge"] = y["p_net"] + 0.16 + out_w
+        y["p_pad"] = y["p_edge"] + GATE_TO_PAD
+        y["n_pad"] = y["p_pad"] + GATE_PITCH
+        y["n_edge"] = y["n_pad"] + GATE_TO_PAD
+        y["n_net"] = y["n_edge"] + out_w + 0.25
+        y["ptap"] = y["n_net"] + 0.44
+        y["dn"], y["dp"], y["front"] = y["ptap"] + 0.43, y["ptap"] + 0.83, y["ptap"] + 1.23
+        y["pair_low"] = y["ptap"] + 1.01
+        y["pair_top"] = y["pair_low"] + self.d["xinp"].w / 2
+        y["latch_edge"] = y["pair_low"] - 0.15 + latch_w
+        y["latch_pad"] = y["latch_edge"] + GATE_TO_PAD
+        y["outp_cross"] = y["latch_pad"] + LEVEL
+        y["tail_edge"] = y["pair_low"] + tail_w
+        y["boost_edge"] = y["pair_top"] - boost_w
+        y["sae_pad"] = (y["tail_edge"] + y["boost_edge"]) / 2
+        y["gp"] = y["pair_top"] + GATE_TO_PAD
+        y["gn"] = y["gp"] + LEVEL
+        y["top_net"] = y["gn"] + 0.52
+        y["top_vdd"] = y["top_net"] + LEVEL
+        y["top_edge"] = y["top_vdd"] + 0.15 + top_w
+        y["top_pad"] = y["top_edge"] + GATE_TO_PAD
+        y["top_pad2"] = y["top_pad"] + GATE_PITCH
+        y["iso"] = y["top_pad2"] + LEVEL
+        y["top_ntap"] = y["iso"] + 0.44
+        self.y = {key: snap(value) for key, value in y.items()}
+        if y["sae_pad"] - y["tail_edge"] < 0.45 or y["outp_cross"] + 0.4 > y["sae_pad"] + 1e-6:
+            sys.exit("the tail, the latch nfets and the gate boosts no longer fit beside the input pair")
+
+    def roles(self, side):
+        """Return one half's devices by role; the right half holds the inn side and pulls QB down."""
+        if side > 0:
+            names = dict(boost="xboostn", latn="xlatnn", latp="xlatpn", reset="xresn", resetd="xresdn", bufn="xbufnn",
+                         bufp="xbufnp", invn="xinvnn", invp="xinvnp", up="xqup", down="xqbdn", keepn="xkeepbn", keepp="xkeepbp")
+        else:
+            names = dict(boost="xboostp", latn="xlatnp", latp="xlatpp", reset="xresp", resetd="xresdp", bufn="xbufpn",
+                         bufp="xbufpp", invn="xinvpn", invp="xinvpp", up="xqbup", down="xqdn", keepn="xkeepqn", keepp="xkeepqp")
+        return {role: self.d[name] for role, name in names.items()}
+
+    def draw(self, cell):
+        wiring = Wiring(cell)
+        board = wiring.board
+        y = self.y
+        start = len(cell.polygons)
+
+        # input pair on the axis
+        pair_chain = from_group(abba(self.d["xinp"], self.d["xinn"], self.nets))
+        pair_chain.x0 = -pair_chain.width / 2
+        dp, tail, dn = pair_chain.regions[:3]
+        gp, gn = pair_chain.fingers[0][0], pair_chain.fingers[1][0]
+        draw_chain(board, wiring, pair_chain, y["pair_top"], -1, {gp: y["gp"], gn: (y["gp"], y["gn"])},
+                   {dp: y["dp"], tail: y["front"], dn: y["dn"]})
+        self.pair_chain = pair_chain
+
+        self.risers = {}
+        for side in (1, -1):
+            self.draw_half(Canvas(cell, 0, 0, mirror=side < 0), wiring, side)
+
+        # dn and gn run on as far to the left as dp and gp run to the right
+        wiring.reach(board, dn, pair_chain.x_of(dp, 0), y["dn"])
+        wiring.reach(board, gn, pair_chain.finger_x(gp, 0), y["gn"])
+
+        # Q and QB cross the axis in metal3, each from one half's driver to the other half's keeper
+        for side, level in ((1, y["p_net"] + 0.2), (-1, y["p_edge"] - 0.1)):
+            canvas = Canvas(cell, 0, 0, mirror=side < 0)
+            far = self.roles(side)["up"].nets[0]
+            wiring.track(canvas, far, level, self.risers[side]["far"], -self.risers[-side]["own"])
+
+        # taps, wells and implants
+        vdd, vss = self.roles(1)["bufp"].nets[2], self.roles(1)["bufn"].nets[2]
+        edge = self.HALF - 0.35
+        for name, net in (("ntap", vdd), ("ptap", vss), ("top_ntap", vdd)):
+            tap(board, -edge, edge, y[name])
+            for x in (-edge + 0.1, edge - 0.1):
+                wiring.contact(board, net, x, y[name])
+        well_low = snap((y["p_pad"] + y["n_pad"]) / 2)
+        well_top = snap(y["pair_top"] + 0.4)
+        half = self.HALF
+        board.rect("nwell", -half, y["ntap"] - 0.4, half, well_low)
+        board.rect("nwell", -half, well_top, half, y["top_ntap"] + 0.4)
+        bands = [("nsdm", y["ntap"] - 0.33, y["ntap"] + 0.33), ("psdm", y["ntap"] + 0.33, well_low),
+                 ("nsdm", well_low, y["ptap"] - 0.33), ("psdm", y["ptap"] - 0.33, y["ptap"] + 0.33),
+                 ("nsdm", y["ptap"] + 0.33, well_top), ("psdm", well_top, y["top_ntap"] - 0.33),
+                 ("nsdm", y["top_ntap"] - 0.33, y["top_ntap"] + 0.33)]
+        for layer, low, high in bands:
+            board.rect(layer, -half + 0.2, low, half - 0.2, high)
+
+        # supply and ISO stacks onto metal4, at the taps and the ISO strap
+        iso = self.top_groups[1][0].gates[0]
+        self.stacks = {vdd: [y["ntap"], y["top_ntap"]], vss: [y["ptap"]], iso: [y["iso"]]}
+        for net, ys in self.stacks.items():
+            for x in {self.SUPPLY_X[net], -self.SUPPLY_X[net]}:
+                for level in ys:
+                    wiring.contact(board, net, x, level)
+                    stack(board, x, level)
+        wiring.finish()
+        self.box = extent(cell, start)
+        self.top = y["top_ntap"] + 0.4
+        return wiring
+
+    def labels(self):
+        """Return the port labels that stand on the amplifier's own metal: {net: (layer, x, y)}."""
+        y, risers = self.y, self.risers
+        sae, pre_b = self.d["xtail"].nets[1], self.top_groups[1][1].gates[0]
+        middle = (y["p_net"] + y["n_pad"]) / 2
+        return {pre_b: ("met1", 0.0, y["top_pad2"]), sae: ("met2", risers[1]["sae"], (y["sae_pad"] + y["top_pad2"]) / 2),
+                self.roles(1)["up"].nets[0]: ("met2", risers[1]["far"], middle),
+                self.roles(-1)["up"].nets[0]: ("met2", -risers[-1]["far"], middle)}
+
+    def draw_half(self, canvas, wiring, side):
+        y, r = self.y, self.roles(side)
+        g, sae = r["boost"].nets[:2]
+        out, other_out, d = r["latn"].nets[:3]
+        vss, vdd = r["bufn"].nets[2], r["bufp"].nets[2]
+        s, sb = r["invn"].nets[1], r["invn"].nets[0]
+        own, far = r["down"].nets[0], r["up"].nets[0]
+        pair_chain = self.pair_chain
+        tail = pair_chain.regions[1]
+        risers = self.risers[side] = {}
+
+        # output stage: the keeper and the drivers by the axis, the buffer and inverter outside
+        p_inner = place(0.135, [part(r["keepp"]), part(r["up"], first="source", count=2)])[0]
+        n_inner = place(0.135, [part(r["keepn"]), part(r["down"], first="source")])[0]
+        p_outer = place(p_inner.end + 0.27, [part(r["invp"]), part(r["bufp"], first="source")])[0]
+        n_outer = place(p_outer.x0, [part(r["invn"]), part(r["bufn"], first="source")])[0]
+        p_levels = {s: y["p_net"], sb: y["p_net"], far: y["p_net"], own: y["qb_cross"], vdd: (y["ntap"],)}
+        n_levels = {s: y["n_net"], sb: y["n_net"], own: y["n_net"], vss: (y["ptap"],)}
+        pads = {out: y["p_pad"], sb: y["p_pad"], s: y["n_pad"], far: y["n_pad"]}
+        p_inner, n_inner = aligned(p_inner, n_inner)
+        p_outer, n_outer = aligned(p_outer, n_outer)
+        for chain in (p_inner, p_outer):
+            draw_chain(canvas, wiring, chain, y["p_edge"], -1, pads, p_levels)
+        for chain in (n_inner, n_outer):
+            draw_chain(canvas, wiring, chain, y["n_edge"], 1, pads, n_levels)
+        risers["far"] = n_inner.finger_x(far)
+        risers["own"] = snap(risers["far"] + TRUNK_PITCH + 0.01)
+        risers["out"] = snap(p_outer.end + 0.3)
+        wiring.riser(canvas, far, risers["far"], y["p_net"], y["n_pad"])
+        wiring.riser(canvas, own, risers["own"], y["qb_cross"], y["n_net"])
+        wiring.riser(canvas, sb, p_outer.x_of(sb), y["p_net"], y["n_net"], [y["p_pad"]])
+        wiring.riser(canvas, s, p_outer.x_of(s), y["p_net"], y["n_net"], [y["n_pad"]])
+
+        # tail half under the gate boost, one poly between them, then the latch nfets
+        column = pair_chain.end + 0.27
+        tail_w = snap(self.d["xtail"].w / 2)
+        tail_chain = Chain([tail, vss], [(sae, self.d["xtail"].l, tail_w)], column)
+        boost = place(column, [part(r["boost"])])[0]
+        sae_x = tail_chain.finger_x(sae)
+        draw_chain(canvas, wiring, tail_chain, y["tail_edge"], -1, {sae: y["sae_pad"]}, {tail: y["front"], vss: (y["ptap"],)})
+        draw_chain(canvas, wiring, boost, y["boost_edge"], 1, {sae: y["sae_pad"]}, {g: y[g]})
+        latch = place(boost.end + 0.27, [part(r["latn"], first="source", count=2)])[0]
+        latch_pad = (y["latch_pad"], y["outp_cross"]) if side > 0 else y["latch_pad"]
+        draw_chain(canvas, wiring, latch, y["latch_edge"], -1, {other_out: latch_pad}, {d: y[d], out: y["front"]})
+
+        # isolation pfet and precharge, then the latch pfet and the resets
+        iso_group, pull_group = self.top_groups[side]
+        iso_part = from_group(iso_group.reversed() if side > 0 else iso_group)
+        pull_part = from_group(pull_group if side > 0 else pull_group.reversed())
+        top_inner = place(0.655, [iso_part, pull_part, part(r["resetd"], first="source")])
+        top_outer = place(top_inner[-1].end + 0.27, [part(r["latp"]), part(r["reset"], first="source")])[0]
+        bitline = iso_part.regions[-1]
+        iso, pre_b = iso_part.fingers[0][0], pull_part.fingers[0][0]
+        levels = {"gp": y["gp"], "gn": y["gn"], "rbl": y["top_net"], "refbl": y["top_net"], vdd: y["top_vdd"], d: y["top_net"],
+                  out: y["top_net"]}
+        pads = {iso: (y["top_pad"], y["iso"]), pre_b: y["top_pad2"], sae: y["top_pad2"], other_out: y["top_pad"]}
+        for chain in top_inner + [top_outer]:
+            draw_chain(canvas, wiring, chain, y["top_edge"], -1, pads, levels)
+
+        # risers between the bands
+        self.bitline_x = top_inner[0].region_x()[0]
+        wiring.riser(canvas, bitline, self.bitline_x, y["top_net"], y["top_net"])
+        risers["d"] = snap(sae_x - 0.125)
+        risers["sae"] = snap(sae_x + 0.315)
+        risers["cross"] = snap(top_outer.finger_x(other_out) + 0.165)
+        wiring.riser(canvas, out, risers["out"], y["p_pad"], y["top_net"], [y["front"], y["latch_pad"], y["outp_cross"]])
+        wiring.riser(canvas, d, risers["d"], y[d], y["top_net"])
+        wiring.riser(canvas, sae, risers["sae"], y["sae_pad"], y["top_pad2"])
+        wiring.riser(canvas, vdd, top_inner[-1].x_of(vdd), y["top_vdd"], y["top_ntap"])
+        low = y["outp_cross"] if side > 0 else y["latch_pad"]
+        wiring.riser(canvas, other_out, risers["cross"], low, y["top_pad"])
 
 
 def extent(cell, start, stop=None):
@@ -922,17 +1159,12 @@ def build():
     library = gdstk.Library("phomap", unit=1e-6, precision=1e-9)
     top = library.new_cell("phomap_core")
 
-    # slot pitch: the wider of the trunks and the rows
-    sense_list = sense_rows(sense, precharge)
-    trunks = sense_trunks()
-    span = 2 * max(abs(x) for xs in trunks.values() for x in xs) + TRUNK + 0.14
-    pitch = math.ceil(max(span, 2 * widest(sense_list) + 2 * DEVICE_INSET) * 10) / 10
-
     # sense amplifier in the middle, the bitline line above it and the supply lines below
-    sense_slot = Slot(Canvas(top, 0, 0), trunks, pitch)
-    sense_slot.build(sense_list)
-    sense_box = extent(top, 0)
-    line_y = {"bitline": snap(sense_slot.top + BITLINE_RISE)}
+    amp = SenseAmp(sense, precharge)
+    amp.draw(top)
+    sense_box = amp.box
+    pitch = math.ceil(sense_box[0] * 100) / 100
+    line_y = {"bitline": snap(amp.top + BITLINE_RISE)}
     for index, name in enumerate(("vdd", "iso", "vss")):
         line_y[name] = snap(-1.0 - index * LINE_PITCH)
     line_y["rbl"] = line_y["refbl"] = line_y["bitline"]
@@ -940,7 +1172,7 @@ def build():
     # In the macro the amplifiers stand three deep on the pitch of three columns, so REFBL crosses
     # six amplifier pitches in each tier and climbs through all three.
     amplifier_pitch = 3 * (data_plan.width + 0.27)
-    run = 3 * 6 * amplifier_pitch + 3 * sense_slot.top
+    run = 3 * 6 * amplifier_pitch + 3 * amp.top
     if pitch > amplifier_pitch:
         sys.exit(f"the sense amplifier ({pitch:.2f} um) is wider than three columns")
 
@@ -957,24 +1189,30 @@ def build():
     for name in ("vss", "vdd", "iso"):
         board.rect("met3", -outer, line_y[name] - LINE / 2, outer, line_y[name] + LINE / 2)
 
-    # RBL runs left and REFBL right on one line, each from its sense trunk to its run
-    inner = trunks["refbl"][0] - LINE / 2
+    # RBL runs left and REFBL right on one line, each from its riser out of the amplifier to its run
+    inner = amp.bitline_x - LINE / 2
     reach = origin + RISER_X + 0.25
     board.rect("met3", -reach, line_y["bitline"] - LINE / 2, -inner, line_y["bitline"] + LINE / 2)
     board.rect("met3", inner, line_y["bitline"] - LINE / 2, reach, line_y["bitline"] + LINE / 2)
+    for x in (-amp.bitline_x, amp.bitline_x):
+        board.rect("met2", x - TRUNK / 2, amp.y["top_net"] - 0.16, x + TRUNK / 2, line_y["bitline"])
+        via2(board, x, line_y["bitline"])
 
-    # sense amplifier trunks onto the lines
-    for net in ("iso", "vdd", "vss", "rbl", "refbl"):
-        for x in trunks[net]:
-            sense_slot.reach(net, x, line_y[net])
-
+    # supplies and ISO down to their lines in metal4
+    for net, levels in amp.stacks.items():
+        for x in {amp.SUPPLY_X[net], -amp.SUPPLY_X[net]}:
+            board.rect("met4", x - 0.2, line_y[net] - 0.2, x + 0.2, max(levels) + 0.2)
+            board.square("via3", x, line_y[net], VIA2)
     # columns just above the bitlines, mirrored about the sense amplifier's axis
     low_tap = line_y["bitline"] + COLUMN_RISE
     base = low_tap - data_plan.bottom_tap
-    inner_vss = min(abs(x) for x in trunks["vss"])
-    for x in (-inner_vss, inner_vss):
-        sense_slot.reach("vss", x, low_tap, land=None)
-        board.square("via", x, low_tap, VIA)
+    # VSS climbs on in metal4 to the columns' bottom taps
+    inner_vss = COLUMN_GAP / 2 - 0.275
+    for side in (1, -1):
+        x, x_stack = side * amp.SUPPLY_X["vss"], side * inner_vss
+        board.rect("met4", x - 0.2, amp.y["ptap"], x + 0.2, low_tap + 0.2)
+        board.rect("met4", min(x, x_stack) - 0.32, low_tap - 0.2, max(x, x_stack) + 0.32, low_tap + 0.2)
+        stack(board, x_stack, low_tap)
     wires = {"bitline_bottom": line_y["bitline"], "vss_drop": inner_vss - COLUMN_GAP / 2}
     data_x, (low_tap, high_tap) = draw_column(top, data_plan, 0, base, -1, False, wires)
     first = len(top.polygons)
@@ -997,10 +1235,8 @@ def build():
     board.label("met2", "wbl", data_x["wbl_x"], middle)
     board.label("met2", "rwbl", ref_x["wbl_x"], middle)
     board.label("met2", "rwwl", ref_x["wwl_x"], middle)
-    for net in ("pre_b", "sae", "q", "qb"):
-        x = trunks[net][0]
-        ys = [y for _, y in sense_slot.vias[net]]
-        board.label("met2", net, x, (min(ys) + max(ys)) / 2)
+    for net, (layer, x, y) in amp.labels().items():
+        board.label(layer, net, x, y)
     for net, x in (("vss", 0), ("vdd", 0), ("iso", 0), ("rbl", -origin), ("refbl", origin)):
         board.label("met3", net, x, line_y[net])
 
