@@ -51,6 +51,7 @@ WELL_GAP = 0.5         # rows on either side of an nwell edge
 WELL_INSET = 0.65      # slot edge to nwell, so neighbouring slots' wells stay 1.3 apart
 DEVICE_INSET = 1.0
 GROUP_GAP = 0.45
+TAP_CLEAR = 0.5        # tap strip centre to the nearest diffusion
 COLUMN_GAP = 2.65      # keeps the RBL and REFBL column trunks 2.9 um apart
 
 
@@ -955,15 +956,16 @@ class SenseAmp:
         boost_w = self.d["xboostn"].w
         latch_w = self.d["xlatnn"].w / 2
         top_w = max(precharge["xpull"].w, self.d["xlatpn"].w, self.d["xison"].w)
+        # Straps run over the diffusions where they can, so a band is as tall as its devices and contacts.
         y = {"ntap": 0.0, "qb_cross": 0.44, "p_net": 0.84}
-        y["p_edge"] = y["p_net"] + 0.16 + out_w
+        y["p_edge"] = y["ntap"] + TAP_CLEAR + out_w
         y["p_pad"] = y["p_edge"] + GATE_TO_PAD
         y["n_pad"] = y["p_pad"] + GATE_PITCH
         y["n_edge"] = y["n_pad"] + GATE_TO_PAD
-        y["n_net"] = y["n_edge"] + out_w + 0.25
-        y["ptap"] = y["n_net"] + 0.44
+        y["n_net"] = y["n_edge"] + out_w / 2
+        y["ptap"] = y["n_edge"] + out_w + TAP_CLEAR
         y["dn"], y["dp"], y["front"] = y["ptap"] + 0.43, y["ptap"] + 0.83, y["ptap"] + 1.23
-        y["pair_low"] = y["ptap"] + 1.01
+        y["pair_low"] = y["ptap"] + TAP_CLEAR + 0.15
         y["pair_top"] = y["pair_low"] + self.d["xinp"].w / 2
         y["latch_edge"] = y["pair_low"] - 0.15 + latch_w
         y["latch_pad"] = y["latch_edge"] + GATE_TO_PAD
@@ -973,13 +975,13 @@ class SenseAmp:
         y["sae_pad"] = (y["tail_edge"] + y["boost_edge"]) / 2
         y["gp"] = y["pair_top"] + GATE_TO_PAD
         y["gn"] = y["gp"] + LEVEL
-        y["top_net"] = y["gn"] + 0.52
+        y["top_edge"] = y["gn"] + 0.5 + top_w
+        y["top_net"] = y["top_edge"] - top_w + 0.3
         y["top_vdd"] = y["top_net"] + LEVEL
-        y["top_edge"] = y["top_vdd"] + 0.15 + top_w
         y["top_pad"] = y["top_edge"] + GATE_TO_PAD
         y["top_pad2"] = y["top_pad"] + GATE_PITCH
-        y["iso"] = y["top_pad2"] + LEVEL
-        y["top_ntap"] = y["iso"] + 0.44
+        y["top_ntap"] = y["top_pad2"] + 0.5
+        y["well"] = y["top_edge"] - top_w - 0.18
         self.y = {key: snap(value) for key, value in y.items()}
         if y["sae_pad"] - y["tail_edge"] < 0.45 or y["outp_cross"] + 0.4 > y["sae_pad"] + 1e-6:
             sys.exit("the tail, the latch nfets and the gate boosts no longer fit beside the input pair")
@@ -1018,7 +1020,7 @@ class SenseAmp:
         wiring.reach(board, gn, pair_chain.finger_x(gp, 0), y["gn"])
 
         # Q and QB cross the axis in metal3, each from one half's driver to the other half's keeper
-        for side, level in ((1, y["p_net"] + 0.2), (-1, y["p_edge"] - 0.1)):
+        for side, level in ((1, y["p_net"] + 0.2), (-1, y["p_net"] + 0.9)):
             canvas = Canvas(cell, 0, 0, mirror=side < 0)
             far = self.roles(side)["up"].nets[0]
             wiring.track(canvas, far, level, self.risers[side]["far"], -self.risers[-side]["own"])
@@ -1031,7 +1033,7 @@ class SenseAmp:
             for x in (-edge + 0.1, edge - 0.1):
                 wiring.contact(board, net, x, y[name])
         well_low = snap((y["p_pad"] + y["n_pad"]) / 2)
-        well_top = snap(y["pair_top"] + 0.4)
+        well_top = y["well"]
         half = self.HALF
         board.rect("nwell", -half, y["ntap"] - 0.4, half, well_low)
         board.rect("nwell", -half, well_top, half, y["top_ntap"] + 0.4)
@@ -1044,7 +1046,7 @@ class SenseAmp:
 
         # supply and ISO stacks onto metal4, at the taps and the ISO strap
         iso = self.top_groups[1][0].gates[0]
-        self.stacks = {vdd: [y["ntap"], y["top_ntap"]], vss: [y["ptap"]], iso: [y["iso"]]}
+        self.stacks = {vdd: [y["ntap"], y["top_ntap"]], vss: [y["ptap"]], iso: [y["top_pad"]]}
         for net, ys in self.stacks.items():
             for x in {self.SUPPLY_X[net], -self.SUPPLY_X[net]}:
                 for level in ys:
@@ -1119,7 +1121,7 @@ class SenseAmp:
         iso, pre_b = iso_part.fingers[0][0], pull_part.fingers[0][0]
         levels = {"gp": y["gp"], "gn": y["gn"], "rbl": y["top_net"], "refbl": y["top_net"], vdd: y["top_vdd"], d: y["top_net"],
                   out: y["top_net"]}
-        pads = {iso: (y["top_pad"], y["iso"]), pre_b: y["top_pad2"], sae: y["top_pad2"], other_out: y["top_pad"]}
+        pads = {iso: y["top_pad"], pre_b: y["top_pad2"], sae: y["top_pad2"], other_out: y["top_pad"]}
         for chain in top_inner + [top_outer]:
             draw_chain(canvas, wiring, chain, y["top_edge"], -1, pads, levels)
 
