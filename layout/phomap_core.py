@@ -969,10 +969,13 @@ class SenseAmp:
         y["pair_top"] = y["pair_low"] + self.d["xinp"].w / 2
         y["latch_edge"] = y["pair_low"] - 0.15 + latch_w
         y["latch_pad"] = y["latch_edge"] + GATE_TO_PAD
-        y["outp_cross"] = y["latch_pad"] + LEVEL
         y["tail_edge"] = y["pair_low"] + tail_w
         y["boost_edge"] = y["pair_top"] - boost_w
         y["sae_pad"] = (y["tail_edge"] + y["boost_edge"]) / 2
+
+        # SAE crosses the axis midway between the latch outputs, whose neighbours then match
+        y["sae_cross"] = y["tail_edge"] + 0.35
+        y["outp_cross"], y["outn_cross"] = y["sae_cross"] + 0.43, y["sae_cross"] - 0.43
         y["gp"] = y["pair_top"] + GATE_TO_PAD
         y["gn"] = y["gp"] + LEVEL
         y["top_edge"] = y["gn"] + 0.5 + top_w
@@ -983,7 +986,7 @@ class SenseAmp:
         y["top_ntap"] = y["top_pad2"] + 0.5
         y["well"] = y["top_edge"] - top_w - 0.18
         self.y = {key: snap(value) for key, value in y.items()}
-        if y["sae_pad"] - y["tail_edge"] < 0.45 or y["outp_cross"] + 0.4 > y["sae_pad"] + 1e-6:
+        if y["sae_pad"] - y["tail_edge"] < 0.45 or y["outn_cross"] < y["latch_pad"] or y["outp_cross"] + 0.13 > y["boost_edge"]:
             sys.exit("the tail, the latch nfets and the gate boosts no longer fit beside the input pair")
 
     def roles(self, side):
@@ -1062,7 +1065,7 @@ class SenseAmp:
         y, risers = self.y, self.risers
         sae, pre_b = self.d["xtail"].nets[1], self.top_groups[1][1].gates[0]
         middle = (y["p_net"] + y["n_pad"]) / 2
-        return {pre_b: ("met1", 0.0, y["top_pad2"]), sae: ("met2", risers[1]["sae"], (y["sae_pad"] + y["top_pad2"]) / 2),
+        return {pre_b: ("met1", 0.0, y["top_pad2"]), sae: ("met2", risers[1]["sae"], (y["sae_cross"] + y["top_pad2"]) / 2),
                 self.roles(1)["up"].nets[0]: ("met2", risers[1]["far"], middle),
                 self.roles(-1)["up"].nets[0]: ("met2", -risers[-1]["far"], middle)}
 
@@ -1105,10 +1108,11 @@ class SenseAmp:
         tail_chain = Chain([tail, vss], [(sae, self.d["xtail"].l, tail_w)], column)
         boost = place(column, [part(r["boost"])])[0]
         sae_x = tail_chain.finger_x(sae)
-        draw_chain(canvas, wiring, tail_chain, y["tail_edge"], -1, {sae: y["sae_pad"]}, {tail: y["front"], vss: (y["ptap"],)})
-        draw_chain(canvas, wiring, boost, y["boost_edge"], 1, {sae: y["sae_pad"]}, {g: y[g]})
+        sae_pads = {sae: (y["sae_pad"], y["sae_cross"])}
+        draw_chain(canvas, wiring, tail_chain, y["tail_edge"], -1, sae_pads, {tail: y["front"], vss: (y["ptap"],)})
+        draw_chain(canvas, wiring, boost, y["boost_edge"], 1, sae_pads, {g: y[g]})
         latch = place(boost.end + 0.27, [part(r["latn"], first="source", count=2)])[0]
-        latch_pad = (y["latch_pad"], y["outp_cross"]) if side > 0 else y["latch_pad"]
+        latch_pad = (y["latch_pad"], y[other_out + "_cross"])
         draw_chain(canvas, wiring, latch, y["latch_edge"], -1, {other_out: latch_pad}, {d: y[d], out: y["front"]})
 
         # isolation pfet and precharge, then the latch pfet and the resets
@@ -1131,12 +1135,11 @@ class SenseAmp:
         risers["d"] = snap(sae_x - 0.125)
         risers["sae"] = snap(sae_x + 0.315)
         risers["cross"] = snap(top_outer.finger_x(other_out) + 0.165)
-        wiring.riser(canvas, out, risers["out"], y["p_pad"], y["top_net"], [y["front"], y["latch_pad"], y["outp_cross"]])
+        wiring.riser(canvas, out, risers["out"], y["p_pad"], y["top_net"], [y["front"], y["outn_cross"], y["outp_cross"]])
         wiring.riser(canvas, d, risers["d"], y[d], y["top_net"])
-        wiring.riser(canvas, sae, risers["sae"], y["sae_pad"], y["top_pad2"])
+        wiring.riser(canvas, sae, risers["sae"], y["sae_cross"], y["top_pad2"])
         wiring.riser(canvas, vdd, top_inner[-1].x_of(vdd), y["top_vdd"], y["top_ntap"])
-        low = y["outp_cross"] if side > 0 else y["latch_pad"]
-        wiring.riser(canvas, other_out, risers["cross"], low, y["top_pad"])
+        wiring.riser(canvas, other_out, risers["cross"], y[other_out + "_cross"], y["top_pad"])
 
 
 def extent(cell, start, stop=None):
