@@ -940,8 +940,8 @@ class SenseAmp:
     VDD, VSS and ISO climb in metal4; Q and QB cross the axis in metal3.
     """
 
-    HALF = 4.75            # axis to the outer edge of wells and implants
-    SUPPLY_X = {"vdd": 4.45, "vss": 1.7, "iso": 0.0}
+    HALF = 4.6             # axis to the outer edge of wells and implants
+    SUPPLY_X = {"vdd": 4.0, "vss": 1.7, "iso": 0.0}
 
     def __init__(self, sense, precharge):
         self.d = sense
@@ -1045,7 +1045,7 @@ class SenseAmp:
                  ("nsdm", y["ptap"] + 0.33, well_top), ("psdm", well_top, y["top_ntap"] - 0.33),
                  ("nsdm", y["top_ntap"] - 0.33, y["top_ntap"] + 0.33)]
         for layer, low, high in bands:
-            board.rect(layer, -half + 0.2, low, half - 0.2, high)
+            board.rect(layer, -half, low, half, high)
 
         # supply and ISO stacks onto metal4, at the taps and the ISO strap
         iso = self.top_groups[1][0].gates[0]
