@@ -982,8 +982,8 @@ class SenseAmp:
         y["top_net"] = y["top_edge"] - top_w + 0.3
         y["top_vdd"] = y["top_net"] + LEVEL
         y["top_pad"] = y["top_edge"] + GATE_TO_PAD
-        y["top_pad2"] = y["top_pad"] + GATE_PITCH
-        y["top_ntap"] = y["top_pad2"] + 0.5
+        y["top_strap"] = y["top_pad"] + LEVEL
+        y["top_ntap"] = y["top_pad"] + 0.84
         y["well"] = y["top_edge"] - top_w - 0.18
         self.y = {key: snap(value) for key, value in y.items()}
         if y["sae_pad"] - y["tail_edge"] < 0.45 or y["outn_cross"] < y["latch_pad"] or y["outp_cross"] + 0.13 > y["boost_edge"]:
@@ -1065,7 +1065,7 @@ class SenseAmp:
         y, risers = self.y, self.risers
         sae, pre_b = self.d["xtail"].nets[1], self.top_groups[1][1].gates[0]
         middle = (y["p_net"] + y["n_pad"]) / 2
-        return {pre_b: ("met1", 0.0, y["top_pad2"]), sae: ("met2", risers[1]["sae"], (y["sae_cross"] + y["top_pad2"]) / 2),
+        return {pre_b: ("met1", 0.0, y["top_strap"]), sae: ("met2", risers[1]["sae"], (y["sae_cross"] + y["top_strap"]) / 2),
                 self.roles(1)["up"].nets[0]: ("met2", risers[1]["far"], middle),
                 self.roles(-1)["up"].nets[0]: ("met2", -risers[-1]["far"], middle)}
 
@@ -1125,7 +1125,7 @@ class SenseAmp:
         iso, pre_b = iso_part.fingers[0][0], pull_part.fingers[0][0]
         levels = {"gp": y["gp"], "gn": y["gn"], "rbl": y["top_net"], "refbl": y["top_net"], vdd: y["top_vdd"], d: y["top_net"],
                   out: y["top_net"]}
-        pads = {iso: y["top_pad"], pre_b: y["top_pad2"], sae: y["top_pad2"], other_out: y["top_pad"]}
+        pads = {iso: y["top_pad"], pre_b: (y["top_pad"], y["top_strap"]), sae: (y["top_pad"], y["top_strap"]), other_out: y["top_pad"]}
         for chain in top_inner + [top_outer]:
             draw_chain(canvas, wiring, chain, y["top_edge"], -1, pads, levels)
 
@@ -1137,7 +1137,7 @@ class SenseAmp:
         risers["cross"] = snap(top_outer.finger_x(other_out) + 0.165)
         wiring.riser(canvas, out, risers["out"], y["p_pad"], y["top_net"], [y["front"], y["outn_cross"], y["outp_cross"]])
         wiring.riser(canvas, d, risers["d"], y[d], y["top_net"])
-        wiring.riser(canvas, sae, risers["sae"], y["sae_cross"], y["top_pad2"])
+        wiring.riser(canvas, sae, risers["sae"], y["sae_cross"], y["top_strap"])
         wiring.riser(canvas, vdd, top_inner[-1].x_of(vdd), y["top_vdd"], y["top_ntap"])
         wiring.riser(canvas, other_out, risers["cross"], y[other_out + "_cross"], y["top_pad"])
 
