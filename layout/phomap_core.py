@@ -1018,9 +1018,8 @@ class SenseAmp:
         for side in (1, -1):
             self.draw_half(Canvas(cell, 0, 0, mirror=side < 0), wiring, side)
 
-        # dn and gn run on as far to the left as dp and gp run to the right
+        # dn runs on as far to the left as dp runs to the right
         wiring.reach(board, dn, pair_chain.x_of(dp, 0), y["dn"])
-        wiring.reach(board, gn, pair_chain.finger_x(gp, 0), y["gn"])
 
         # Q and QB cross the axis in metal3, each from one half's driver to the other half's keeper
         for side, level in ((1, y["p_net"] + 0.2), (-1, y["p_net"] + 0.9)):
