@@ -964,7 +964,7 @@ class SenseAmp:
         y["n_edge"] = y["n_pad"] + GATE_TO_PAD
         y["n_net"] = y["n_edge"] + out_w / 2
         y["ptap"] = y["n_edge"] + out_w + TAP_CLEAR
-        y["dn"], y["dp"], y["front"] = y["ptap"] + 0.43, y["ptap"] + 0.83, y["ptap"] + 1.23
+        y["dn"], y["dp"], y["front"] = y["ptap"] + 0.43, y["ptap"] + 0.83, y["ptap"] + 1.63
         y["pair_low"] = y["ptap"] + TAP_CLEAR + 0.15
         y["pair_top"] = y["pair_low"] + self.d["xinp"].w / 2
         y["latch_edge"] = y["pair_low"] - 0.15 + latch_w
