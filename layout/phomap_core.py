@@ -1019,7 +1019,7 @@ class SenseAmp:
             self.draw_half(Canvas(cell, 0, 0, mirror=side < 0), wiring, side)
 
         # dn runs on as far to the left as dp runs to the right
-        wiring.reach(board, dn, pair_chain.x_of(dp, 0), y["dn"])
+        wiring.reach(board, dn, -2.4, y["dn"])
 
         # Q and QB cross the axis in metal3, each from one half's driver to the other half's keeper
         for side, level in ((1, y["p_net"] + 0.2), (-1, y["p_net"] + 0.9)):
