@@ -713,6 +713,7 @@ JOG = 0.34             # contact region where two finger widths meet: 0.25 of di
 PAD_GAP = 0.48         # centres of two poly pads side by side
 LEVEL = 0.4            # metal1 strap pitch
 RISER = 0.28           # metal2 riser
+DN_RUN = 0.65          # dn's strap past the input pair's far end
 
 
 @dataclasses.dataclass
@@ -1018,8 +1019,9 @@ class SenseAmp:
         for side in (1, -1):
             self.draw_half(Canvas(cell, 0, 0, mirror=side < 0), wiring, side)
 
-        # dn runs on as far to the left as dp runs to the right
-        wiring.reach(board, dn, -2.4, y["dn"])
+        # dp has contact columns at both ends of the pair and dn one in the middle, so dn's strap
+        # runs on past the pair's far end until their wiring matches on the extraction.
+        wiring.reach(board, dn, pair_chain.x0 - DN_RUN, y["dn"])
 
         # Q and QB cross the axis in metal3, each from one half's driver to the other half's keeper
         for side, level in ((1, y["p_net"] + 0.2), (-1, y["p_net"] + 0.9)):
