@@ -36,22 +36,23 @@ INNER = 0.28           # contact region between two gates
 POLY_END = 0.13
 GATE_TO_PAD = 0.40     # diffusion top to the first gate contact level
 GATE_PITCH = 0.56      # gate contact levels, poly bars 0.21 apart
-NET_PITCH = 0.40       # source and drain levels
 STRAP = 0.26           # metal1 strap, holds mcon and via
 PAD = 0.32             # metal1 landing pad
 TRUNK = 0.28           # metal2 trunk
 TRUNK_PITCH = 0.42
 LINE = 0.4             # metal3 bus line
 LINE_PITCH = 0.8
-BITLINE_RISE = 0.4     # slot top to the bitline line
+BITLINE_RISE = 0.4     # amplifier top to the bitline line
 COLUMN_RISE = 1.0      # bitline line to the columns' bottom tap
 WMAX = 1.0             # widest finger, but for the input devices
-ROW_GAP = 0.3
-WELL_GAP = 0.5         # rows on either side of an nwell edge
-WELL_INSET = 0.65      # slot edge to nwell, so neighbouring slots' wells stay 1.3 apart
-DEVICE_INSET = 1.0
 GROUP_GAP = 0.45
 TAP_CLEAR = 0.5        # tap strip centre to the nearest diffusion
+JOG = 0.34             # contact region where two finger widths meet: 0.25 of diffusion past each gate
+PAD_GAP = 0.48         # centres of two poly pads side by side
+LEVEL = 0.4            # metal1 strap pitch
+RISER = 0.28           # metal2 riser
+RISER_PITCH = 0.43
+DN_RUN = 0.65          # dn's strap past the input pair's far end, which matches dp's wiring and dn's
 COLUMN_GAP = 2.65      # keeps the RBL and REFBL column trunks 2.9 um apart
 
 
@@ -709,12 +710,6 @@ def draw_loads(canvas, unit, joined, bus_y, top_y, length):
 
 # Sense amplifier
 
-JOG = 0.34             # contact region where two finger widths meet: 0.25 of diffusion past each gate
-PAD_GAP = 0.48         # centres of two poly pads side by side
-LEVEL = 0.4            # metal1 strap pitch
-RISER = 0.28           # metal2 riser
-DN_RUN = 0.65          # dn's strap past the input pair's far end
-
 
 @dataclasses.dataclass
 class Chain:
@@ -780,7 +775,7 @@ def from_group(group):
     return Chain(list(group.regions), [(gate, group.l, group.w) for gate in group.gates])
 
 
-def place(x, parts, gap=0.27):
+def place(x, parts, gap=GAP):
     """Return the parts left to right from x, abutted where the nets at their ends meet."""
     chains = []
     for item in parts:
@@ -802,7 +797,6 @@ class Wiring:
         self.board = Canvas(cell)
         self.points = {}
         self.extra = {}
-        self.cuts = {}
         self.risers = []
         self.tracks = []
         self.npc = []
@@ -813,10 +807,6 @@ class Wiring:
     def reach(self, canvas, net, x, y):
         """Carry a net's strap on to x without a contact there."""
         self.extra.setdefault((net, snap(canvas.y(y))), []).append(snap(canvas.x(x)))
-
-    def cut(self, canvas, x, y):
-        """Keep every strap at level y from running across x."""
-        self.cuts.setdefault(snap(canvas.y(y)), []).append(snap(canvas.x(x)))
 
     def riser(self, canvas, net, x, low, high, via_levels=()):
         """Run a net up in metal2 from low to high, with a via onto its strap at each end and at via_levels."""
@@ -838,11 +828,10 @@ class Wiring:
             board.rect("met3", min(x0, x1) - 0.2, y - 0.2, max(x0, x1) + 0.2, y + 0.2)
             for x in (x0, x1):
                 via2(board, x, y)
-        # A strap stops where another net's contact or a cut stands between two of its own.
+        # A strap stops where another net's contact stands between two of its own.
         for (net, y), xs in self.points.items():
             ends = sorted(xs + vias.get((net, y), []) + self.extra.get((net, y), []))
-            blocks = sorted(self.cuts.get(y, []) + [x for (other, level), others in self.points.items()
-                                                    if other != net and abs(level - y) < 1e-6 for x in others])
+            blocks = [x for (other, level), others in self.points.items() if other != net and abs(level - y) < 1e-6 for x in others]
             pieces = [[ends[0]]]
             for x in ends[1:]:
                 if any(pieces[-1][-1] < block < x for block in blocks):
@@ -1084,7 +1073,7 @@ class SenseAmp:
         # output stage: the keeper and the drivers by the axis, the buffer and inverter outside
         p_inner = place(0.135, [part(r["keepp"]), part(r["up"], first="source", count=2)])[0]
         n_inner = place(0.135, [part(r["keepn"]), part(r["down"], first="source")])[0]
-        p_outer = place(p_inner.end + 0.27, [part(r["invp"]), part(r["bufp"], first="source")])[0]
+        p_outer = place(p_inner.end + GAP, [part(r["invp"]), part(r["bufp"], first="source")])[0]
         n_outer = place(p_outer.x0, [part(r["invn"]), part(r["bufn"], first="source")])[0]
         p_levels = {s: y["p_net"], sb: y["p_net"], far: y["p_net"], own: y["qb_cross"], vdd: (y["ntap"],)}
         n_levels = {s: y["n_net"], sb: y["n_net"], own: y["n_net"], vss: (y["ptap"],)}
@@ -1096,7 +1085,7 @@ class SenseAmp:
         for chain in (n_inner, n_outer):
             draw_chain(canvas, wiring, chain, y["n_edge"], 1, pads, n_levels)
         risers["far"] = n_inner.finger_x(far)
-        risers["own"] = snap(risers["far"] + TRUNK_PITCH + 0.01)
+        risers["own"] = snap(risers["far"] + RISER_PITCH)
         risers["out"] = snap(p_outer.end + 0.3)
         wiring.riser(canvas, far, risers["far"], y["p_net"], y["n_pad"])
         wiring.riser(canvas, own, risers["own"], y["qb_cross"], y["n_net"])
@@ -1104,7 +1093,7 @@ class SenseAmp:
         wiring.riser(canvas, s, p_outer.x_of(s), y["p_net"], y["n_net"], [y["n_pad"]])
 
         # tail half under the gate boost, one poly between them, then the latch nfets
-        column = pair_chain.end + 0.27
+        column = pair_chain.end + GAP
         tail_w = snap(self.d["xtail"].w / 2)
         tail_chain = Chain([tail, vss], [(sae, self.d["xtail"].l, tail_w)], column)
         boost = place(column, [part(r["boost"])])[0]
@@ -1112,7 +1101,7 @@ class SenseAmp:
         sae_pads = {sae: (y["sae_pad"], y["sae_cross"])}
         draw_chain(canvas, wiring, tail_chain, y["tail_edge"], -1, sae_pads, {tail: y["front"], vss: (y["ptap"],)})
         draw_chain(canvas, wiring, boost, y["boost_edge"], 1, sae_pads, {g: y[g]})
-        latch = place(boost.end + 0.27, [part(r["latn"], first="source", count=2)])[0]
+        latch = place(boost.end + GAP, [part(r["latn"], first="source", count=2)])[0]
         latch_pad = (y["latch_pad"], y[other_out + "_cross"])
         draw_chain(canvas, wiring, latch, y["latch_edge"], -1, {other_out: latch_pad}, {d: y[d], out: y["front"]})
 
@@ -1121,18 +1110,20 @@ class SenseAmp:
         iso_part = from_group(iso_group.reversed() if side > 0 else iso_group)
         pull_part = from_group(pull_group if side > 0 else pull_group.reversed())
         top_inner = place(0.655, [iso_part, pull_part, part(r["resetd"], first="source")])
-        top_outer = place(top_inner[-1].end + 0.27, [part(r["latp"]), part(r["reset"], first="source")])[0]
+        top_outer = place(top_inner[-1].end + GAP, [part(r["latp"]), part(r["reset"], first="source")])[0]
         bitline = iso_part.regions[-1]
         iso, pre_b = iso_part.fingers[0][0], pull_part.fingers[0][0]
-        levels = {"gp": y["gp"], "gn": y["gn"], "rbl": y["top_net"], "refbl": y["top_net"], vdd: y["top_vdd"], d: y["top_net"],
-                  out: y["top_net"]}
+        levels = {g: y[g], vdd: y["top_vdd"], d: y["top_net"], out: y["top_net"]}
+        levels.update({net: y["top_net"] for net in self.nets.values()})
         pads = {iso: y["top_pad"], pre_b: (y["top_pad"], y["top_strap"]), sae: (y["top_pad"], y["top_strap"]), other_out: y["top_pad"]}
         for chain in top_inner + [top_outer]:
             draw_chain(canvas, wiring, chain, y["top_edge"], -1, pads, levels)
 
-        # risers between the bands
+        # The bitline climbs over the gate node's contact, clear of the column's own bitline via.
         self.bitline_x = top_inner[0].region_x()[0]
         wiring.riser(canvas, bitline, self.bitline_x, y["top_net"], y["top_net"])
+
+        # risers between the bands, placed between the contact columns they pass
         risers["d"] = snap(sae_x - 0.125)
         risers["sae"] = snap(sae_x + 0.315)
         risers["cross"] = snap(top_outer.finger_x(other_out) + 0.165)
