@@ -968,7 +968,8 @@ class SenseAmp:
         y["outp_cross"], y["outn_cross"] = y["sae_cross"] + 0.43, y["sae_cross"] - 0.43
         y["gp"] = y["pair_top"] + GATE_TO_PAD
         y["gn"] = y["gp"] + LEVEL
-        y["top_edge"] = y["gn"] + 0.5 + top_w
+        # The top row's contact columns reach down to 0.4 over the gn strap, li-clear of the boosts' columns.
+        y["top_edge"] = y["gn"] + 0.4 + top_w
         y["top_net"] = y["top_edge"] - top_w + 0.3
         y["top_vdd"] = y["top_net"] + LEVEL
         y["top_pad"] = y["top_edge"] + GATE_TO_PAD
