@@ -955,9 +955,9 @@ class SenseAmp:
         y["n_net"] = y["n_edge"] + out_w / 2
         y["ptap"] = y["n_edge"] + out_w + TAP_CLEAR
         y["dn"], y["dp"], y["front"] = y["ptap"] + 0.43, y["ptap"] + 0.83, y["ptap"] + 1.63
-        y["pair_low"] = y["ptap"] + TAP_CLEAR + 0.15
+        y["pair_low"] = y["ptap"] + TAP_CLEAR
         y["pair_top"] = y["pair_low"] + self.d["xinp"].w / 2
-        y["latch_edge"] = y["pair_low"] - 0.15 + latch_w
+        y["latch_edge"] = y["pair_low"] + latch_w
         y["latch_pad"] = y["latch_edge"] + GATE_TO_PAD
         y["tail_edge"] = y["pair_low"] + tail_w
         y["boost_edge"] = y["pair_top"] - boost_w
