@@ -34,7 +34,8 @@ VIA2 = 0.2
 END = 0.285            # end contact region: 0.06 + licon + 0.055 to the gate
 INNER = 0.28           # contact region between two gates
 POLY_END = 0.13
-GATE_TO_PAD = 0.40     # diffusion top to the first gate contact level
+GATE_TO_PAD = 0.30     # ndiff edge to its gate contacts: licon 0.19 clear of it
+PGATE_TO_PAD = 0.35    # pdiff edge to its gate contacts: licon 0.235 clear of it
 GATE_PITCH = 0.56      # gate contact levels, poly bars 0.21 apart
 STRAP = 0.26           # metal1 strap, holds mcon and via
 PAD = 0.32             # metal1 landing pad
@@ -949,7 +950,7 @@ class SenseAmp:
         # Straps run over the diffusions where they can, so a band is as tall as its devices and contacts.
         y = {"ntap": 0.0, "qb_cross": 0.44, "p_net": 0.84}
         y["p_edge"] = y["ntap"] + TAP_CLEAR + out_w
-        y["p_pad"] = y["p_edge"] + GATE_TO_PAD
+        y["p_pad"] = y["p_edge"] + PGATE_TO_PAD
         y["n_pad"] = y["p_pad"] + GATE_PITCH
         y["n_edge"] = y["n_pad"] + GATE_TO_PAD
         y["n_net"] = y["n_edge"] + out_w / 2
@@ -972,7 +973,7 @@ class SenseAmp:
         y["top_edge"] = y["gn"] + 0.4 + top_w
         y["top_net"] = y["top_edge"] - top_w + 0.3
         y["top_vdd"] = y["top_net"] + LEVEL
-        y["top_pad"] = y["top_edge"] + GATE_TO_PAD
+        y["top_pad"] = y["top_edge"] + PGATE_TO_PAD
         y["top_strap"] = y["top_pad"] + LEVEL
         y["top_ntap"] = y["top_pad"] + 0.84
         y["well"] = y["top_edge"] - top_w - 0.18
