@@ -912,6 +912,19 @@ def draw_chain(canvas, wiring, chain, edge, away, pads, levels):
             canvas.rect("li", x, y - 0.085, xs[index + 1], y + 0.085)
 
 
+def side_tap(canvas, wiring, net, x, low, high, level):
+    """Draw an upright tap strip from low to high, its implant around it, and contact it at level."""
+    canvas.rect("tap", x - 0.205, low, x + 0.205, high)
+    canvas.rect("nsdm", x - 0.33, low - 0.2, x + 0.33, high + 0.125)
+    count = int((high - low - 0.24 - CUT) / 0.34) + 1
+    start = (low + high) / 2 - (count - 1) * 0.17
+    for index in range(count):
+        canvas.square("licon", x, start + 0.34 * index, CUT)
+    region_li(canvas, x, [start, start + 0.34 * (count - 1)], level, mcon=False)
+    canvas.square("mcon", x, level, CUT)
+    wiring.contact(canvas, net, x, level)
+
+
 def stack(canvas, x, y):
     """Draw a via stack from metal1 up to metal4."""
     canvas.square("via", x, y, VIA)
@@ -932,7 +945,7 @@ class SenseAmp:
     """
 
     HALF = 4.6             # axis to the outer edge of wells and implants
-    SUPPLY_X = {"vdd": 4.0, "vss": 1.7, "iso": 0.0}
+    SUPPLY_X = {"vdd": 4.1, "vss": 1.7, "iso": 0.0}
 
     def __init__(self, sense, precharge):
         self.d = sense
@@ -948,8 +961,10 @@ class SenseAmp:
         latch_w = self.d["xlatnn"].w / 2
         top_w = max(precharge["xpull"].w, self.d["xlatpn"].w, self.d["xison"].w)
         # Straps run over the diffusions where they can, so a band is as tall as its devices and contacts.
-        y = {"ntap": 0.0, "qb_cross": 0.44, "p_net": 0.84}
-        y["p_edge"] = y["ntap"] + TAP_CLEAR + out_w
+        # The pfets' VDD strap stays li-clear of their gate contacts above it.
+        y = {"qb_cross": 0.44, "p_net": 0.84, "p_vdd": 1.24}
+        y["p_edge"] = y["p_vdd"] + 0.15
+        y["p_low"] = y["p_edge"] - out_w
         y["p_pad"] = y["p_edge"] + PGATE_TO_PAD
         y["n_pad"] = y["p_pad"] + GATE_PITCH
         y["n_edge"] = y["n_pad"] + GATE_TO_PAD
@@ -1023,25 +1038,31 @@ class SenseAmp:
         # taps, wells and implants
         vdd, vss = self.roles(1)["bufp"].nets[2], self.roles(1)["bufn"].nets[2]
         edge = self.HALF - 0.35
-        for name, net in (("ntap", vdd), ("ptap", vss), ("top_ntap", vdd)):
+        for name, net in (("ptap", vss), ("top_ntap", vdd)):
             tap(board, -edge, edge, y[name])
             for x in (-edge + 0.1, edge - 0.1):
                 wiring.contact(board, net, x, y[name])
         well_low = snap((y["p_pad"] + y["n_pad"]) / 2)
         well_top = y["well"]
         half = self.HALF
-        board.rect("nwell", -half, y["ntap"] - 0.4, half, well_low)
+        board.rect("nwell", -half, y["p_low"] - 0.2, half, well_low)
         board.rect("nwell", -half, well_top, half, y["top_ntap"] + 0.4)
-        bands = [("nsdm", y["ntap"] - 0.33, y["ntap"] + 0.33), ("psdm", y["ntap"] + 0.33, well_low),
-                 ("nsdm", well_low, y["ptap"] - 0.33), ("psdm", y["ptap"] - 0.33, y["ptap"] + 0.33),
+        x = self.SUPPLY_X[vdd] - 0.33
+        board.rect("psdm", -x, y["p_low"] - 0.2, x, well_low)
+        bands = [("nsdm", well_low, y["ptap"] - 0.33), ("psdm", y["ptap"] - 0.33, y["ptap"] + 0.33),
                  ("nsdm", y["ptap"] + 0.33, well_top), ("psdm", well_top, y["top_ntap"] - 0.33),
                  ("nsdm", y["top_ntap"] - 0.33, y["top_ntap"] + 0.33)]
         for layer, low, high in bands:
             board.rect(layer, -half, low, half, high)
 
+        # The output pfets' well is tapped at its outer ends, where VDD goes down to its line.
+        x = self.SUPPLY_X[vdd]
+        for side in (1, -1):
+            side_tap(Canvas(cell, 0, 0, mirror=side < 0), wiring, vdd, x, y["p_low"], y["p_edge"], y["p_vdd"])
+
         # supply and ISO stacks onto metal4, at the taps and the ISO strap
         iso = self.top_groups[1][0].gates[0]
-        self.stacks = {vdd: [y["ntap"], y["top_ntap"]], vss: [y["ptap"]], iso: [y["top_pad"]]}
+        self.stacks = {vdd: [y["p_vdd"], y["top_ntap"]], vss: [y["ptap"]], iso: [y["top_pad"]]}
         for net, ys in self.stacks.items():
             for x in {self.SUPPLY_X[net], -self.SUPPLY_X[net]}:
                 for level in ys:
@@ -1077,7 +1098,7 @@ class SenseAmp:
         n_inner = place(0.135, [part(r["keepn"]), part(r["down"], first="source")])[0]
         p_outer = place(p_inner.end + GAP, [part(r["invp"]), part(r["bufp"], first="source")])[0]
         n_outer = place(p_outer.x0, [part(r["invn"]), part(r["bufn"], first="source")])[0]
-        p_levels = {s: y["p_net"], sb: y["p_net"], far: y["p_net"], own: y["qb_cross"], vdd: (y["ntap"],)}
+        p_levels = {s: y["p_net"], sb: y["p_net"], far: y["p_net"], own: y["qb_cross"], vdd: y["p_vdd"]}
         n_levels = {s: y["n_net"], sb: y["n_net"], own: y["n_net"], vss: (y["ptap"],)}
         pads = {out: y["p_pad"], sb: y["p_pad"], s: y["n_pad"], far: y["n_pad"]}
         p_inner, n_inner = aligned(p_inner, n_inner)
