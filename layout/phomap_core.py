@@ -945,7 +945,7 @@ class SenseAmp:
     """
 
     HALF = 4.6             # axis to the outer edge of wells and implants
-    SUPPLY_X = {"vdd": 4.1, "vss": 1.7, "iso": 0.0}
+    SUPPLY_X = {"vdd": 4.2, "vss": 1.7, "iso": 0.0}
 
     def __init__(self, sense, precharge):
         self.d = sense
@@ -986,12 +986,12 @@ class SenseAmp:
         y["gn"] = y["gp"] + LEVEL
         # The top row's contact columns reach down to 0.4 over the gn strap, li-clear of the boosts' columns.
         y["top_edge"] = y["gn"] + 0.4 + top_w
-        y["top_net"] = y["top_edge"] - top_w + 0.3
+        y["top_low"] = y["top_edge"] - top_w
+        y["top_net"] = y["top_low"] + 0.3
         y["top_vdd"] = y["top_net"] + LEVEL
         y["top_pad"] = y["top_edge"] + PGATE_TO_PAD
         y["top_strap"] = y["top_pad"] + LEVEL
-        y["top_ntap"] = y["top_pad"] + 0.84
-        y["well"] = y["top_edge"] - top_w - 0.18
+        y["well"] = y["top_low"] - 0.18
         self.y = {key: snap(value) for key, value in y.items()}
         if y["sae_pad"] - y["tail_edge"] < 0.45 or y["outn_cross"] < y["latch_pad"] or y["outp_cross"] + 0.13 > y["boost_edge"]:
             sys.exit("the tail, the latch nfets and the gate boosts no longer fit beside the input pair")
@@ -1038,31 +1038,33 @@ class SenseAmp:
         # taps, wells and implants
         vdd, vss = self.roles(1)["bufp"].nets[2], self.roles(1)["bufn"].nets[2]
         edge = self.HALF - 0.35
-        for name, net in (("ptap", vss), ("top_ntap", vdd)):
-            tap(board, -edge, edge, y[name])
-            for x in (-edge + 0.1, edge - 0.1):
-                wiring.contact(board, net, x, y[name])
+        tap(board, -edge, edge, y["ptap"])
+        for x in (-edge + 0.1, edge - 0.1):
+            wiring.contact(board, vss, x, y["ptap"])
         well_low = snap((y["p_pad"] + y["n_pad"]) / 2)
         well_top = y["well"]
         half = self.HALF
         board.rect("nwell", -half, y["p_low"] - 0.2, half, well_low)
-        board.rect("nwell", -half, well_top, half, y["top_ntap"] + 0.4)
+        board.rect("nwell", -half, well_top, half, y["top_edge"] + 0.2)
         x = self.SUPPLY_X[vdd] - 0.33
         board.rect("psdm", -x, y["p_low"] - 0.2, x, well_low)
         bands = [("nsdm", well_low, y["ptap"] - 0.33), ("psdm", y["ptap"] - 0.33, y["ptap"] + 0.33),
-                 ("nsdm", y["ptap"] + 0.33, well_top), ("psdm", well_top, y["top_ntap"] - 0.33),
-                 ("nsdm", y["top_ntap"] - 0.33, y["top_ntap"] + 0.33)]
+                 ("nsdm", y["ptap"] + 0.33, well_top)]
         for layer, low, high in bands:
             board.rect(layer, -half, low, half, high)
+        for side in (1, -1):
+            board.rect("psdm", side * 0.33, well_top, side * half, y["top_edge"] + 0.2)
 
-        # The output pfets' well is tapped at its outer ends, where VDD goes down to its line.
+        # The output pfets' well is tapped at its outer ends, where VDD goes down to its line, and the
+        # top row's well on the axis between the isolation pfets.
         x = self.SUPPLY_X[vdd]
         for side in (1, -1):
             side_tap(Canvas(cell, 0, 0, mirror=side < 0), wiring, vdd, x, y["p_low"], y["p_edge"], y["p_vdd"])
+        side_tap(board, wiring, vdd, 0.0, y["top_low"], y["top_edge"], y["top_vdd"])
 
         # supply and ISO stacks onto metal4, at the taps and the ISO strap
         iso = self.top_groups[1][0].gates[0]
-        self.stacks = {vdd: [y["p_vdd"], y["top_ntap"]], vss: [y["ptap"]], iso: [y["top_pad"]]}
+        self.stacks = {vdd: [y["p_vdd"], y["top_vdd"]], vss: [y["ptap"]], iso: [y["top_pad"]]}
         for net, ys in self.stacks.items():
             for x in {self.SUPPLY_X[net], -self.SUPPLY_X[net]}:
                 for level in ys:
@@ -1070,7 +1072,7 @@ class SenseAmp:
                     stack(board, x, level)
         wiring.finish()
         self.box = extent(cell, start)
-        self.top = y["top_ntap"] + 0.4
+        self.top = y["top_strap"] + 0.2
         return wiring
 
     def labels(self):
@@ -1153,7 +1155,6 @@ class SenseAmp:
         wiring.riser(canvas, out, risers["out"], y["p_pad"], y["top_net"], [y["front"], y["outn_cross"], y["outp_cross"]])
         wiring.riser(canvas, d, risers["d"], y[d], y["top_net"])
         wiring.riser(canvas, sae, risers["sae"], y["sae_cross"], y["top_strap"])
-        wiring.riser(canvas, vdd, top_inner[-1].x_of(vdd), y["top_vdd"], y["top_ntap"])
         wiring.riser(canvas, other_out, risers["cross"], y[other_out + "_cross"], y["top_pad"])
 
 
