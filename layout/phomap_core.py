@@ -40,7 +40,6 @@ GATE_PITCH = 0.56      # gate contact levels, poly bars 0.21 apart
 STRAP = 0.26           # metal1 strap, holds mcon and via
 PAD = 0.32             # metal1 landing pad
 TRUNK = 0.28           # metal2 trunk
-TRUNK_PITCH = 0.42
 LINE = 0.4             # metal3 bus line
 LINE_PITCH = 0.8
 BITLINE_RISE = 0.4     # amplifier top to the bitline line
@@ -196,31 +195,23 @@ def abba(first, second, nets):
 
 @dataclasses.dataclass
 class Row:
-    kind: str              # "n", "p", "ptap" or "ntap"
+    kind: str              # "n" or "p"
     groups: list = dataclasses.field(default_factory=list)
 
-    @property
-    def well(self):
-        return self.kind in ("p", "ntap")
 
+def pair(left, right, nets):
+    """Return a row of devices mirrored about the axis, the first of each list nearest it.
 
-def pair(left, right, nets, middle=None):
-    """Return a row of devices mirrored about the slot axis, the first of each list nearest it.
-
-    A group given in place of a device is placed as it is; a middle group is centred on the axis.
+    A group given in place of a device is placed as it is.
     """
     row = Row("p" if (left + right)[0].pfet else "n")
     x = GROUP_GAP / 2
-    if middle:
-        middle.x0 = -middle.width / 2
-        row.groups.append(middle)
-        x += middle.width / 2 + GROUP_GAP / 2
     for device in right:
         group = device if isinstance(device, Group) else device_group(device, nets)
         group.x0 = x
         row.groups.append(group)
         x += group.width + GROUP_GAP
-    x = -(GROUP_GAP / 2 + (middle.width / 2 + GROUP_GAP / 2 if middle else 0))
+    x = -GROUP_GAP / 2
     for device in left:
         group = device if isinstance(device, Group) else device_group(device, nets, reverse=True)
         group.x0 = x - group.width
@@ -938,10 +929,11 @@ def stack(canvas, x, y):
 class SenseAmp:
     """The sense amplifier with both precharges: its right half drawn and mirrored, the input pair centred.
 
-    From the bottom: an ntap, the output pfets (gates up) and nfets (gates down), a ptap, the
-    input pair between the tail halves under the gate boosts and the latch nfets, and the
-    isolation pair with the precharges, the latch pfets and the resets under the top ntap.
-    VDD, VSS and ISO climb in metal4; Q and QB cross the axis in metal3.
+    From the bottom: the output pfets (gates up) and nfets (gates down), a ptap, the input pair
+    between the tail halves under the gate boosts and the latch nfets, and the isolation pair with
+    the precharges, the latch pfets and the resets. The pfets' wells are tapped at the output
+    stage's outer ends and on the axis of the top row. VDD, VSS and ISO reach their lines in
+    metal4; Q and QB cross the axis in metal3.
     """
 
     HALF = 4.6             # axis to the outer edge of wells and implants
