@@ -781,6 +781,14 @@ def place(x, parts, gap=GAP):
     return chains
 
 
+def joined(x, parts):
+    """Return the parts as one chain from x; they must meet end to end."""
+    chains = place(x, parts)
+    if len(chains) > 1:
+        sys.exit(f"the sense amplifier's devices {[chain.regions for chain in chains]} no longer share their contacts")
+    return chains[0]
+
+
 class Wiring:
     """Contacts by net and level, joined by metal1 straps, metal2 risers and metal3 tracks at the end."""
 
@@ -1088,10 +1096,10 @@ class SenseAmp:
         risers = self.risers[side] = {}
 
         # output stage: the keeper and the drivers by the axis, the buffer and inverter outside
-        p_inner = place(0.135, [part(r["keepp"]), part(r["up"], first="source", count=2)])[0]
-        n_inner = place(0.135, [part(r["keepn"]), part(r["down"], first="source")])[0]
-        p_outer = place(p_inner.end + GAP, [part(r["invp"]), part(r["bufp"], first="source")])[0]
-        n_outer = place(p_outer.x0, [part(r["invn"]), part(r["bufn"], first="source")])[0]
+        p_inner = joined(0.135, [part(r["keepp"], count=1), part(r["up"], first="source", count=2)])
+        n_inner = joined(0.135, [part(r["keepn"], count=1), part(r["down"], first="source", count=1)])
+        p_outer = joined(p_inner.end + GAP, [part(r["invp"], count=1), part(r["bufp"], first="source", count=1)])
+        n_outer = joined(p_outer.x0, [part(r["invn"], count=1), part(r["bufn"], first="source", count=1)])
         p_levels = {s: y["p_net"], sb: y["p_net"], far: y["p_net"], own: y["qb_cross"], vdd: y["p_vdd"]}
         n_levels = {s: y["n_net"], sb: y["n_net"], own: y["n_net"], vss: (y["ptap"],)}
         pads = {out: y["p_pad"], sb: y["p_pad"], s: y["n_pad"], far: y["n_pad"]}
@@ -1113,12 +1121,12 @@ class SenseAmp:
         column = pair_chain.end + GAP
         tail_w = snap(self.d["xtail"].w / 2)
         tail_chain = Chain([tail, vss], [(sae, self.d["xtail"].l, tail_w)], column)
-        boost = place(column, [part(r["boost"])])[0]
+        boost = joined(column, [part(r["boost"], count=1)])
         sae_x = tail_chain.finger_x(sae)
         sae_pads = {sae: (y["sae_pad"], y["sae_cross"])}
         draw_chain(canvas, wiring, tail_chain, y["tail_edge"], -1, sae_pads, {tail: y["front"], vss: (y["ptap"],)})
         draw_chain(canvas, wiring, boost, y["boost_edge"], 1, sae_pads, {g: y[g]})
-        latch = place(boost.end + GAP, [part(r["latn"], first="source", count=2)])[0]
+        latch = joined(boost.end + GAP, [part(r["latn"], first="source", count=2)])
         latch_pad = (y["latch_pad"], y[other_out + "_cross"])
         draw_chain(canvas, wiring, latch, y["latch_edge"], -1, {other_out: latch_pad}, {d: y[d], out: y["front"]})
 
@@ -1126,8 +1134,8 @@ class SenseAmp:
         iso_group, pull_group = self.top_groups[side]
         iso_part = from_group(iso_group.reversed() if side > 0 else iso_group)
         pull_part = from_group(pull_group if side > 0 else pull_group.reversed())
-        top_inner = place(0.655, [iso_part, pull_part, part(r["resetd"], first="source")])
-        top_outer = place(top_inner[-1].end + GAP, [part(r["latp"]), part(r["reset"], first="source")])[0]
+        top_inner = place(0.655, [iso_part, pull_part, part(r["resetd"], first="source", count=1)])
+        top_outer = joined(top_inner[-1].end + GAP, [part(r["latp"], count=1), part(r["reset"], first="source", count=1)])
         bitline = iso_part.regions[-1]
         iso, pre_b = iso_part.fingers[0][0], pull_part.fingers[0][0]
         levels = {g: y[g], vdd: y["top_vdd"], d: y["top_net"], out: y["top_net"]}
