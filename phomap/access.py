@@ -3,7 +3,7 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from phomap import core_bench, decks, model, stimulus
+from phomap import core_bench, decks, model, stimulus, trip
 from phomap.core_bench import input_difference, node, read_bit
 from phomap.decks import BenchError, first_crossing, printed, progress, require, value_at
 from phomap.stimulus import ONE, READ_ONE, READ_ZERO, ROW, ZERO
@@ -92,13 +92,25 @@ def measure(waves):
     return figures
 
 
+def latch_margins(figures, trips):
+    """Return each read margin less the amplifier's trip point at that read's common level.
+
+    The trip point is V(REFBL) - V(RBL) at which the amplifier turns from 0 to 1, so it takes from a
+    fresh 1's margin and adds to a fresh 0's.
+    """
+    result = {"latch_margin_one_mv": figures["read_margin_one_mv"] - trips["trip_one_mv"],
+              "latch_margin_zero_mv": figures["read_margin_zero_mv"] + trips["trip_zero_mv"]}
+    result["latch_margin_mv"] = min(result.values())
+    return result
+
+
 def current_ratio(log_text):
     one, replica = printed(log_text, "i_one"), printed(log_text, "i_ref")
     require(one < 0 and replica < 0, f"cell currents flow the wrong way: i_one {one:g} A, i_ref {replica:g} A")
     return replica / one
 
 
-def main():
+def main(latch=False):
     settings = decks.settings_from_environment()
     folder = settings["folder"]
     title = f"phomap access bench, corner {settings['corner']}, vdd {settings['vdd']:g} V"
@@ -112,6 +124,9 @@ def main():
         leaves = pool.submit(model.characterise, settings, folder / "model")
         runs = {"core": (decks.start_run(deck), deck.parent),
                 "current": (decks.start_run(current, "leaf"), current.parent)}
+        if latch:
+            process, trip_deck = trip.run(settings, folder / "trip", title + ", trip point")
+            runs["trip"] = (process, trip_deck.parent)
         cpu = decks.finish_all(runs)
         try:
             texts, model_cpu = leaves.result()
@@ -122,6 +137,10 @@ def main():
     waves = decks.read_waves(deck.parent / core_bench.WAVES, SAVES)
     figures = measure(waves)
     figures["i_ratio"] = current_ratio((current.parent / decks.LOG).read_text())
+    if latch:
+        trips = trip.figures(trip_deck, settings["vdd"])
+        figures.update(trips)
+        figures.update(latch_margins(figures, trips))
 
     # The model, from the leaf runs alone. A model that cannot be built leaves its figures out, so
     # its row fails while the transistors' figures still print.
@@ -142,4 +161,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(decks.run_command("access", main))
+    # --latch also bisects the amplifier's trip point and prints the margins at the latch
+    sys.exit(decks.run_command("access", lambda: main(latch="--latch" in sys.argv[1:])))

@@ -240,23 +240,67 @@ SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 # runs share numbered lock files and wait for a free one, which keeps the machine's 24 GB in hand.
 # Leaf decks of a few hundred devices hold under 0.6 GB and take slots of their own, so that they
 # never queue behind the long core runs.
-SLOTS = {"macro": 6, "core": 8, "leaf": 6}
+SLOTS = {"macro": 6, "core": 8, "leaf": 6, "hold": 8}
 LOCKS = kit.ROOT / "build" / "locks"
 _held = {}
 
+# The retention holds are the long core runs (about 15 CPU minutes each). Started beside the first
+# wave of whole-macro runs they shared the cores with it, so the second wave started late and the
+# machine idled at the end. A hold therefore starts only while the whole-macro runs and the holds
+# together leave a core free, and the whole-macro runs keep their priority for the cores. A hold
+# first waits HOLD_DELAY_S, so the whole-macro runs that signoff starts beside it take their slots
+# before it counts them.
+CORES = os.cpu_count() or 1
+HOLD_DELAY_S = 20
+
+
+def busy(kind):
+    """Return how many of the kind's slots are held now."""
+    count = 0
+    for index in range(SLOTS[kind]):
+        path = LOCKS / f"{kind}{index}"
+        if not path.exists():
+            continue
+        with open(path) as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+                fcntl.flock(handle, fcntl.LOCK_UN)
+            except BlockingIOError:
+                count += 1
+    return count
+
+
+def take(kind):
+    """Return an open lock file of a free slot of the kind, or None."""
+    for index in range(SLOTS[kind]):
+        handle = open(LOCKS / f"{kind}{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
+
 
 def acquire(kind):
-    """Return an open lock file once one of the kind's slots is free."""
+    """Return the open lock files of a run once the kind's slots allow it to start."""
     LOCKS.mkdir(parents=True, exist_ok=True)
     waited = False
+    if kind == "hold":
+        time.sleep(HOLD_DELAY_S)
     while True:
-        for index in range(SLOTS[kind]):
-            handle = open(LOCKS / f"{kind}{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
+        if kind == "hold":
+            # decide under one gate, so two holds never both take the last free core
+            with open(LOCKS / "gate", "w") as gate:
+                fcntl.flock(gate, fcntl.LOCK_EX)
+                if busy("macro") + busy("hold") < CORES:
+                    handle = take("hold")
+                    if handle:
+                        return [handle] + acquire("core")
+        else:
+            handle = take(kind)
+            if handle:
+                return [handle]
         if not waited:
             progress(f"waiting for a free {kind} slot")
             waited = True
@@ -264,21 +308,20 @@ def acquire(kind):
 
 
 def start_run(deck, kind="core"):
-    slot = acquire(kind)
+    slots = acquire(kind)
     progress(f"starting ngspice on {deck}")
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
     with open(deck.parent / LOG, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    _held[process.pid] = slot
+    _held[process.pid] = slots
     return process
 
 
 def finish_run(process, folder):
     """Wait for one ngspice run and return its CPU seconds, or raise when it failed."""
     _, status, usage = os.wait4(process.pid, 0)
-    slot = _held.pop(process.pid, None)
-    if slot:
+    for slot in _held.pop(process.pid, []):
         slot.close()
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime

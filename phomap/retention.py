@@ -295,7 +295,7 @@ def run_decks(settings, jobs):
         title = f"phomap retention bench, {name}, corner {settings['corner']}, vdd {settings['vdd']:g} V"
         text = core_bench.deck_text(title, cycles, settings, saves, WRITE_COLLAPSE_NS, shift(), extra)
         deck = decks.write_deck(settings["folder"] / name, name, text)
-        cpu = decks.finish_run(decks.start_run(deck), deck.parent)
+        cpu = decks.finish_run(decks.start_run(deck, "hold" if name.startswith("direct") else "core"), deck.parent)
         return deck.parent, cpu
 
     with ThreadPoolExecutor(max_workers=2) as pool:

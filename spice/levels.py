@@ -83,6 +83,10 @@ def macro():
         lines += wires.column(f"rbl{column}", f"wbl{column}", f"_{column}")
     lines.append("* replica column")
     lines.append(f"xreplica refbl {bus('rwl')} rwwl rwbl pre_b vdd vss refcolumn")
+    lines.append("* Every sense amplifier is drawn with both precharges, but REFBL takes one pull-up, so the")
+    lines.append("* other 15 copies keep their REFBL-side pfet as a dummy on VDD for their symmetry.")
+    for column in range(1, COLUMNS):
+        lines.append(f"xpredummy{column} vdd pre_b vdd precharge")
     lines += wires.reference("refbl")
     lines.append(".ends phomap")
     return "\n".join(lines) + "\n"

@@ -191,6 +191,23 @@ cwirerbl0_15 rbl15 vss 26f
 cwirewbl1_15 wbl15 vss 11f
 * replica column
 xreplica refbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwwl rwbl pre_b vdd vss refcolumn
+* Every sense amplifier is drawn with both precharges, but REFBL takes one pull-up, so the
+* other 15 copies keep their REFBL-side pfet as a dummy on VDD for their symmetry.
+xpredummy1 vdd pre_b vdd precharge
+xpredummy2 vdd pre_b vdd precharge
+xpredummy3 vdd pre_b vdd precharge
+xpredummy4 vdd pre_b vdd precharge
+xpredummy5 vdd pre_b vdd precharge
+xpredummy6 vdd pre_b vdd precharge
+xpredummy7 vdd pre_b vdd precharge
+xpredummy8 vdd pre_b vdd precharge
+xpredummy9 vdd pre_b vdd precharge
+xpredummy10 vdd pre_b vdd precharge
+xpredummy11 vdd pre_b vdd precharge
+xpredummy12 vdd pre_b vdd precharge
+xpredummy13 vdd pre_b vdd precharge
+xpredummy14 vdd pre_b vdd precharge
+xpredummy15 vdd pre_b vdd precharge
 * extracted: REFBL down the replica column and across 16 sense-amplifier pitches
 cwirerefbl0 refbl vss 26f
 .ends phomap
