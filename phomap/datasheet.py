@@ -722,6 +722,29 @@ def result_lines(found, several):
     return lines
 
 
+# figures of the core's access bench at each corner, in the table's order
+READ_COLUMNS = (("Access", "t_ns", "ns"), ("Margin of a 1", "read_margin_one_mv", "mV"),
+                ("Margin of a 0", "read_margin_zero_mv", "mV"), ("Trip, 0 level", "trip_zero_mv", "mV"),
+                ("Trip, 1 level", "trip_one_mv", "mV"), ("Latch margin of a 1", "latch_margin_one_mv", "mV"),
+                ("Latch margin of a 0", "latch_margin_zero_mv", "mV"))
+
+
+def read_table(run, values):
+    """Return a table of the access bench's reads at every place of the access row in a run."""
+    places = [value.where for value in values if value.row == "access"]
+    if not places:
+        raise DatasheetError(f"{run} holds no access value")
+    lines = []
+    for where in dict.fromkeys(places):
+        figures = bench_figures(run_folder(run, "access", where))
+        missing = [name for _, name, _ in READ_COLUMNS if name not in figures]
+        if missing:
+            raise DatasheetError(f"the access run at {where} printed no {', '.join(missing)}")
+        lines.append([place(where)] + [f"{figures[name]:.2f}" if unit == "ns" else f"{figures[name]:.1f}"
+                                       for _, name, unit in READ_COLUMNS])
+    return table(["Corner"] + [f"{label} ({unit})" for label, _, unit in READ_COLUMNS], lines)
+
+
 def caption(path, heading, words, runs, out):
     runs = runs if isinstance(runs, list) else [runs]
     return [f"![{heading}]({os.path.relpath(path, out)})", "",
@@ -806,6 +829,12 @@ def write_datasheet(arguments):
         else:
             check_lines.append([label, "not in this run", ""])
     text += table(["Check", "Status", "Result"], check_lines) + [""]
+    text += ["Each read on the drawn core at every corner of the run follows. A margin is the input difference "
+             "V(REFBL) - V(RBL) in the bit's favour as ISO isolates the inputs. The trip point is the difference "
+             "at which the extracted amplifier turns from 0 to 1 with both bitlines held (trip bench), at the "
+             "common level of a 0's read and of a 1's, and the latch margins take it away from a 1 and add it "
+             "to a 0.", ""]
+    text += read_table(core_run.folder, core_values) + [""]
 
     # plots
     text += ["## Plots", ""]

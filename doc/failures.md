@@ -127,3 +127,7 @@ Without the boost the offset is well inside its share, but the sampled gates los
 ## CI ran 41 s over its budget
 
 The clean-clone `.ci/run` at commit 6c8a74e took 5,441 s, 41 s over the 90-minute budget, with no run added since the 87-minute run at 142700f. The second wave of whole-macro runs (the sf and tt pattern runs) started about 51 minutes in, because the first wave shared the eight cores with the retention bench's ten direct holds and the core and leaf runs, and for its last 35 minutes only four cores were busy. The fix, not applied yet because a scheduling change needs a measured clean-clone run, is to hold the core benches' long runs back while whole-macro runs wait for a slot, so that the second wave starts earlier and the held runs fill the idle cores.
+
+## The compact drawing's amplifier tripped 6 to 13 mV off zero
+
+The trip bench (`phomap/trip.py`) bisects V(REFBL) - V(RBL) at which the extracted amplifier turns from 0 to 1, with both bitlines held through 100 kOhm, PRE_B high, ISO and then SAE through kit buffers, at the two common levels that the reads meet at the strobe (40 mV and 120 mV below VDD). On the compact drawing of commit 7582efe, `signoff sim signoff/phomap_core.toml trip --corner tt` gave -10.9 mV (40 mV level) and -5.9 mV (120 mV level) at 0 C, and -13.4 mV and -8.4 mV at 70 C, and the access bench's own trip run at ss, 70 C gave -11.6 mV and -5.9 mV. The trip row's limit is 2 mV, so it failed at both corners run. With both bitlines at VDD the same drawing tripped at -13.4 mV at tt, 0 C, and with both 200 mV down at -1.6 mV, so the offset falls as the input pair gains overdrive. The cause is the drawing, not the circuit: the same bench on the schematic core (`--schematic`) puts the trip point between 0 and 0.6 mV, its resolution, at tt at both temperatures, while the extraction puts gp and gn 0.58 fF apart, outp and outn 0.60 fF apart, and 0.21 fF from SAE onto dn against 0.02 fF onto dp, because the amplifier's 22 nets each climbed to a metal2 trunk of their own and the trunks of PRE_B and ISO stood on one side and those of the tail and SAE on the other.
