@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the requirements, the plan and the
 locked limits and working concrete cases through them. The findings below are kept with the fix
 that the design took and the run that covers each. R1 to R12 came from the first review, R13 to
-R16 from a second one, R17 to R27 from a review of the first cut, and R28 to R39 from a review of the signed-off macro. A case marked "not built
+R16 from a second one, R17 to R27 from a review of the first cut, R28 to R39 from a review of the signed-off macro, and R40 to R48 from a review of the compact drawing. A case marked "not built
 yet" stands in ``signoff/pending`` under the part that will carry the fix.
 
 .. list-table::
@@ -320,3 +320,74 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        can stack the amplifiers three deep; the bit's parts are reported against the budget.
      - The README's bit-area table from the drawn core; the drawn macro's area report is not built
        yet.
+   * - R40
+     - high
+     - The live amplifier's sampled gate nodes carried 10.0 fF (gp) and 9.4 fF (gn) of drawn wire
+       and each REFBL load's 2.8 fF, so the macro's REFBL, meeting 16 live amplifiers, would carry
+       about 100 fF more than any RBL.
+     - The amplifier is redrawn with its sampled gate nodes as short as a load's.
+       REFBL's loads stay copies of the whole front end. The drawn macro's bitlines within 2% of
+       each other is not built yet.
+     - Row ``gate_nodes`` in ``signoff/phomap_core.toml`` (``phomap/gate_nodes.py`` on the
+       extraction, at most 1 fF from a load's gate node); the README's gate-node table. The drawn
+       macro's bitline capacitances are not built yet.
+   * - R41
+     - medium
+     - The ISO edge lifts the floating RBL of a read 0 by 225 to 281 mV above VDD until the next
+       precharge.
+     - ISO shielded from the bitline runs and a precharge released from SAED (not built yet).
+     - Not built yet: the access bench's bitline row at every corner.
+   * - R42
+     - high
+     - The extracted compact amplifier tripped 13 to 21 mV off zero, so a fresh 0 read with
+       about 67 mV at the latch where the read margin said 79.5 mV.
+     - The amplifier is redrawn symmetric, every complementary net mirrored with equal neighbours
+       and SAE, ISO and PRE_B crossing both halves alike. The access bench of the core's
+       configuration prints each read margin less the trip point, and the replica is balanced on
+       those margins.
+     - Row ``trip`` in ``signoff/phomap_core.toml`` (``phomap/trip.py``, at most 2 mV at every
+       corner, 0 C and 70 C), shown failing on the compact drawing (``doc/failures.md``).
+   * - R43
+     - medium
+     - The clean-clone run of the compact drawing took 90.7 minutes because the second wave of
+       whole-macro runs started late behind the retention holds. On two cores CI would take 190 to
+       290 minutes.
+     - The retention holds start only while the whole-macro runs and the holds leave a core free
+       (``phomap/decks.py``). No fix for two cores, since the pattern rows run at every corner,
+       so CI's CPU total is kept in the README.
+     - CI's wall time and CPU total on a clean clone (README, Benches); ``tests/test_slots.py``.
+   * - R44
+     - high
+     - A dense RBL dummy matched only in its capacitance to the bitline leaves REFBL sampled about
+       45 mV high, or lets a collapse edge move REFBL against RBL.
+     - The dummy matches 15 live inputs within 2% on every terminal (not built yet).
+     - Not built yet: RBL minus REFBL with no cell reading across the ISO edge and a collapse edge.
+   * - R45
+     - medium
+     - A precharge turned on once ISO is high cannot lower the bitline lift and would couple a
+       PRE_B edge into the regenerating latch.
+     - ISO shielded and crossing bitlines at right angles, and PRE_B released from SAED (not built
+       yet). The trip bench already drives PRE_B high.
+     - Not built yet: the bitline row on the access bench at every corner.
+   * - R46
+     - medium
+     - Repeating the amplifier with both precharges 16 times puts 16 pull-ups on REFBL where the
+       schematic has one.
+     - The macro schematic (``spice/levels.py``) carries the REFBL-side pfet of the other 15
+       amplifiers as a dummy with its gate on PRE_B and its drain and source on VDD. The drawn
+       amplifier keeps both pfets, and the core's one copy connects its REFBL-side pfet to REFBL.
+     - LVS of the drawn core; macro LVS is not built yet.
+   * - R47
+     - medium
+     - The timing twin's 16 front-end copies would cost about 1.9 um2 a bit and push the periphery
+       past its 3 um2.
+     - The twin uses the dense element or a half-scale twin, with its own line in the bit's table
+       (not built yet).
+     - Not built yet: the bit's table from the drawn periphery.
+   * - R48
+     - medium
+     - Standby current and the standby sequence as whole-macro transients at every corner would
+       add 90 to 110 CPU minutes.
+     - Each leaf's standby current from its own short deck, and the standby sequence at the end of
+       each checkerboard run (not built yet).
+     - Not built yet: the standby bench and the checkerboard runs.
