@@ -945,7 +945,7 @@ class SenseAmp:
     """
 
     HALF = 4.6             # axis to the outer edge of wells and implants
-    SUPPLY_X = {"vdd": 4.2, "vss": 1.7, "iso": 0.0}
+    SUPPLY_X = {"vdd": 4.2, "vss": 1.3, "iso": 0.0}
 
     def __init__(self, sense, precharge):
         self.d = sense
@@ -1148,8 +1148,8 @@ class SenseAmp:
         self.bitline_x = top_inner[0].region_x()[0]
         wiring.riser(canvas, bitline, self.bitline_x, y["top_net"], y["top_net"])
 
-        # risers between the bands, placed between the contact columns they pass
-        risers["d"] = snap(sae_x - 0.125)
+        # risers between the bands: dp or dn in the gap beside the input pair, the rest between contact columns
+        risers["d"] = snap((pair_chain.end + column) / 2)
         risers["sae"] = snap(sae_x + 0.315)
         risers["cross"] = snap(top_outer.finger_x(other_out) + 0.165)
         wiring.riser(canvas, out, risers["out"], y["p_pad"], y["top_net"], [y["front"], y["outn_cross"], y["outp_cross"]])
