@@ -979,9 +979,10 @@ class SenseAmp:
         y["boost_edge"] = y["pair_top"] - boost_w
         y["sae_pad"] = (y["tail_edge"] + y["boost_edge"]) / 2
 
-        # SAE crosses the axis midway between the latch outputs, whose neighbours then match
+        # SAE crosses the axis between the latch outputs' crossings, a little nearer OUTN's, where the
+        # two couple equally to it on the extraction; its contacts stay li-clear of the tail's.
         y["sae_cross"] = y["tail_edge"] + 0.35
-        y["outp_cross"], y["outn_cross"] = y["sae_cross"] + 0.43, y["sae_cross"] - 0.43
+        y["outp_cross"], y["outn_cross"] = y["sae_cross"] + 0.46, y["sae_cross"] - 0.43
         y["gp"] = y["pair_top"] + GATE_TO_PAD
         y["gn"] = y["gp"] + LEVEL
         # The top row's contact columns reach down to 0.4 over the gn strap, li-clear of the boosts' columns.
