@@ -711,10 +711,14 @@ class Chain:
     fingers: list
     x0: float = 0.0
     jogs: tuple = ()       # contact regions drawn as wide as a jog, to line up with another chain's
+    wide: tuple = ()       # (region, width) of contact regions drawn wider still
 
     def steps(self):
-        return [INNER if abs(a[2] - b[2]) < 1e-6 and index + 1 not in self.jogs else JOG
-                for index, (a, b) in enumerate(zip(self.fingers, self.fingers[1:]))]
+        steps = [INNER if abs(a[2] - b[2]) < 1e-6 and index + 1 not in self.jogs else JOG
+                 for index, (a, b) in enumerate(zip(self.fingers, self.fingers[1:]))]
+        for region, width in self.wide:
+            steps[region - 1] = width
+        return steps
 
     def gate_x(self):
         spans, x = [], self.x0 + END
@@ -944,7 +948,7 @@ class SenseAmp:
     metal4; Q and QB cross the axis in metal3.
     """
 
-    HALF = 4.6             # axis to the outer edge of wells and implants
+    HALF = 4.75            # axis to the outer edge of wells and implants
     SUPPLY_X = {"vdd": 4.2, "vss": 1.3, "iso": 0.0}
 
     def __init__(self, sense, precharge):
@@ -1014,7 +1018,10 @@ class SenseAmp:
         start = len(cell.polygons)
 
         # input pair on the axis
+        # dn's middle region is as wide as dp's two end regions together, so both carry the same
+        # junction; with equal wiring the amplifier's trip point at tt fell from -29 to -11 mV.
         pair_chain = from_group(abba(self.d["xinp"], self.d["xinn"], self.nets))
+        pair_chain.wide = ((len(pair_chain.regions) // 2, 2 * END),)
         pair_chain.x0 = -pair_chain.width / 2
         dp, tail, dn = pair_chain.regions[:3]
         gp, gn = pair_chain.fingers[0][0], pair_chain.fingers[1][0]
@@ -1112,7 +1119,6 @@ class SenseAmp:
             draw_chain(canvas, wiring, chain, y["n_edge"], 1, pads, n_levels)
         risers["far"] = n_inner.finger_x(far)
         risers["own"] = snap(risers["far"] + RISER_PITCH)
-        risers["out"] = snap(p_outer.end + 0.3)
         wiring.riser(canvas, far, risers["far"], y["p_net"], y["n_pad"])
         wiring.riser(canvas, own, risers["own"], y["qb_cross"], y["n_net"])
         wiring.riser(canvas, sb, p_outer.x_of(sb), y["p_net"], y["n_net"], [y["p_pad"]])
@@ -1135,7 +1141,10 @@ class SenseAmp:
         iso_group, pull_group = self.top_groups[side]
         iso_part = from_group(iso_group.reversed() if side > 0 else iso_group)
         pull_part = from_group(pull_group if side > 0 else pull_group.reversed())
-        top_inner = place(0.655, [iso_part, pull_part, part(r["resetd"], first="source", count=1)])
+        # the gate node's contact midway between the pair's gn and gp contacts, li-clear of both
+        outer_gate, inner_gate = pair_chain.fingers[0][0], pair_chain.fingers[1][0]
+        gate_x = (pair_chain.finger_x(inner_gate, 1) + pair_chain.finger_x(outer_gate, 1)) / 2
+        top_inner = place(gate_x - 0.145, [iso_part, pull_part, part(r["resetd"], first="source", count=1)])
         top_outer = joined(top_inner[-1].end + GAP, [part(r["latp"], count=1), part(r["reset"], first="source", count=1)])
         bitline = iso_part.regions[-1]
         iso, pre_b = iso_part.fingers[0][0], pull_part.fingers[0][0]
@@ -1153,6 +1162,7 @@ class SenseAmp:
         risers["d"] = snap((pair_chain.end + column) / 2)
         risers["sae"] = snap(sae_x + 0.315)
         risers["cross"] = snap(top_outer.finger_x(other_out) + 0.165)
+        risers["out"] = snap(max(p_outer.end + 0.3, risers["cross"] + RISER_PITCH))
         wiring.riser(canvas, out, risers["out"], y["p_pad"], y["top_net"], [y["front"], y["outn_cross"], y["outp_cross"]])
         wiring.riser(canvas, d, risers["d"], y[d], y["top_net"])
         wiring.riser(canvas, sae, risers["sae"], y["sae_cross"], y["top_strap"])
