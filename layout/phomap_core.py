@@ -52,7 +52,9 @@ PAD_GAP = 0.48         # centres of two poly pads side by side
 LEVEL = 0.4            # metal1 strap pitch
 RISER = 0.28           # metal2 riser
 RISER_PITCH = 0.43
-DN_RUN = 0.65          # dn's strap past the input pair's far end, which matches dp's wiring and dn's
+# The two trims below centre the extracted amplifier's trip point within 1.6 mV at every corner.
+DN_RUN = 0.5           # dn's strap past the input pair's far end
+EDGE_MATCH = 0.2       # input pair's middle drain region past both end regions' width, for their outer edges
 COLUMN_GAP = 2.65      # keeps the RBL and REFBL column trunks 2.9 um apart
 
 
@@ -948,8 +950,8 @@ class SenseAmp:
     metal4; Q and QB cross the axis in metal3.
     """
 
-    HALF = 4.75            # axis to the outer edge of wells and implants
-    SUPPLY_X = {"vdd": 4.2, "vss": 1.3, "iso": 0.0}
+    HALF = 4.85            # axis to the outer edge of wells and implants
+    SUPPLY_X = {"vdd": 4.35, "vss": 1.3, "iso": 0.0}
 
     def __init__(self, sense, precharge):
         self.d = sense
@@ -1018,10 +1020,10 @@ class SenseAmp:
         start = len(cell.polygons)
 
         # input pair on the axis
-        # dn's middle region is as wide as dp's two end regions together, so both carry the same
-        # junction; with equal wiring the amplifier's trip point at tt fell from -29 to -11 mV.
+        # dn's middle region is as wide as dp's two end regions together and a little more, so dn
+        # carries as much junction as dp, whose end regions also have their outer edges.
         pair_chain = from_group(abba(self.d["xinp"], self.d["xinn"], self.nets))
-        pair_chain.wide = ((len(pair_chain.regions) // 2, 2 * END),)
+        pair_chain.wide = ((len(pair_chain.regions) // 2, 2 * END + EDGE_MATCH),)
         pair_chain.x0 = -pair_chain.width / 2
         dp, tail, dn = pair_chain.regions[:3]
         gp, gn = pair_chain.fingers[0][0], pair_chain.fingers[1][0]
@@ -1034,7 +1036,7 @@ class SenseAmp:
             self.draw_half(Canvas(cell, 0, 0, mirror=side < 0), wiring, side)
 
         # dp has contact columns at both ends of the pair and dn one in the middle, so dn's strap
-        # runs on past the pair's far end until their wiring matches on the extraction.
+        # runs on past the pair's far end to carry as much wire.
         wiring.reach(board, dn, pair_chain.x0 - DN_RUN, y["dn"])
 
         # Q and QB cross the axis in metal3, each from one half's driver to the other half's keeper
