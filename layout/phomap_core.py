@@ -1237,6 +1237,7 @@ def build():
         for x in {amp.SUPPLY_X[net], -amp.SUPPLY_X[net]}:
             board.rect("met4", x - 0.2, line_y[net] - 0.2, x + 0.2, max(levels) + 0.2)
             board.square("via3", x, line_y[net], VIA2)
+
     # columns just above the bitlines, mirrored about the sense amplifier's axis
     low_tap = line_y["bitline"] + COLUMN_RISE
     base = low_tap - data_plan.bottom_tap
