@@ -119,14 +119,14 @@ def steps(log_text):
 def trip_point(found, vdd):
     """Return the trip point V(REFBL) - V(RBL) in mV from the echoed runs.
 
-    Q must be resolved past half the supply at the bracket's ends, and past a tenth of it in the
-    bisection, whose last runs sit within a millivolt of the trip point and regenerate slowly. The low
-    end must read 0 and the high end 1; where both ends read alike, the trip point lies beyond that
-    end and the end is returned.
+    Q must be resolved past half the supply at the bracket's ends, which shows that the amplifier
+    fires. A bisection run may land within microvolts of the trip point and leave Q barely apart
+    from QB at the end of the run; its sign still decides, since the trip point then lies within
+    the bench's resolution of that run's difference. The low end must read 0 and the high end 1;
+    where both ends read alike, the trip point lies beyond that end and the end is returned.
     """
-    for step, difference, held in found:
-        least = vdd / 2 if step < 2 else vdd / 10
-        require(abs(held) > least, f"run {step} at {1000 * difference:.2f} mV left Q - QB at {held:.3f} V, unresolved")
+    for step, difference, held in found[:2]:
+        require(abs(held) > vdd / 2, f"run {step} at {1000 * difference:.2f} mV left Q - QB at {held:.3f} V, unresolved")
     (_, low, low_out), (_, high, high_out) = found[0], found[1]
     require(low < high, "the bracket's ends are out of order")
     if low_out > 0 and high_out > 0:

@@ -113,3 +113,11 @@ def test_a_netlist_without_the_drawn_core_fails(tmp_path):
     netlist.write_text(".subckt phomap a b\n.ends\n")
     with pytest.raises(BenchError, match="drawn core"):
         trip.deck_text("title", {"header": "h", "netlist": netlist, "cells": "c", "vdd": 1.8})
+
+
+def test_a_barely_resolved_bisection_run_still_decides(tmp_path):
+    text = bisect_log({"zero": -13.0, "one": 6.0}).splitlines()
+    text = [line.replace(" 1.8", " 0.002").replace(" -1.8", " -0.002") if line.split()[2:3] == ["5"] else line
+            for line in text]
+    result = run_figures("\n".join(text), tmp_path)
+    assert result["trip_zero_mv"] == pytest.approx(-13.0, abs=1.0)
