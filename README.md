@@ -106,7 +106,7 @@ A read accepted at rising edge n is strobed by the macro at edge n+1, its Q is t
 
 ## Design
 
-The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.6 times longer (0.6/4.8 um), so it sinks about 0.39 of a fresh 1's current in a cell pair on its own. That balances the margins of a fresh 1 and a fresh 0 on the extracted core, where the data cell's fresh 1 stands about 27 mV lower than in the schematic because its drawn storage node couples to its own WWL and to WBL (`doc/failures.md`). The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
+The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.5 times longer (0.6/4.6 um), so it sinks about 0.41 of a fresh 1's current in a cell pair on its own at 0 C. That balances the margins that the latch sees for a fresh 1 and a fresh 0 on the extracted core at ss and fs, 0 C, where the data cell's fresh 1 stands about 27 mV lower than in the schematic because its drawn storage node couples to its own WWL and to WBL (`doc/failures.md`). The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
 
 Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_load`, one instance with `copies=15`) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline in the timing block with eight reading replica cells on a copy of REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature, and on the compact core's extraction it fires with about 80 mV between REFBL and a fresh 0 or 1 at ss and fs. The trip of the dummy bitline sets a latch (an AOI21 whose output holds ISO) that only the end of the read phase clears, so the strobe fires exactly once per read phase, whatever the dummy bitline does after its wordline ends. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired.
 
@@ -116,31 +116,42 @@ Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of t
 
 ### Layout
 
-`layout/phomap_core.py` draws the core with gdstk: the data column and the replica column side by side, mirrored about the sense amplifier, with a dummy row at both ends of each column, the sense amplifier's input pair in common centroid (ABBA) and its isolation pair mirrored. Each bitline's 15 sense-input loads stand in one block beside the sense amplifier, one load after another with neighbours mirrored and sharing their contacts. On RBL metal2 lines join the loads' gate, drain and source nodes, so LVS merges them into the schematic's `copies=15`. On REFBL the same lines are cut between loads, because REFBL's loads stand for 15 separate amplifiers. Each bitline then runs in metal4 over its load block in five folded lines, 272.8 um in all, the length of REFBL's run in the macro (three tiers of six 9.78 um sense-amplifier pitches and the spine down them). The script reads every device's size and terminal nets from the leaf SPICE files, so a resized device needs no layout edit.
+`layout/phomap_core.py` draws the core with gdstk: the data column and the replica column side by side, mirrored about the sense amplifier, with a dummy row at both ends of each column. Each bitline's 15 sense-input loads stand in one block beside the sense amplifier, one load after another with neighbours mirrored and sharing their contacts. On RBL metal2 lines join the loads' gate, drain and source nodes, so LVS merges them into the schematic's `copies=15`. On REFBL the same lines are cut between loads, because REFBL's loads stand for 15 separate amplifiers. Each bitline then runs in metal4 over its load block in four folded lines, 210.5 um in all, the length of REFBL's run in the macro (three tiers of six 9.78 um sense-amplifier pitches and the spine down them, which the script takes from the amplifier's drawn height). The script reads every device's size and terminal nets from the leaf SPICE files, so a resized device needs no layout edit.
+
+The sense amplifier is drawn as rows of abutted devices over local straps in li and metal1, with short metal2 risers where a net must cross another. Its right half is drawn once and mirrored for the left, so every complementary net (gp and gn, dp and dn, outp and outn, the output stages, Q and QB) has its mirror's neighbours, and SAE, ISO and PRE_B cross both halves alike. The input pair sits on the axis in A B B A fingering. Because that fingering gives dp two end drain regions and dn one middle region, dn's middle region is drawn wider and its strap runs on past the pair, so both drains carry the same junction and wire (`doc/failures.md`). From the bottom the rows hold the output stage, a tap strip, the input pair with the tail halves, the gate boosts and the latch nfets beside it, and at the top the isolation pfets with both bitline precharges, the latch pfets and the reset pfets. The macro repeats this amplifier 16 times, and only one copy connects its REFBL-side precharge to REFBL, so the macro schematic carries the other 15 as dummies on VDD.
 
 ![Core layout](doc/layout.png)
 
-In the extraction of the clean-clone run at commit 6c8a74e (Magic, capacitance only) the bitlines carry 33.3 fF (RBL) and 33.1 fF (REFBL) of wire, and the loads' gate nodes behind the isolation pfets carry 48.4 fF (RBL, its dummy and the live amplifier) and 51.5 fF (REFBL, 15 loads and the live amplifier) more, which a bitline sees while its isolation pfets are on. The first drawing carried about 100 fF on those gate nodes, which is why REFBL fell slower on its extraction than in the schematic (`doc/failures.md`).
+The extraction (Magic, capacitance only) of commit 50f3a3d gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
+
+| Gate node | Wire |
+|---|---|
+| Live amplifier, gp (RBL) | 2.42 fF |
+| Live amplifier, gn (REFBL) | 2.50 fF |
+| Each of REFBL's 15 loads | 2.71 to 2.84 fF, mean 2.79 fF |
+| RBL dummy, a copy | 2.55 fF |
+
+In the same extraction the bitlines carry 30.3 fF (RBL) and 30.5 fF (REFBL) of wire, and the gate nodes behind the isolation pfets carry 40.6 fF (RBL) and 44.4 fF (REFBL) more, which a bitline sees while its isolation pfets are on.
 
 | Item | Size | Area |
 |---|---|---|
 | Data cell (gc3t) | 3.26 x 2.84 um | 9.3 um2 |
-| Sense amplifier with both precharges | 9.14 x 32.55 um | 298 um2 |
-| Load block of 15 sense inputs | 51.39 x 8.96 um | 460 um2 |
-| Core (phomap_core) | 112.89 x 88.83 um | 10,029 um2 |
+| Sense amplifier with both precharges | 9.70 x 11.18 um | 108.4 um2 |
+| Load block of 15 sense inputs | 51.38 x 8.96 um | 460 um2 |
+| Core (phomap_core) | 113.29 x 68.08 um | 7,712 um2 |
 
 The bit's parts against the budget, from the drawn core (`python3 layout/phomap_core.py`, which also writes them to `build/layout/phomap_core_area.csv` for the datasheet):
 
 | Part of a bit | Drawn | Budget |
 |---|---|---|
 | Data cell | 9.26 um2 | 9.3 um2 |
-| Sense amplifier with both precharges, a sixteenth | 18.59 um2 | 5.0 um2 |
+| Sense amplifier with both precharges, a sixteenth | 6.78 um2 | 5.0 um2 |
 | Dummy of 15 sense inputs on RBL, a sixteenth | 28.78 um2 | 2.0 um2 |
-| Replica column and REFBL loads, a 256th | 3.31 um2 | 1.0 um2 |
+| Replica column and REFBL loads, a 256th | 3.27 um2 | 1.0 um2 |
 | Dummy rows, a sixteenth (drivers, timing and write drivers are not drawn) | 1.16 um2 | 3.0 um2 |
-| Bit without the periphery | 61.09 um2 | 20.3 um2 |
+| Bit without the periphery | 49.23 um2 | 20.3 um2 |
 
-A bit costs about 61 um2 without the periphery, against 172 um2 in the first drawing and 15.0 um2 for the kit's smallest latch. The cell meets its budget. The dummy misses it because 15 copies of the front end, each with its 8/0.5 um input device and 4/0.15 um tail, hold about 205 um of gate width. The input pair could not shrink yet (`doc/offset.md`, `doc/failures.md`). The sense amplifier misses its budget because each of its 22 nets climbs to its own metal2 column, so its rows stack up to four gate-contact levels and four strap levels over diffusions mostly 0.42 to 1 um tall. It does meet the 9.78 um width of three columns, so the macro can stack the amplifiers three deep. Both are from one drawing attempt.
+A bit costs about 49 um2 without the periphery, against 61 um2 in the compact drawing, 172 um2 in the first drawing and 15.0 um2 for the kit's smallest latch. The cell meets its budget. The sense amplifier misses its 80 um2 by 28 um2 after three recorded drawings (`doc/failures.md`), because the 8/0.5 um input pair in 4 um fingers, with the tail, the gate boosts and the latch nfets beside it, fills the 9.78 um pitch of three columns and 4.6 um of height. The dummy misses its budget because 15 copies of the front end, each with its 8/0.5 um input device and 4/0.15 um tail, hold about 205 um of gate width. Both wait on a smaller input pair, which could not shrink yet (`doc/offset.md`), and the dummy on a denser element, which is not built yet.
 
 ## Commands
 

@@ -126,8 +126,28 @@ Without the boost the offset is well inside its share, but the sampled gates los
 
 ## CI ran 41 s over its budget
 
-The clean-clone `.ci/run` at commit 6c8a74e took 5,441 s, 41 s over the 90-minute budget, with no run added since the 87-minute run at 142700f. The second wave of whole-macro runs (the sf and tt pattern runs) started about 51 minutes in, because the first wave shared the eight cores with the retention bench's ten direct holds and the core and leaf runs, and for its last 35 minutes only four cores were busy. The fix, not applied yet because a scheduling change needs a measured clean-clone run, is to hold the core benches' long runs back while whole-macro runs wait for a slot, so that the second wave starts earlier and the held runs fill the idle cores.
+The clean-clone `.ci/run` at commit 6c8a74e took 5,441 s, 41 s over the 90-minute budget, with no run added since the 87-minute run at 142700f. The second wave of whole-macro runs (the sf and tt pattern runs) started about 51 minutes in, because the first wave shared the eight cores with the retention bench's ten direct holds and the core and leaf runs, and for its last 35 minutes only four cores were busy. The retention holds now start only while the whole-macro runs and the holds together leave a core free (`phomap/decks.py`), so the whole-macro runs keep the cores and the holds fill what they leave. The README gives the wall time that this measured on a clean clone.
 
 ## The compact drawing's amplifier tripped 6 to 13 mV off zero
 
 The trip bench (`phomap/trip.py`) bisects V(REFBL) - V(RBL) at which the extracted amplifier turns from 0 to 1, with both bitlines held through 100 kOhm, PRE_B high, ISO and then SAE through kit buffers, at the two common levels that the reads meet at the strobe (40 mV and 120 mV below VDD). On the compact drawing of commit 7582efe, `signoff sim signoff/phomap_core.toml trip --corner tt` gave -10.9 mV (40 mV level) and -5.9 mV (120 mV level) at 0 C, and -13.4 mV and -8.4 mV at 70 C, and the access bench's own trip run at ss, 70 C gave -11.6 mV and -5.9 mV. The trip row's limit is 2 mV, so it failed at both corners run. With both bitlines at VDD the same drawing tripped at -13.4 mV at tt, 0 C, and with both 200 mV down at -1.6 mV, so the offset falls as the input pair gains overdrive. The cause is the drawing, not the circuit: the same bench on the schematic core (`--schematic`) puts the trip point between 0 and 0.6 mV, its resolution, at tt at both temperatures, while the extraction puts gp and gn 0.58 fF apart, outp and outn 0.60 fF apart, and 0.21 fF from SAE onto dn against 0.02 fF onto dp, because the amplifier's 22 nets each climbed to a metal2 trunk of their own and the trunks of PRE_B and ISO stood on one side and those of the tail and SAE on the other.
+
+## The redrawn amplifier's input pair tripped 23 to 29 mV off zero
+
+The amplifier was redrawn as rows of abutted devices over local straps (see the next entry), with the input pair kept in A B B A fingering, two 4 um fingers a device, and the other complementary nets mirrored about the axis. Its extraction tripped at -23 to -29 mV. The extracted input devices showed why: A B B A with A's drains at both ends of the diffusion gives dp two end regions (1.14 um2 and 8.57 um of perimeter each) and dn one shared middle region (0.56 um2 and 4.28 um for each finger's half), so dp carried about twice dn's drain junction. The compact drawing had the same fingering, and its trunks happened to offset part of it. Giving dp's devices dn's junction areas in the extracted netlist alone moved the trip point at tt, 0 C from -30 mV to -4 mV, and averaging every coupling capacitor of each complementary net with its mirror's as well brought it within the bench's 0.6 mV. The fix is drawn: dn's middle region is widened to the width of both end regions and 0.2 um more (`EDGE_MATCH`), so its area covers the end regions' outer edges, and dn's strap runs 0.5 um past the pair (`DN_RUN`) to carry dp's wire. Both values were set on the trip bench at tt, so a resized input pair needs them set again, and the trip row at every corner shows whether they still hold. Eight fingers in A A B B B B A A order would match the junctions exactly, but at 6.5 um they leave no room within the 9.78 um pitch for the tail, the gate boosts and the latch nfets beside the pair.
+
+## The sense amplifier missed 80 um2
+
+The amplifier with both precharges has a budget of 80 um2 (5 um2 a bit) and the pitch of three columns, 9.78 um. Three drawings were made, each DRC clean and LVS matched:
+
+| Attempt | Size | Area | What stopped it |
+|---|---|---|---|
+| Compact drawing (commit 7582efe) | 9.14 x 32.55 um | 297.5 um2 | each of the 22 nets climbs to a metal2 trunk of its own |
+| Abutted device chains with local straps, below and above every row | 9.54 x 15.21 um | 145.1 um2 | a strap level on each side of every row, tap strips between rows and three gate-contact levels at the top |
+| Straps over the diffusions, one pad row at the top, wells tapped at the rows' ends and on the axis | 9.70 x 11.18 um | 108.4 um2 | the 4 um input fingers with the tail, the gate boosts and the latch nfets beside them take 9.7 um of width and about 4.6 um of height, and the output stage's two device rows with their pad levels and the top row of isolation pfets and precharges take the rest |
+
+Within the third attempt the drawing reached 102.9 um2 (9.20 x 11.18 um) before the input pair's junctions were matched, and the wider middle drain region took it to 108.4 um2. The best figure, 108.4 um2 or 6.78 um2 a bit, stands in the bit's table and in `signoff/pending`. Reaching 80 um2 needs a smaller input pair, which waits on the gate boost's redesign (`doc/offset.md`).
+
+## The replica favoured a 1 at ss on the redrawn core
+
+With the symmetric amplifier, the replica's 4.8 um storage gate left the margins at the latch at ss, 0 C at 88.6 mV for a fresh 1 and 79.1 mV for a fresh 0, while fs, 0 C stood at 87.2 mV and 85.6 mV (access bench of the core's configuration on the redrawn core). A 4.4 um gate went too far (76.1 mV for a fresh 1 at fs, 0 C), because the timing block's dummy bitline, built of the same replica cells, moves the strobe earlier as well. At 4.6 um the margins at the latch are 82.3 mV and 82.6 mV at ss, 0 C and 80.4 mV and 81.6 mV at fs, 0 C, so the storage gate is 4.6 um.

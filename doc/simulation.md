@@ -19,6 +19,7 @@ CPU seconds are the ngspice processes' own, summed over the runs of a bench. The
 | patterns, cut runs | tt, 1.8 V, 27 C, ripple, schematic macro, cycles 0 to 19 of the march (97) and of the checkerboard (81), reads in 17 to 19 | bits wrong, march and checkerboard<br>SAE pulses wrong<br>SAE delay, march (ns)<br>SAE delay, checkerboard (ns)<br>longest Q delay, checkerboard, reads 18 and 19 (ns) | 0 of 48, 0 of 48<br>0<br>2.446<br>2.394<br>2.921 | 0 of 48, 0 of 48<br>0<br>2.455<br>2.392<br>2.931 | equal<br>equal<br>-0.4%<br>+0.1%<br>-0.3% | 646 / 2,631 |
 | sa_speed | tt, 1.8 V, 27 C, schematic sense amplifier, 2 ps step in both runs | sae_rise_ps<br>q_rise_low_ns<br>q_fall_low_ns<br>q_rise_high_ns<br>q_fall_high_ns | 87.135<br>0.4848<br>0.4745<br>0.3704<br>0.3584 | 87.135<br>0.4848<br>0.4745<br>0.3704<br>0.3584 | under 0.001% each | 18.5 / 12.9 |
 | access, trapezoidal | fs, 1.62 V, 0 C, the production core deck with `method=trap` | t_one_ns<br>t_zero_ns<br>read_margin_one_mv<br>read_margin_zero_mv<br>REFBL 5 ns after ISO, cycle 4 and 5 (mV below VDD)<br>refbl_fall_mv_ns, fall_ratio | 4.529<br>4.342<br>126.0<br>108.5<br>74.6, 73.2<br>none | 4.663<br>4.545<br>99.31<br>89.50<br>116.7, 116.3<br>23.69, 0.4647 | **-2.9%**<br>**-4.5%**<br>**+26.9%**<br>**+21.2%**<br>**-42.2 mV, -43.1 mV**<br>the bench stops | 33.8 / 150.9 (core deck) |
+| trip | tt, 1.8 V, 0 C, extracted core of commit 50f3a3d (reference: reltol 1e-4 and a 2 ps step, against 1e-3 and 10 ps), run while a clean-clone CI run held the other cores | trip_zero_mv<br>trip_one_mv<br>every one of the 18 decisions | 0.3125<br>-0.9375<br>as the reference | 0.3125<br>-0.9375<br>as the production run | equal, within the 0.625 mV step | 38 / 169 |
 
 The power of the cut typ run covers write cycles and three reads, so it is lower than the typ power figure, whose window holds only reads and refreshes. The latched output comes up from power-on in a state that the tolerances decide (every Q at 1 in the production runs and at 0 in the reference), so the first read of each cut run is left out of the Q delay. In the march every Q holds 0 through reads 18 and 19, which leaves no Q edge to time. The trapezoidal run's REFBL never stays 90 mV below VDD in cycle 4, so `access.measure` stops with "REFBL does not fall 90 mV" and the other figures of that row were taken one by one. REFBL 5 ns after ISO, the SAE delay and the Q delay are printed by no bench. They were taken from the saved waveforms with the benches' own interpolation and crossing helpers.
 
