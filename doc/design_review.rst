@@ -325,9 +325,10 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - The live amplifier's sampled gate nodes carried 10.0 fF (gp) and 9.4 fF (gn) of drawn wire
        and each REFBL load's 2.8 fF, so the macro's REFBL, meeting 16 live amplifiers, would carry
        about 100 fF more than any RBL.
-     - The amplifier is redrawn with its sampled gate nodes as short as a load's.
-       REFBL's loads stay copies of the whole front end. The drawn macro's bitlines within 2% of
-       each other is not built yet.
+     - The amplifier is redrawn with its sampled gate nodes as short as a load's: 2.42 fF (gp) and
+       2.50 fF (gn) against the loads' 2.71 to 2.84 fF in the clean-clone run at 50f3a3d. REFBL's
+       loads stay copies of the whole front end. The drawn macro's bitlines within 2% of each other
+       is not built yet.
      - Row ``gate_nodes`` in ``signoff/phomap_core.toml`` (``phomap/gate_nodes.py`` on the
        extraction, at most 1 fF from a load's gate node); the README's gate-node table. The drawn
        macro's bitline capacitances are not built yet.
@@ -342,9 +343,11 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - The extracted compact amplifier tripped 13 to 21 mV off zero, so a fresh 0 read with
        about 67 mV at the latch where the read margin said 79.5 mV.
      - The amplifier is redrawn symmetric, every complementary net mirrored with equal neighbours
-       and SAE, ISO and PRE_B crossing both halves alike. The access bench of the core's
-       configuration prints each read margin less the trip point, and the replica is balanced on
-       those margins.
+       and SAE, ISO and PRE_B crossing both halves alike, with the input pair's drain junctions
+       matched. It trips within 1.56 mV at every corner at 0 C and 70 C (clean-clone run at
+       50f3a3d). The access bench of the core's configuration prints each read margin less the
+       trip point, and the replica's storage gate went from 4.8 um to 4.6 um to balance those
+       margins at ss and fs, 0 C.
      - Row ``trip`` in ``signoff/phomap_core.toml`` (``phomap/trip.py``, at most 2 mV at every
        corner, 0 C and 70 C), shown failing on the compact drawing (``doc/failures.md``).
    * - R43
@@ -353,8 +356,9 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        whole-macro runs started late behind the retention holds. On two cores CI would take 190 to
        290 minutes.
      - The retention holds start only while the whole-macro runs and the holds leave a core free
-       (``phomap/decks.py``). No fix for two cores, since the pattern rows run at every corner,
-       so CI's CPU total is kept in the README.
+       (``phomap/decks.py``). The clean-clone run at 50f3a3d took 57.4 minutes and about 395 CPU
+       minutes. No fix for two cores, since the pattern rows run at every corner, so CI's CPU
+       total is kept in the README.
      - CI's wall time and CPU total on a clean clone (README, Benches); ``tests/test_slots.py``.
    * - R44
      - high

@@ -40,10 +40,12 @@ SOURCES = {
     "offset": "schematic leaf blocks",
     "access": "extracted core",
     "retention": "extracted core",
+    "trip": "extracted core",
+    "gates": "extracted core",
     "sequencer": "logic",
     "flow": "logic",
 }
-CORE_BENCHES = ("access", "retention")
+CORE_BENCHES = ("access", "retention", "trip", "gates")
 EXTRACTED_MARK = "extracted by Magic"
 
 PLOTS = ("read", "access", "retention", "offset", "power", "model")
@@ -740,8 +742,8 @@ def read_table(run, values):
         missing = [name for _, name, _ in READ_COLUMNS if name not in figures]
         if missing:
             raise DatasheetError(f"the access run at {where} printed no {', '.join(missing)}")
-        lines.append([place(where)] + [f"{figures[name]:.2f}" if unit == "ns" else f"{figures[name]:.1f}"
-                                       for _, name, unit in READ_COLUMNS])
+        lines.append([place(where)] + [f"{figures[name]:.2f}" if unit == "ns" or name.startswith("trip") else
+                                       f"{figures[name]:.1f}" for _, name, unit in READ_COLUMNS])
     return table(["Corner"] + [f"{label} ({unit})" for label, _, unit in READ_COLUMNS], lines)
 
 
@@ -816,7 +818,7 @@ def write_datasheet(arguments):
         text.append("")
 
     # drawn core
-    text += ["### Drawn core", "", "`signoff/phomap_core.toml` judges DRC, LVS and the access row on the drawn "
+    text += ["### Drawn core", "", "`signoff/phomap_core.toml` judges DRC, LVS and its rows on the drawn "
              f"core, here from {core_run.prose()}.", ""]
     text += table(["Row", "Limit", "Worst value", "Where", "From", "Status"], result_lines(core_found, False)) + [""]
     checks = (core_run.report or {}).get("checks", {})

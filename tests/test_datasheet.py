@@ -152,8 +152,8 @@ def test_read_table_gives_every_corner_in_run_order():
     lines = datasheet.read_table(run, datasheet.read_values(run))
     print("\n".join(lines))
     assert len(lines) == 4
-    assert lines[2].startswith("| tt, 0 C | 2.84 | 95.5 | 80.2 | -1.2 | 0.8 | 94.8 | 79.0 |")
-    assert lines[3].startswith("| tt, 70 C | 3.00 | 90.0 | 85.0 | 0.5 | 1.5 | 88.5 | 85.5 |")
+    assert lines[2].startswith("| tt, 0 C | 2.84 | 95.5 | 80.2 | -1.25 | 0.75 | 94.8 | 79.0 |")
+    assert lines[3].startswith("| tt, 70 C | 3.00 | 90.0 | 85.0 | 0.50 | 1.50 | 88.5 | 85.5 |")
 
 
 def test_read_table_without_the_trip_point_fails():

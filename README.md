@@ -28,7 +28,7 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6c8a74e, beside `../shared` and with an empty HOME, which ran `signoff run` on both configurations side by side and ended SIGNOFF PASS on both, with all four planted faults caught. It took 5,441 s (90.7 min) of wall time, 41 s over the project's 90-minute budget (see Benches). The core rows simulate the extracted core of the compact drawing (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit 50f3a3d, beside `../shared` and with an empty HOME, which ran `signoff run` on both configurations side by side and ended SIGNOFF PASS on both, with all four planted faults caught. It took 3,444 s (57.4 min) of wall time. The core rows simulate the extracted core of the redrawn amplifier (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table in `signoff/phomap.toml` calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
 | Row | Limit | Worst value | Corner | From |
 |---|---|---|---|---|
@@ -39,36 +39,43 @@ The figures below come from `.ci/run` on a clean clone of commit 6c8a74e, beside
 | patterns_bits | at least 512 | 2,304 | every corner | schematic macro |
 | patterns_cycles | at most 200 | 178 | every corner | schematic macro |
 | patterns_strobe (own row) | 0 read phases | 0 | every corner | schematic macro |
-| access | at most 8 ns | 6.26 ns | fs, 0 C | extracted core |
-| access_stretch | at most 5 ns | 6.26 ns, missed at ss and fs | fs, 0 C | extracted core |
+| access | at most 8 ns | 5.91 ns | fs, 0 C | extracted core |
+| access_stretch | at most 5 ns | 5.91 ns, missed at ss and fs | fs, 0 C | extracted core |
 | read_errors (own row) | 0 reads | 0 | every corner, 0 C and 70 C | extracted core |
-| read_margin (own row) | at least 60 mV | 79.5 mV | ss, 0 C | extracted core |
-| retention | at least 10 us | 1,081 us | sf | extracted core |
-| retention_stretch | at least 50 us | 1,081 us | sf | extracted core |
-| margin | at least 60 mV | 92.6 mV | ss | extracted core |
-| offset | at most 12 mV, sigma | 10.76 mV (latch 4.78 mV, cell with replica 8.54 mV) | tt, 30 samples | schematic leaf blocks |
-| model_access | at most 20% | 2.9% (model 5.82 ns, transistors 6.00 ns) | ss, 0 C | model against extracted core |
-| model_retention | at most 20% | 14.0% (model 4,022 us, transistors 3,528 us) | fs | model against extracted core |
+| read_margin (own row) | at least 60 mV | 79.5 mV | fs, 0 C | extracted core |
+| retention | at least 10 us | 1,022 us | sf | extracted core |
+| retention_stretch | at least 50 us | 1,022 us | sf | extracted core |
+| margin | at least 60 mV | 92.9 mV | ss | extracted core |
+| offset | at most 12 mV, sigma | 10.55 mV (latch 4.78 mV, cell with replica 8.31 mV) | tt, 30 samples | schematic leaf blocks |
+| model_access | at most 20% | 3.7% (model 2.01 ns, transistors 1.94 ns) | sf, 0 C | model against extracted core |
+| model_retention | at most 20% | 15.0% (model 3,817 us, transistors 3,320 us) | fs | model against extracted core |
 | sequencer_failures | 0 checks | 0 of 120,385 checks; 13 centroids found, each within 0.5 pixel | none | RTL and model in Icarus |
 | sequencer_reset | 0 outputs | 0 unknown outputs after reset | none | RTL in Icarus |
 | flow_violations | 0 | 0 | slow and fast | sequencer routed on sky130hd |
 | flow_setup | at least 0 ns | 27.62 ns | slow | sequencer routed on sky130hd |
 | flow_hold | at least 0 ns | 0.198 ns | fast | sequencer routed on sky130hd |
-| access, `signoff/phomap_core.toml` | at most 8 ns | 6.26 ns, SIGNOFF PASS with DRC, LVS and extraction | fs, 0 C | extracted core |
+| access, `signoff/phomap_core.toml` | at most 8 ns | 5.91 ns, SIGNOFF PASS with DRC, LVS and extraction | fs, 0 C | extracted core |
+| trip (own row), `signoff/phomap_core.toml` | at most 2 mV | 1.56 mV | ss and sf, 0 C | extracted core |
+| gate_nodes (own row), `signoff/phomap_core.toml` | at most 1 fF | 0.37 fF | one extraction | extracted core |
 
-The access time and the model's at every corner, from the same run, on the extracted core:
+The reads on the extracted core at every corner follow, from the access bench of `signoff/phomap_core.toml` in the same run, which also bisects the amplifier's trip point. A margin is V(REFBL) - V(RBL) in the bit's favour as ISO isolates the inputs. The trip point is the difference at which the amplifier turns from 0 to 1 with both bitlines held, at the common level of a 0's read (40 mV below VDD) and of a 1's (120 mV below), and a margin at the latch is the margin less that trip point.
 
-| Corner | 0 C | 70 C | Model, 0 C | Model, 70 C | Read margin, 0 C | Read margin, 70 C |
-|---|---|---|---|---|---|---|
-| tt | 3.20 ns | 3.41 ns | 3.13 ns | 3.37 ns | 100.0 mV | 101.7 mV |
-| ss | 6.00 ns | 5.85 ns | 5.82 ns | 5.71 ns | 79.5 mV | 82.6 mV |
-| ff | 2.09 ns | 2.35 ns | 2.05 ns | 2.33 ns | 123.3 mV | 124.5 mV |
-| fs | 6.26 ns | 5.73 ns | 6.16 ns | 5.63 ns | 79.7 mV | 82.8 mV |
-| sf | 2.10 ns | 2.41 ns | 2.05 ns | 2.37 ns | 119.8 mV | 121.9 mV |
+| Corner | Access | Model | Margin, 1 | Margin, 0 | Trip, 0 level | Trip, 1 level | At the latch, 1 | At the latch, 0 |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 C | 2.99 ns | 3.05 ns | 107.6 mV | 100.0 mV | 0.31 mV | -0.94 mV | 108.6 mV | 100.3 mV |
+| tt, 70 C | 3.20 ns | 3.31 ns | 114.7 mV | 103.9 mV | 0.94 mV | -0.31 mV | 115.0 mV | 104.8 mV |
+| ss, 0 C | 5.60 ns | 5.66 ns | 80.8 mV | 83.5 mV | -0.94 mV | -1.56 mV | 82.3 mV | 82.6 mV |
+| ss, 70 C | 5.49 ns | 5.57 ns | 96.2 mV | 84.7 mV | -0.31 mV | -0.94 mV | 97.1 mV | 84.4 mV |
+| ff, 0 C | 1.94 ns | 2.00 ns | 131.1 mV | 125.7 mV | 0.31 mV | -0.94 mV | 132.0 mV | 126.0 mV |
+| ff, 70 C | 2.21 ns | 2.28 ns | 141.5 mV | 127.4 mV | 0.94 mV | 0.31 mV | 141.2 mV | 128.4 mV |
+| fs, 0 C | 5.91 ns | 5.96 ns | 79.5 mV | 82.0 mV | -0.31 mV | -0.94 mV | 80.4 mV | 81.6 mV |
+| fs, 70 C | 5.43 ns | 5.48 ns | 87.6 mV | 84.0 mV | 0.31 mV | -0.31 mV | 87.9 mV | 84.3 mV |
+| sf, 0 C | 1.94 ns | 2.01 ns | 136.3 mV | 121.8 mV | -0.31 mV | -1.56 mV | 137.8 mV | 121.5 mV |
+| sf, 70 C | 2.24 ns | 2.31 ns | 143.2 mV | 125.3 mV | 0.94 mV | -0.31 mV | 143.5 mV | 126.3 mV |
 
-Against the first drawing's extraction (commit 142700f), the compact drawing took the worst access from 6.65 ns to 6.26 ns, the worst read margin from 77.4 mV to 79.5 mV and the worst retention margin from 85.8 mV to 92.6 mV, because each bitline lost about 50 fF of wiring on the sense inputs' gate nodes. The ISO and SAE wire estimates now placed on the macro schematic took its power from 95.5 uW to 98.0 uW. The offset's 200-sample run (`doc/offset.md`) gave 9.22 mV with a 95% upper bound of 10.22 mV.
+The trip bench resolves 0.625 mV and reports the middle of its last bracket, so its figures are odd multiples of 0.3125 mV. On the compact drawing (commit 7582efe) the same bench found -10.9 mV and -5.9 mV at tt, 0 C and -13.4 mV and -8.4 mV at tt, 70 C, where the trip row fails (`doc/failures.md`). Against that drawing's clean-clone run, the redrawn amplifier and the replica's 4.6 um storage gate took the worst access from 6.26 ns to 5.91 ns and left the worst read margin at 79.5 mV, now with the two margins within 1.2 mV of each other at the latch at ss and at fs, 0 C. On the compact drawing the trip point took 6 to 13 mV from every fresh 0's margin at the latch. The worst retention fell from 1,081 us to 1,022 us with the stronger replica. The offset's 200-sample run (`doc/offset.md`, replica at 4.8 um) gave 9.22 mV with a 95% upper bound of 10.22 mV.
 
-Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. No row of either configuration is on it. It lists, under keys of the project's own, the bit's parts that miss their area budget, the input pair that could not shrink yet, the sense inputs' wiring that the macro does not carry yet, and the parts planned past the specification that are not built.
+Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. No row of either configuration is on it. It lists, under keys of the project's own, the bit's parts that miss their area budget, the input pair that could not shrink yet, the bitline loads that the macro schematic does not carry yet, and the parts planned past the specification that are not built.
 
 ![Read of a stored 1 and a stored 0](doc/datasheet_read.png)
 
@@ -122,7 +129,7 @@ The sense amplifier is drawn as rows of abutted devices over local straps in li 
 
 ![Core layout](doc/layout.png)
 
-The extraction (Magic, capacitance only) of commit 50f3a3d gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
+The extraction (Magic, capacitance only) in the clean-clone run at commit 50f3a3d gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
 
 | Gate node | Wire |
 |---|---|
@@ -161,13 +168,14 @@ You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts und
 |---|---|
 | `make typ` | Writes and reads the whole macro at typical with ngspice, and prints errors, bits checked and power |
 | `make check` | Installs the Python test packages, runs the tests, draws the core, runs `signoff run` on both configurations in `signoff/` side by side (logs in `build/check/`) and prints `signoff/pending` |
-| `make core` | Draws the core into `build/layout/phomap_core.gds`, renders `doc/layout.png` with KLayout's Python (`$PYTHON_EXE`), and runs `signoff run signoff/phomap_core.toml`: DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the access row on the extraction |
+| `make core` | Draws the core into `build/layout/phomap_core.gds`, renders `doc/layout.png` with KLayout's Python (`$PYTHON_EXE`), and runs `signoff run signoff/phomap_core.toml`: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, and the access, trip and gate-node rows on the extraction |
 | `make tables` | Sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the five corners into gm/ID and inverter delay tables under `build/tables`, and prints each corner's thresholds and the stored-1 overdrive |
 | `make retention T=70` | Runs the retention bench at every corner at T and prints the hold time and margin |
 | `make levels` | Rewrites the level netlists (`spice/bitcolumn.spice`, `refcolumn.spice`, `phomap_core.spice`, `phomap.spice`) from `spice/levels.py` |
 | `make model` | Characterises the leaf blocks at every corner at 0 C and 70 C, runs the model in Icarus and prints its agreement with the transistor figures of the last `signoff run` (`build/signoff/phomap`); writes `model/params_sf.txt` for the sequencer bench |
 | `make retention-direct` | Holds a stored 1 on transistors at sf, 1.62 V, 70 C under the ripple until it reaches the trip level, beside the model's prediction |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations and the drawn core's area table |
+| `python3 -m phomap.gate_nodes` | Prints the wire capacitance on each sampled gate node (the live gp and gn, REFBL's loads, the RBL dummy) from the extracted core's netlist |
 | `make offset-contributors` | Finds each device's share of the sense offset at tt by a 1 mV source in series with its gate and a short mismatch run of the device alone, and writes the table to `build/offset_contributors` (`doc/offset.md`); about 4 minutes, outside CI |
 
 The sequencer and flow benches run alone with `signoff sim signoff/phomap.toml sequencer` and `signoff sim signoff/phomap.toml flow`, or by hand with `python3 -m phomap.sequencer --out DIR` and `python3 -m phomap.flow --out DIR`.
@@ -178,20 +186,24 @@ Each bench feeds every macro input through a kit standard-cell buffer on the sha
 
 | Bench | Holds | CPU at one corner | Runs in CI |
 |---|---|---|---|
-| typ | whole macro at tt, 65 cycles | 1,312 s | 1 |
-| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 3,600 to 4,005 s, both runs | 5 |
-| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states, and the model's leaf runs and Icarus runs | 1,924 to 2,043 s | 5 |
+| typ | whole macro at tt, 65 cycles | 901 s | 1 |
+| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 2,459 to 2,779 s, both runs | 5 |
+| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states, and the model's leaf runs and Icarus runs | 1,123 to 1,212 s | 5 |
 | offset | sense_amp and its loads, and a data cell against a replica, with mismatch | about 17 s a sample (not printed by the bench) | 30 |
-| access | the extracted core with its wordline drivers, timing and a write driver, writing and reading a 1 and a 0, with the cell-current deck and the model's two leaf decks beside it | 80 to 98 s | 10 in each configuration, and 10 for each of the two circuit faults |
-| sequencer | phomap_ctrl around the model in Icarus at the sf parameters: the contour-reduction replay on five images of 13 objects, the refresh-age check in every cycle, a read followed by a refresh, a 1.5 ms idle hold with a read-back, and the reset test | 23 s | 1, and 1 for the pointer fault |
+| access | the extracted core with its wordline drivers, timing and a write driver, writing and reading a 1 and a 0, with the cell-current deck and the model's two leaf decks beside it; in `signoff/phomap_core.toml` also the trip deck (`--latch`) | 43 to 56 s, and 87 to 102 s with the trip deck | 10 in each configuration, and 10 for each of the two circuit faults |
+| trip | the extracted core with both bitlines held through 100 kOhm, PRE_B high and the rows idle, ISO and SAE through kit buffers: 18 transients of 5 ns in one ngspice run, bisecting the trip point at two common levels | 35 to 49 s | 10 |
+| gates | the extracted core's netlist, read without simulating | under 1 s | 1 |
+| sequencer | phomap_ctrl around the model in Icarus at the sf parameters: the contour-reduction replay on five images of 13 objects, the refresh-age check in every cycle, a read followed by a refresh, a 1.5 ms idle hold with a read-back, and the reset test | 13 s | 1, and 1 for the pointer fault |
 | flow | phomap_ctrl through OpenROAD-flow-scripts on sky130hd, repaired and timed at the slow and fast corners, on 2 cores | about 330 s (4 minutes of wall time) | 1 |
 | sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | 18.5 s | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
 
-The CPU figures of typ, patterns, retention, access and sequencer come from the clean-clone run at commit 6c8a74e, each bench's own `cpu_s`. The offset figure comes from a `signoff sim` run of its 30 samples at tt on this session's first commit (8.6 CPU minutes, same leaf blocks), and the flow's from an earlier run, because neither bench prints its CPU time. The benches start in that order. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once. The eleven whole-macro runs go in two waves, which sets CI's wall time. Each bench's `minutes` covers the time it may wait for a slot.
+The CPU figures of typ, patterns, retention, access, trip and sequencer come from the clean-clone run at commit 50f3a3d, each bench's own `cpu_s`. The offset figure comes from an earlier `signoff sim` run of its 30 samples at tt, and the flow's from an earlier run, because neither bench prints its CPU time. The benches that print their CPU add up to 380 CPU minutes in that run, faults included, and with the offset samples, the flow, the tables, the tests and the layout checks CI takes about 395 CPU minutes. On a machine of two cores that would take over three hours, past CI's limit, and no saving reaches that without dropping corners from the pattern rows, which the specification runs at every corner. CI's CPU is therefore kept from growing.
 
-In the clean-clone run at 6c8a74e the second wave of whole-macro runs started about 51 minutes in, because the first wave shared the eight cores with the retention bench's ten direct holds and the core and leaf runs, and for its last 35 minutes only four cores were busy. That put `signoff run` at 90 minutes and `.ci/run` at 5,441 s, 41 s over the budget, with no run added since the 87-minute run at 142700f. The saving to find is in that tail: holding the core benches' long runs back while whole-macro runs wait for a slot would let the second wave start earlier and the core runs fill the idle cores.
+The benches start in the order of `signoff/phomap.toml`. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once (`phomap/decks.py`). The retention bench's ten direct holds are the long core runs, about 15 CPU minutes each, and each starts only while the whole-macro runs and the holds together leave one of the eight cores free. The eleven whole-macro runs then go in two waves that keep their cores, and the holds fill what the waves leave. Each bench's `minutes` covers the time it may wait for a slot.
 
-The retention bench takes the leakage into the storage node from DC operating points of one cell at each held level, with the write bitline opposite, both wordlines at VSS and the read bitline at VDD, at both rail states of the ripple, averaged, with gmin at 1e-18 S. The storage node's capacitance comes from a small-signal run at 1 kHz at each level. The hold time is the integral of C dV over I from the written level, taken after the next write has swung WBL opposite, to the trip level. At every corner the stored 0 settles between 0.05 V and 0.11 V, far below its trip level, so it never fails, and the row takes the stored 1's hold. The bench prints the direct runs' droop beside the ladder's prediction: at sf the stored 0 rose 158.7 mV in 10 us against 161.1 mV predicted (1.5%), and the stored 1 fell 3.3 mV against 2.5 mV, too little to compare as a percentage.
+In the clean-clone run at 6c8a74e, before the holds were held back, the first wave of whole-macro runs shared the cores with all ten holds, the second wave started about 51 minutes in, and `.ci/run` took 5,441 s. In the run at 50f3a3d, with the holds held back and the trip and gate-node benches added, the second wave started between 25 and 40 minutes in and `.ci/run` took 3,444 s. The whole-macro runs also took about a third less CPU each (typ 901 s against 1,312 s), because fewer runs shared the cores. The last 20 minutes of that run still had only four cores busy with the last four pattern runs, and for a moment two holds could start while a pattern run waited for a slot that had just come free, so nine runs shared the eight cores.
+
+The retention bench takes the leakage into the storage node from DC operating points of one cell at each held level, with the write bitline opposite, both wordlines at VSS and the read bitline at VDD, at both rail states of the ripple, averaged, with gmin at 1e-18 S. The storage node's capacitance comes from a small-signal run at 1 kHz at each level. The hold time is the integral of C dV over I from the written level, taken after the next write has swung WBL opposite, to the trip level. At every corner the stored 0 settles between 0.05 V and 0.11 V, far below its trip level, so it never fails, and the row takes the stored 1's hold. The bench prints the direct runs' droop beside the ladder's prediction: at sf in the clean-clone run at 50f3a3d the stored 0 rose 157.7 mV in 10 us against 161.1 mV predicted (2.1%), and the stored 1 fell 3.5 mV against 2.5 mV, too little to compare as a percentage.
 
 ## Files
 
