@@ -240,16 +240,17 @@ SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 # runs share numbered lock files and wait for a free one, which keeps the machine's 24 GB in hand.
 # Leaf decks of a few hundred devices hold under 0.6 GB and take slots of their own, so that they
 # never queue behind the long core runs.
-SLOTS = {"macro": 6, "core": 8, "leaf": 6, "hold": 8}
+SLOTS = {"macro": 6, "core": 8, "leaf": 6, "hold": 8, "macro_wait": 16}
 LOCKS = kit.ROOT / "build" / "locks"
 _held = {}
 
 # The retention holds are the long core runs (about 15 CPU minutes each). Started beside the first
 # wave of whole-macro runs they shared the cores with it, so the second wave started late and the
 # machine idled at the end. A hold therefore starts only while the whole-macro runs and the holds
-# together leave a core free, and the whole-macro runs keep their priority for the cores. A hold
-# first waits HOLD_DELAY_S, so the whole-macro runs that signoff starts beside it take their slots
-# before it counts them.
+# together leave a core free, and the whole-macro runs keep their priority for the cores: a run
+# that waits for a whole-macro slot counts as running, so a hold never takes the core of a slot
+# that has just come free. A hold first waits HOLD_DELAY_S, so the whole-macro runs that signoff
+# starts beside it take their slots before it counts them.
 CORES = os.cpu_count() or 1
 HOLD_DELAY_S = 20
 
@@ -270,6 +271,11 @@ def busy(kind):
     return count
 
 
+def macro_demand():
+    """Return the whole-macro runs that hold a slot or wait for one, at most the slots."""
+    return min(SLOTS["macro"], busy("macro") + busy("macro_wait"))
+
+
 def take(kind):
     """Return an open lock file of a free slot of the kind, or None."""
     for index in range(SLOTS[kind]):
@@ -285,7 +291,7 @@ def take(kind):
 def acquire(kind):
     """Return the open lock files of a run once the kind's slots allow it to start."""
     LOCKS.mkdir(parents=True, exist_ok=True)
-    waited = False
+    waited, marker = False, None
     if kind == "hold":
         time.sleep(HOLD_DELAY_S)
     while True:
@@ -293,17 +299,23 @@ def acquire(kind):
             # decide under one gate, so two holds never both take the last free core
             with open(LOCKS / "gate", "w") as gate:
                 fcntl.flock(gate, fcntl.LOCK_EX)
-                if busy("macro") + busy("hold") < CORES:
+                if macro_demand() + busy("hold") < CORES:
                     handle = take("hold")
                     if handle:
                         return [handle] + acquire("core")
         else:
             handle = take(kind)
             if handle:
+                if marker:
+                    marker.close()
                 return [handle]
         if not waited:
             progress(f"waiting for a free {kind} slot")
             waited = True
+
+            # a waiting whole-macro run holds a mark that the holds count
+            if kind == "macro":
+                marker = take("macro_wait")
         time.sleep(2)
 
 

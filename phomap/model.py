@@ -243,7 +243,7 @@ def tran_deck(settings, collapse_ns=None):
             lines += [f"vinp{name} inp{name} 0 pwl(0 {before:.4f} {swap:g}n {before:.4f} {swap + 0.2:g}n {after:.4f})",
                       f"vinn{name} inn{name} 0 pwl(0 {after:.4f} {swap:g}n {after:.4f} {swap + 0.2:g}n {before:.4f})",
                       f"xsa{name} inp{name} inn{name} siso ssae q{name} qb{name} vdd vss sense_amp",
-                      *[f"cxsa{name}{node} {sense_node(name, node)} vss {wires.SENSE_NODES[1]}" for node in wires.SENSE_NODES[2]],
+                      *[f"cxsa{name}{node} {sense_node(name, node)} vss {value}" for node, value in wires.SENSE_NODES[1].items()],
                       cell_instance(f"xload{name}", "sky130_fd_sc_hd__inv_1", load_pins, f"q{name}", f"ql{name}")]
 
     # written levels: write drivers, write wordlines and a column on WBL

@@ -62,11 +62,13 @@ def wordlines(rows):
     return lines
 
 
-# Strobe wires and the sense amplifier's own wiring, from the compact drawing's extraction. The
-# core benches take them from the extraction itself; the model's leaf runs place them as loads.
+# Strobe wires and the sense amplifier's own wiring, from the extraction of the redrawn core (commit
+# 50f3a3d, the sum of every coupling capacitor on the net). The core benches take them from the
+# extraction itself; the model's leaf runs place them as loads.
 STROBE = (
-    ("* extracted: ISO across the sense amplifier and both load blocks", "iso", "55f"),
-    ("* extracted: SAE to the latch tail", "sae", "9f"),
+    ("* extracted: ISO across the sense amplifier and both load blocks", "iso", "54f"),
+    ("* extracted: SAE to the latch tail", "sae", "6f"),
 )
-SENSE_NODES = ("* extracted: about 8 fF of wiring on each node inside the sense amplifier", "8f",
-               ("gp", "gn", "dp", "dn", "tail", "outp", "outn", "sp", "sn", "spb", "snb", "q", "qb"))
+SENSE_NODES = ("* extracted: wiring on each node inside the sense amplifier",
+               {"gp": "2.4f", "gn": "2.5f", "dp": "4.1f", "dn": "4.2f", "tail": "2.8f", "outp": "6.5f", "outn": "6.6f",
+                "sp": "1.8f", "sn": "1.8f", "spb": "1.5f", "snb": "1.5f", "q": "3.2f", "qb": "3.2f"})

@@ -49,3 +49,51 @@ def test_core_and_macro_runs_ignore_the_holds(locks):
     assert decks.busy("macro") == 1 and decks.busy("core") == 5
     for slots in holds + [macro, core]:
         release(slots)
+
+
+def test_a_waiting_whole_macro_run_keeps_the_core_of_a_slot_that_comes_free(locks, monkeypatch):
+    monkeypatch.setattr(decks, "CORES", 3)
+    monkeypatch.setitem(decks.SLOTS, "macro", 2)
+    macros = [decks.acquire("macro") for _ in range(2)]
+    first = decks.acquire("hold")
+    queued, held = [], []
+    waiting = threading.Thread(target=lambda: queued.append(decks.acquire("macro")), daemon=True)
+    waiting.start()
+    time.sleep(0.5)
+    hold = threading.Thread(target=lambda: held.append(decks.acquire("hold")), daemon=True)
+    hold.start()
+    assert decks.macro_demand() == 2
+
+    # a whole-macro run ends: its slot goes to the waiting run, never to the second hold
+    release(macros[0])
+    waiting.join(10)
+    time.sleep(2.5)
+    assert queued and not held and decks.busy("macro_wait") == 0
+
+    # the first hold ends, and the second takes its core
+    release(first)
+    hold.join(10)
+    assert held
+    for slots in [macros[1]] + queued + held:
+        release(slots)
+
+
+def test_whole_macro_demand_stops_at_the_slots(locks, monkeypatch):
+    monkeypatch.setitem(decks.SLOTS, "macro", 1)
+    first = decks.acquire("macro")
+    queued = []
+    threads = [threading.Thread(target=lambda: queued.append(decks.acquire("macro")), daemon=True) for _ in range(3)]
+    for thread in threads:
+        thread.start()
+    time.sleep(0.5)
+    assert decks.busy("macro_wait") == 3 and decks.macro_demand() == 1
+
+    # let each waiting run through in turn
+    release(first)
+    for count in range(1, 4):
+        deadline = time.time() + 10
+        while len(queued) < count and time.time() < deadline:
+            time.sleep(0.1)
+        assert len(queued) == count
+        release(queued[-1])
+    assert decks.busy("macro_wait") == 0
