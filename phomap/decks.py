@@ -242,7 +242,6 @@ SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 # never queue behind the long core runs.
 SLOTS = {"macro": 6, "core": 8, "leaf": 6, "hold": 8, "macro_wait": 16}
 LOCKS = kit.ROOT / "build" / "locks"
-_held = {}
 
 # The retention holds are the long core runs (about 15 CPU minutes each). Started beside the first
 # wave of whole-macro runs they shared the cores with it, so the second wave started late and the
@@ -320,21 +319,26 @@ def acquire(kind):
 
 
 def start_run(deck, kind="core"):
+    """Start ngspice on a deck once a slot is free; the slot is freed when ngspice exits."""
     slots = acquire(kind)
     progress(f"starting ngspice on {deck}")
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
+
+    # Hand the slot's locks to ngspice alone, so they end with it. A bench that waited with a
+    # finished run's slot until it reaped that run could block another bench waiting the other
+    # way round, as the access benches did on their core and leaf slots.
     with open(deck.parent / LOG, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    _held[process.pid] = slots
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   pass_fds=[slot.fileno() for slot in slots])
+    for slot in slots:
+        slot.close()
     return process
 
 
 def finish_run(process, folder):
     """Wait for one ngspice run and return its CPU seconds, or raise when it failed."""
     _, status, usage = os.wait4(process.pid, 0)
-    for slot in _held.pop(process.pid, []):
-        slot.close()
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     progress(f"ngspice in {folder} ended with code {process.returncode} after {cpu:.1f} s of CPU")

@@ -97,3 +97,16 @@ def test_whole_macro_demand_stops_at_the_slots(locks, monkeypatch):
         assert len(queued) == count
         release(queued[-1])
     assert decks.busy("macro_wait") == 0
+
+
+def test_a_run_frees_its_slot_when_ngspice_exits_before_it_is_reaped(locks, tmp_path):
+    deck = tmp_path / "run" / "short.spice"
+    deck.parent.mkdir()
+    deck.write_text("short run\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 1n 300u 0 1n\n.endc\n.end\n")
+    process = decks.start_run(deck, "hold")
+    assert decks.busy("hold") == 1 and decks.busy("core") == 1
+    deadline = time.time() + 30
+    while decks.busy("core") and time.time() < deadline:
+        time.sleep(0.2)
+    assert decks.busy("hold") == 0 and decks.busy("core") == 0
+    assert decks.finish_run(process, deck.parent) >= 0

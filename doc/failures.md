@@ -151,3 +151,7 @@ Within the third attempt the drawing reached 102.9 um2 (9.20 x 11.18 um) before 
 ## The replica favoured a 1 at ss on the redrawn core
 
 With the symmetric amplifier, the replica's 4.8 um storage gate left the margins at the latch at ss, 0 C at 88.6 mV for a fresh 1 and 79.1 mV for a fresh 0, while fs, 0 C stood at 87.2 mV and 85.6 mV (access bench of the core's configuration on the redrawn core). A 4.4 um gate went too far (76.1 mV for a fresh 1 at fs, 0 C), because the timing block's dummy bitline, built of the same replica cells, moves the strobe earlier as well. At 4.6 um the margins at the latch are 82.3 mV and 82.6 mV at ss, 0 C and 80.4 mV and 81.6 mV at fs, 0 C, so the storage gate is 4.6 um.
+
+## The access benches locked each other out
+
+The second clean-clone run of this drawing stopped making progress after about eight minutes, with six pattern runs going and no other ngspice process alive. Seven access benches of the core's configuration each held a core slot and a leaf slot for runs that had already ended, because a bench freed a run's slot only when it reaped the run, and each waited for one more core slot for its trip deck, while the eighth access bench held the last core slot and waited for a leaf slot. The access benches of the first run had started at other moments and passed. The slot's locks now go to the ngspice process alone, so a slot is free the moment its run ends, whatever its bench is waiting for (`phomap/decks.py`, `tests/test_slots.py`).

@@ -18,11 +18,11 @@ A read in the cycle that starts at the rising edge follows these steps:
 | Dummy bitline to the strobe's trip | t_trip = t_wl + C_dbl (VDD - V_trip) / I_dbl | C_dbl from a 1 MHz small-signal run of the timing block, V_trip and I_dbl (mean current from the dummy wordline's edge to the trip) from a transient of the timing block |
 | Isolation and strobe | t_iso = t_trip + t_iso, t_sae = t_trip + t_sae | timing block with its loads (30 sense-input loads and the ISO wire, the SAE wire and the other latches' tails) |
 | Bitline development | dV = I_cell(SN) (t_iso - t_wl) / C_RBL - I_ref (t_iso - t_wl) / C_REFBL | I_cell from DC operating points of a cell against SN with RBL at VDD, I_ref from a replica cell written a fresh 1 by the timing block's RWBL, C_RBL and C_REFBL from 1 MHz small-signal runs of a column with its precharge, 16 sense inputs and the wire estimates |
-| Regeneration and output | t_q = t_sae + t_latch + tau ln(20 mV / dV) | four sense amplifiers on the timing block's strobe, resolving 20 mV and 100 mV each way, with the inverter load on Q and an estimate of 8 fF of wiring on each inner node |
+| Regeneration and output | t_q = t_sae + t_latch + tau ln(20 mV / dV) | four sense amplifiers on the timing block's strobe, resolving 20 mV and 100 mV each way, with the inverter load on Q and each inner node's wiring as extracted from the drawn amplifier (1.5 to 6.6 fF) |
 
 Q takes the sign of dV at t_q. Where |dV| lies inside the offset band of 60 mV, six sigma of the offset budget and the margin row's limit, Q becomes X. The access time is t_q - t_wl, the time from the wordline's edge to Q, as the access bench measures it on the transistors. The trip level of a held cell is the SN at which dV is zero, so the model's hold time is the time from the write's close until a read's dV changes sign.
 
-The wire estimates (`phomap/wires.py`) are the project's own. The bitline, ISO and SAE wires and the 8 fF a node inside the sense amplifier were read from one extraction of the drawn core, as the bitline loads of the schematic macro were. They are fixed numbers in the source, so a later extraction supplies nothing to the model.
+The wire estimates (`phomap/wires.py`) are the project's own. The bitline wires were read from the first drawing's extraction, as the bitline loads of the schematic macro were, and the ISO and SAE wires and each node inside the sense amplifier from the extraction of the redrawn amplifier at commit 50f3a3d. They are fixed numbers in the source, so a later extraction supplies nothing to the model.
 
 ## Benches
 
