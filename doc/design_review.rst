@@ -356,8 +356,8 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        whole-macro runs started late behind the retention holds. On two cores CI would take 190 to
        290 minutes.
      - The retention holds start only while the whole-macro runs and the holds leave a core free
-       (``phomap/decks.py``). The clean-clone run at 50f3a3d took 57.4 minutes and about 395 CPU
-       minutes. No fix for two cores, since the pattern rows run at every corner, so CI's CPU
+       (``phomap/decks.py``). The clean-clone runs at 50f3a3d and d77b09b took 57.4 and 56.7
+       minutes, the latter about 403 CPU minutes. No fix for two cores, since the pattern rows run at every corner, so CI's CPU
        total is kept in the README.
      - CI's wall time and CPU total on a clean clone (README, Benches); ``tests/test_slots.py``.
    * - R44

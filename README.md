@@ -28,7 +28,7 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 50f3a3d, beside `../shared` and with an empty HOME, which ran `signoff run` on both configurations side by side and ended SIGNOFF PASS on both, with all four planted faults caught. It took 3,444 s (57.4 min) of wall time. The core rows simulate the extracted core of the redrawn amplifier (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table in `signoff/phomap.toml` calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit d77b09b, beside `../shared` and with an empty HOME, which ran `signoff run` on both configurations side by side and ended SIGNOFF PASS on both, with all four planted faults caught. It took 3,402 s (56.7 min) of wall time. The core rows simulate the extracted core of the redrawn amplifier (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table in `signoff/phomap.toml` calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner, with the wire loads of the redrawn core's extraction. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
 | Row | Limit | Worst value | Corner | From |
 |---|---|---|---|---|
@@ -47,8 +47,8 @@ The figures below come from `.ci/run` on a clean clone of commit 50f3a3d, beside
 | retention_stretch | at least 50 us | 1,022 us | sf | extracted core |
 | margin | at least 60 mV | 92.9 mV | ss | extracted core |
 | offset | at most 12 mV, sigma | 10.55 mV (latch 4.78 mV, cell with replica 8.31 mV) | tt, 30 samples | schematic leaf blocks |
-| model_access | at most 20% | 3.7% (model 2.01 ns, transistors 1.94 ns) | sf, 0 C | model against extracted core |
-| model_retention | at most 20% | 15.0% (model 3,817 us, transistors 3,320 us) | fs | model against extracted core |
+| model_access | at most 20% | 1.7% (model 3.25 ns, transistors 3.20 ns) | tt, 70 C | model against extracted core |
+| model_retention | at most 20% | 15.0% (model 3,818 us, transistors 3,320 us) | fs | model against extracted core |
 | sequencer_failures | 0 checks | 0 of 120,385 checks; 13 centroids found, each within 0.5 pixel | none | RTL and model in Icarus |
 | sequencer_reset | 0 outputs | 0 unknown outputs after reset | none | RTL in Icarus |
 | flow_violations | 0 | 0 | slow and fast | sequencer routed on sky130hd |
@@ -62,16 +62,16 @@ The reads on the extracted core at every corner follow, from the access bench of
 
 | Corner | Access | Model | Margin, 1 | Margin, 0 | Trip, 0 level | Trip, 1 level | At the latch, 1 | At the latch, 0 |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 C | 2.99 ns | 3.05 ns | 107.6 mV | 100.0 mV | 0.31 mV | -0.94 mV | 108.6 mV | 100.3 mV |
-| tt, 70 C | 3.20 ns | 3.31 ns | 114.7 mV | 103.9 mV | 0.94 mV | -0.31 mV | 115.0 mV | 104.8 mV |
-| ss, 0 C | 5.60 ns | 5.66 ns | 80.8 mV | 83.5 mV | -0.94 mV | -1.56 mV | 82.3 mV | 82.6 mV |
-| ss, 70 C | 5.49 ns | 5.57 ns | 96.2 mV | 84.7 mV | -0.31 mV | -0.94 mV | 97.1 mV | 84.4 mV |
-| ff, 0 C | 1.94 ns | 2.00 ns | 131.1 mV | 125.7 mV | 0.31 mV | -0.94 mV | 132.0 mV | 126.0 mV |
-| ff, 70 C | 2.21 ns | 2.28 ns | 141.5 mV | 127.4 mV | 0.94 mV | 0.31 mV | 141.2 mV | 128.4 mV |
-| fs, 0 C | 5.91 ns | 5.96 ns | 79.5 mV | 82.0 mV | -0.31 mV | -0.94 mV | 80.4 mV | 81.6 mV |
-| fs, 70 C | 5.43 ns | 5.48 ns | 87.6 mV | 84.0 mV | 0.31 mV | -0.31 mV | 87.9 mV | 84.3 mV |
-| sf, 0 C | 1.94 ns | 2.01 ns | 136.3 mV | 121.8 mV | -0.31 mV | -1.56 mV | 137.8 mV | 121.5 mV |
-| sf, 70 C | 2.24 ns | 2.31 ns | 143.2 mV | 125.3 mV | 0.94 mV | -0.31 mV | 143.5 mV | 126.3 mV |
+| tt, 0 C | 2.99 ns | 3.00 ns | 107.6 mV | 100.0 mV | 0.31 mV | -0.94 mV | 108.6 mV | 100.3 mV |
+| tt, 70 C | 3.20 ns | 3.25 ns | 114.7 mV | 103.9 mV | 0.94 mV | -0.31 mV | 115.0 mV | 104.8 mV |
+| ss, 0 C | 5.60 ns | 5.60 ns | 80.8 mV | 83.5 mV | -0.94 mV | -1.56 mV | 82.3 mV | 82.6 mV |
+| ss, 70 C | 5.49 ns | 5.51 ns | 96.2 mV | 84.7 mV | -0.31 mV | -0.94 mV | 97.1 mV | 84.4 mV |
+| ff, 0 C | 1.94 ns | 1.95 ns | 131.1 mV | 125.7 mV | 0.31 mV | -0.94 mV | 132.0 mV | 126.0 mV |
+| ff, 70 C | 2.21 ns | 2.22 ns | 141.5 mV | 127.4 mV | 0.94 mV | 0.31 mV | 141.2 mV | 128.4 mV |
+| fs, 0 C | 5.91 ns | 5.93 ns | 79.5 mV | 82.0 mV | -0.31 mV | -0.94 mV | 80.4 mV | 81.6 mV |
+| fs, 70 C | 5.43 ns | 5.44 ns | 87.6 mV | 84.0 mV | 0.31 mV | -0.31 mV | 87.9 mV | 84.3 mV |
+| sf, 0 C | 1.94 ns | 1.94 ns | 136.3 mV | 121.8 mV | -0.31 mV | -1.56 mV | 137.8 mV | 121.5 mV |
+| sf, 70 C | 2.24 ns | 2.25 ns | 143.2 mV | 125.3 mV | 0.94 mV | -0.31 mV | 143.5 mV | 126.3 mV |
 
 The trip bench resolves 0.625 mV and reports the middle of its last bracket, so its figures are odd multiples of 0.3125 mV. On the compact drawing (commit 7582efe) the same bench found -10.9 mV and -5.9 mV at tt, 0 C and -13.4 mV and -8.4 mV at tt, 70 C, where the trip row fails (`doc/failures.md`). Against that drawing's clean-clone run, the redrawn amplifier and the replica's 4.6 um storage gate took the worst access from 6.26 ns to 5.91 ns and left the worst read margin at 79.5 mV, now with the two margins within 1.2 mV of each other at the latch at ss and at fs, 0 C. On the compact drawing the trip point took 6 to 13 mV from every fresh 0's margin at the latch. The worst retention fell from 1,081 us to 1,022 us with the stronger replica. The offset's 200-sample run (`doc/offset.md`, replica at 4.8 um) gave 9.22 mV with a 95% upper bound of 10.22 mV.
 
@@ -129,7 +129,7 @@ The sense amplifier is drawn as rows of abutted devices over local straps in li 
 
 ![Core layout](doc/layout.png)
 
-The extraction (Magic, capacitance only) in the clean-clone run at commit 50f3a3d gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
+The extraction (Magic, capacitance only) in the clean-clone runs at commits 50f3a3d and d77b09b, identical, gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
 
 | Gate node | Wire |
 |---|---|
@@ -186,24 +186,24 @@ Each bench feeds every macro input through a kit standard-cell buffer on the sha
 
 | Bench | Holds | CPU at one corner | Runs in CI |
 |---|---|---|---|
-| typ | whole macro at tt, 65 cycles | 901 s | 1 |
-| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 2,459 to 2,779 s, both runs | 5 |
-| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states, and the model's leaf runs and Icarus runs | 1,123 to 1,212 s | 5 |
+| typ | whole macro at tt, 65 cycles | 764 s | 1 |
+| patterns | whole macro under ripple: March C- (97 cycles, collapse edge 2 ns into every read) and checkerboard with write-back refreshes (81 cycles, every write closing in the collapsed half), side by side, with the SAE count | 2,274 to 2,958 s, both runs | 5 |
+| retention | the extracted core under ripple at 70 C: two direct 10 us holds side by side, the written levels, a trip-level sweep and a DC ladder of 33 levels for each bit at both rail states, and the model's leaf runs and Icarus runs | 965 to 1,429 s | 5 |
 | offset | sense_amp and its loads, and a data cell against a replica, with mismatch | about 17 s a sample (not printed by the bench) | 30 |
-| access | the extracted core with its wordline drivers, timing and a write driver, writing and reading a 1 and a 0, with the cell-current deck and the model's two leaf decks beside it; in `signoff/phomap_core.toml` also the trip deck (`--latch`) | 43 to 56 s, and 87 to 102 s with the trip deck | 10 in each configuration, and 10 for each of the two circuit faults |
-| trip | the extracted core with both bitlines held through 100 kOhm, PRE_B high and the rows idle, ISO and SAE through kit buffers: 18 transients of 5 ns in one ngspice run, bisecting the trip point at two common levels | 35 to 49 s | 10 |
+| access | the extracted core with its wordline drivers, timing and a write driver, writing and reading a 1 and a 0, with the cell-current deck and the model's two leaf decks beside it; in `signoff/phomap_core.toml` also the trip deck (`--latch`) | 39 to 53 s, and 78 to 94 s with the trip deck | 10 in each configuration, and 10 for each of the two circuit faults |
+| trip | the extracted core with both bitlines held through 100 kOhm, PRE_B high and the rows idle, ISO and SAE through kit buffers: 18 transients of 5 ns in one ngspice run, bisecting the trip point at two common levels | 32 to 41 s | 10 |
 | gates | the extracted core's netlist, read without simulating | under 1 s | 1 |
-| sequencer | phomap_ctrl around the model in Icarus at the sf parameters: the contour-reduction replay on five images of 13 objects, the refresh-age check in every cycle, a read followed by a refresh, a 1.5 ms idle hold with a read-back, and the reset test | 13 s | 1, and 1 for the pointer fault |
+| sequencer | phomap_ctrl around the model in Icarus at the sf parameters: the contour-reduction replay on five images of 13 objects, the refresh-age check in every cycle, a read followed by a refresh, a 1.5 ms idle hold with a read-back, and the reset test | 14 s | 1, and 1 for the pointer fault |
 | flow | phomap_ctrl through OpenROAD-flow-scripts on sky130hd, repaired and timed at the slow and fast corners, on 2 cores | about 330 s (4 minutes of wall time) | 1 |
 | sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | 18.5 s | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
 
-The CPU figures of typ, patterns, retention, access, trip and sequencer come from the clean-clone run at commit 50f3a3d, each bench's own `cpu_s`. The offset figure comes from an earlier `signoff sim` run of its 30 samples at tt, and the flow's from an earlier run, because neither bench prints its CPU time. The benches that print their CPU add up to 380 CPU minutes in that run, faults included, and with the offset samples, the flow, the tables, the tests and the layout checks CI takes about 395 CPU minutes. On a machine of two cores that would take over three hours, past CI's limit, and no saving reaches that without dropping corners from the pattern rows, which the specification runs at every corner. CI's CPU is therefore kept from growing.
+The CPU figures of typ, patterns, retention, access, trip and sequencer come from the clean-clone run at commit d77b09b, each bench's own `cpu_s`. The offset figure comes from an earlier `signoff sim` run of its 30 samples at tt, and the flow's from an earlier run, because neither bench prints its CPU time. The benches that print their CPU add up to 388 CPU minutes in that run, faults included, and with the offset samples, the flow, the tables, the tests and the layout checks CI takes about 403 CPU minutes. On a machine of two cores that would take over three hours, past CI's limit, and no saving reaches that without dropping corners from the pattern rows, which the specification runs at every corner. CI's CPU is therefore kept from growing.
 
-The benches start in the order of `signoff/phomap.toml`. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the benches share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once (`phomap/decks.py`). The retention bench's ten direct holds are the long core runs, about 15 CPU minutes each, and each starts only while the whole-macro runs and the holds together leave one of the eight cores free. The eleven whole-macro runs then go in two waves that keep their cores, and the holds fill what the waves leave. Each bench's `minutes` covers the time it may wait for a slot.
+The benches start in the order of `signoff/phomap.toml`. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the runs share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once (`phomap/decks.py`). A run's locks go to its ngspice process, so a slot is free the moment the run ends. The retention bench's ten direct holds are the long core runs, about 15 CPU minutes each, and each starts only while the whole-macro runs, counting those that wait for a slot, and the holds together leave one of the eight cores free. The eleven whole-macro runs then go in two waves that keep their cores, and the holds fill what the waves leave. Each bench's `minutes` covers the time it may wait for a slot.
 
-In the clean-clone run at 6c8a74e, before the holds were held back, the first wave of whole-macro runs shared the cores with all ten holds, the second wave started about 51 minutes in, and `.ci/run` took 5,441 s. In the run at 50f3a3d, with the holds held back and the trip and gate-node benches added, the second wave started between 25 and 40 minutes in and `.ci/run` took 3,444 s. The whole-macro runs also took about a third less CPU each (typ 901 s against 1,312 s), because fewer runs shared the cores. The last 20 minutes of that run still had only four cores busy with the last four pattern runs, and for a moment two holds could start while a pattern run waited for a slot that had just come free, so nine runs shared the eight cores.
+In the clean-clone run at 6c8a74e, before the holds were held back, the first wave of whole-macro runs shared the cores with all ten holds, the second wave started about 51 minutes in, and `.ci/run` took 5,441 s. With the holds held back and the trip and gate-node benches added, `.ci/run` took 3,444 s at 50f3a3d and 3,402 s at d77b09b. The whole-macro runs also took less CPU each (typ 764 s against 1,312 s), because fewer runs shared the cores. The last 10 to 20 minutes still have only a few cores busy with the last pattern runs and holds, and the faults run only after every row.
 
-The retention bench takes the leakage into the storage node from DC operating points of one cell at each held level, with the write bitline opposite, both wordlines at VSS and the read bitline at VDD, at both rail states of the ripple, averaged, with gmin at 1e-18 S. The storage node's capacitance comes from a small-signal run at 1 kHz at each level. The hold time is the integral of C dV over I from the written level, taken after the next write has swung WBL opposite, to the trip level. At every corner the stored 0 settles between 0.05 V and 0.11 V, far below its trip level, so it never fails, and the row takes the stored 1's hold. The bench prints the direct runs' droop beside the ladder's prediction: at sf in the clean-clone run at 50f3a3d the stored 0 rose 157.7 mV in 10 us against 161.1 mV predicted (2.1%), and the stored 1 fell 3.5 mV against 2.5 mV, too little to compare as a percentage.
+The retention bench takes the leakage into the storage node from DC operating points of one cell at each held level, with the write bitline opposite, both wordlines at VSS and the read bitline at VDD, at both rail states of the ripple, averaged, with gmin at 1e-18 S. The storage node's capacitance comes from a small-signal run at 1 kHz at each level. The hold time is the integral of C dV over I from the written level, taken after the next write has swung WBL opposite, to the trip level. At every corner the stored 0 settles between 0.05 V and 0.11 V, far below its trip level, so it never fails, and the row takes the stored 1's hold. The bench prints the direct runs' droop beside the ladder's prediction: at sf in the clean-clone run at d77b09b the stored 0 rose 157.7 mV in 10 us against 161.1 mV predicted (2.1%), and the stored 1 fell 3.5 mV against 2.5 mV, too little to compare as a percentage.
 
 ## Files
 
