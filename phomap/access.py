@@ -6,10 +6,19 @@ from concurrent.futures import ThreadPoolExecutor
 from phomap import core_bench, decks, model, stimulus, trip
 from phomap.core_bench import input_difference, node, read_bit
 from phomap.decks import BenchError, first_crossing, printed, progress, require, value_at
-from phomap.stimulus import ONE, READ_ONE, READ_ZERO, ROW, ZERO
+from phomap.stimulus import ONE, READ_ONE, READ_ZERO, ROW, ZERO, Cycle
 
 FROM_MV = 30.0
 TO_MV = 90.0
+
+# A last cycle fires the strobe with no row selected, so no cell reads on either bitline and RBL -
+# REFBL shows only how the two bitlines' loads differ. One collapse edge of the ripple (each rail
+# moves by the ripple's swing) falls after the precharge is released and ends before ISO starts to
+# rise, which it does 1.6 ns after the clock edge at ff, 0 C.
+QUIET = READ_ZERO + 1
+QUIET_COLLAPSE_NS = 0.9
+QUIET_STOP_NS = 12.0
+SETTLE_NS = 0.1
 
 CURRENT_BODY = """* clear both storage nodes, write a fresh 1 into both cells, then read with the bitlines held at VDD
 vwwl wwl 0 pwl(0 0 5n 0 5.2n {vdd} 45n {vdd} 45.2n 0)
@@ -104,6 +113,43 @@ def latch_margins(figures, trips):
     return result
 
 
+def quiet_rails(vdd):
+    """Return steady rails that collapse once in the quiet cycle and stay collapsed."""
+    swing = stimulus.RIPPLE_MV / 1000.0
+    start = stimulus.rising_edge(QUIET) + QUIET_COLLAPSE_NS - stimulus.RIPPLE_EDGE_NS / 2
+    stop = start + stimulus.RIPPLE_EDGE_NS
+    return [f"* one collapse edge {QUIET_COLLAPSE_NS:g} ns after the quiet cycle's rising edge",
+            f"vsupply vdd 0 pwl(0 {vdd} {start:g}n {vdd} {stop:g}n {vdd - swing:g})",
+            f"vground vss 0 pwl(0 0 {start:g}n 0 {stop:g}n {swing:g})"]
+
+
+def quiet_figures(waves, cycle=QUIET):
+    """Return RBL - REFBL in mV across the collapse edge, across the ISO edge and as ISO isolates the inputs.
+
+    Nothing moves the floating bitlines between the collapse edge's end and ISO's rise, so the ISO
+    step is taken from the one to ISO's 90% point.
+    """
+    start = stimulus.rising_edge(cycle)
+    times = waves["time"]
+    difference = lambda time: 1000 * (value_at(waves, node("rbl"), time) - value_at(waves, node("refbl"), time))
+
+    # ISO's 10%, 50% and 90% points between the rails
+    levels = {}
+    for share in (0.1, 0.5, 0.9):
+        iso = [value - ground - share * (supply - ground)
+               for value, supply, ground in zip(waves[node("iso")], waves["v(vdd)"], waves["v(vss)"])]
+        levels[share] = first_crossing(times, iso, 0.0, start, start + stimulus.PERIOD_NS / 2)
+        require(levels[share] is not None, f"ISO does not rise in the quiet cycle {cycle}")
+
+    edge_start = start + QUIET_COLLAPSE_NS - stimulus.RIPPLE_EDGE_NS / 2
+    edge_stop = edge_start + stimulus.RIPPLE_EDGE_NS + SETTLE_NS
+    require(edge_stop < levels[0.1], f"ISO starts to rise {levels[0.1] - start:.2f} ns after the clock edge, "
+            "before the collapse edge has settled")
+    return {"quiet_collapse_mv": difference(edge_stop) - difference(edge_start),
+            "quiet_iso_mv": difference(levels[0.9] + SETTLE_NS) - difference(edge_stop),
+            "quiet_at_iso_mv": difference(levels[0.5])}
+
+
 def current_ratio(log_text):
     one, replica = printed(log_text, "i_one"), printed(log_text, "i_ref")
     require(one < 0 and replica < 0, f"cell currents flow the wrong way: i_one {one:g} A, i_ref {replica:g} A")
@@ -116,8 +162,10 @@ def main(latch=False):
     title = f"phomap access bench, corner {settings['corner']}, vdd {settings['vdd']:g} V"
 
     # start the core run and the current run side by side, and the model's leaf runs beside them
-    deck = decks.write_deck(folder / "core", "access",
-                            core_bench.deck_text(title, stimulus.access_sequence(), settings, SAVES))
+    cycles = stimulus.access_sequence() + [Cycle(strobe=True)]
+    text = core_bench.deck_text(title, cycles, settings, SAVES, rails=quiet_rails(settings["vdd"]),
+                                stop_ns=stimulus.rising_edge(QUIET) + QUIET_STOP_NS)
+    deck = decks.write_deck(folder / "core", "access", text)
     current = decks.write_deck(folder / "current", "current",
                                core_bench.cell_pair_deck(title + ", cell currents", settings, CURRENT_BODY))
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -136,6 +184,7 @@ def main(latch=False):
 
     waves = decks.read_waves(deck.parent / core_bench.WAVES, SAVES)
     figures = measure(waves)
+    figures.update(quiet_figures(waves))
     figures["i_ratio"] = current_ratio((current.parent / decks.LOG).read_text())
     if latch:
         trips = trip.figures(trip_deck, settings["vdd"])

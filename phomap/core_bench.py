@@ -11,9 +11,13 @@ WAVES = "waves.txt"
 STEP_NS = 1.0
 
 
-def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extra=()):
-    """Return a core deck that runs the cycles and writes the saved vectors to WAVES."""
-    stop = stimulus.stop_time(cycles)
+def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extra=(), rails=None, stop_ns=None):
+    """Return a core deck that runs the cycles and writes the saved vectors to WAVES.
+
+    rails, as source lines, stand in place of the steady or rippling rails, and stop_ns ends the run
+    before the last cycle does.
+    """
+    stop = stop_ns or stimulus.stop_time(cycles)
     vdd = settings["vdd"]
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
 
@@ -26,7 +30,7 @@ def deck_text(title, cycles, settings, saves, collapse_ns=None, shift=None, extr
     lines += fixture() + [""]
 
     # rails
-    lines += stimulus.rail_sources(vdd, collapse_ns, stop, shift)
+    lines += rails if rails else stimulus.rail_sources(vdd, collapse_ns, stop, shift)
 
     # sources through standard-cell drivers
     buffer_pins = cell_pins(settings["cells"], "sky130_fd_sc_hd__buf_2")

@@ -82,7 +82,7 @@ def amp_local(node):
     return node.startswith(AMP_LOCAL[0]) or node in AMP_LOCAL[1:]
 
 
-def live_amplifier(text):
+def live_amplifier(text, least=50):
     """Return a subcircuit of the live amplifier as extracted, its REFBL side on in and its RBL side on partner."""
     lines, stray = [".subckt live_amp in partner iso sae vdd vss pre_b"], collections.Counter()
     for line in join_lines(text):
@@ -101,7 +101,7 @@ def live_amplifier(text):
                 stray[node] += 1e15 * float(fields[3])
                 mapped.append("vss")
         lines.append(" ".join([fields[0]] + mapped + fields[1 + len(nodes):]))
-    require(len(lines) > 50, "the netlist holds no live amplifier")
+    require(len(lines) > least, "the netlist holds no live amplifier")
     require(sum(stray.values()) < 0.2, f"the amplifier couples to foreign nets: {dict(stray)}")
     return lines + [".ends live_amp"]
 

@@ -41,6 +41,7 @@ class Cycle:
     write: int | None = None
     data: int | None = None
     write_back: bool = False
+    strobe: bool = False
 
     def __post_init__(self):
         for row in (self.read, self.write):
@@ -50,6 +51,9 @@ class Cycle:
             raise ValueError(f"data word {self.data:#x} wider than {COLUMNS} bits")
         if self.write_back and self.write is None:
             raise ValueError("write-back set in a cycle with no write")
+        # RE high with no row selected: the strobe fires and no cell reads
+        if self.strobe and self.read is not None:
+            raise ValueError("a strobe-only cycle selects no row")
 
 
 @dataclass(frozen=True)
@@ -197,7 +201,7 @@ def _levels(cycles):
     for cycle in cycles:
         if cycle.data is not None:
             bus = cycle.data
-        levels = {"re": int(cycle.read is not None)}
+        levels = {"re": int(cycle.read is not None or cycle.strobe)}
         levels.update({f"rsel{row}": int(cycle.read == row) for row in range(ROWS)})
         read_side.append(levels)
         levels = {"wb": int(cycle.write_back)}

@@ -205,3 +205,13 @@ def test_pwl_text_is_strictly_increasing():
         assert all(later > earlier for earlier, later in zip(times, times[1:]))
     text = stimulus.pwl([(0.0, 0.0), (21.4, 0.0), (21.6, 1.8)])
     assert text == "PWL(\n+ 0.0000n 0.0000 21.4000n 0.0000 21.6000n 1.8000)"
+
+
+def test_a_strobe_only_cycle_raises_re_and_no_select():
+    cycles = [Cycle(), Cycle(strobe=True)]
+    read_side, _ = stimulus._levels(cycles)
+    assert read_side[1]["re"] == 1 and read_side[0]["re"] == 0
+    assert not any(read_side[1][f"rsel{row}"] for row in range(stimulus.ROWS))
+    assert stimulus.expected_reads(cycles) == []
+    with pytest.raises(ValueError, match="selects no row"):
+        Cycle(read=2, strobe=True)
