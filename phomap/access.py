@@ -11,13 +11,17 @@ from phomap.stimulus import ONE, READ_ONE, READ_ZERO, ROW, ZERO, Cycle
 FROM_MV = 30.0
 TO_MV = 90.0
 
-# A last cycle fires the strobe with no row selected, so no cell reads on either bitline and RBL -
-# REFBL shows only how the two bitlines' loads differ. One collapse edge of the ripple (each rail
-# moves by the ripple's swing) falls after the precharge is released and ends before ISO starts to
-# rise, which it does 1.6 ns after the clock edge at ff, 0 C.
-QUIET = READ_ZERO + 1
-QUIET_COLLAPSE_NS = 0.9
+# Two last cycles select no row, so no cell reads on either bitline and RBL - REFBL shows only how
+# the two bitlines' loads differ. In the first RE is low: the precharge is released, no strobe
+# fires, and one collapse edge of the ripple (each rail moves by the ripple's swing) falls once the
+# replica's write wordline has fallen, whose edge kicks REFBL alone. The rails return in its write
+# phase. The second fires the strobe, for the ISO edge.
+QUIET_COLLAPSE = READ_ZERO + 1
+QUIET_STROBE = READ_ZERO + 2
+QUIET_COLLAPSE_NS = 3.0
+QUIET_RETURN_NS = 60.0
 QUIET_STOP_NS = 12.0
+ISO_START = 0.02
 SETTLE_NS = 0.1
 
 CURRENT_BODY = """* clear both storage nodes, write a fresh 1 into both cells, then read with the bitlines held at VDD
@@ -114,39 +118,42 @@ def latch_margins(figures, trips):
 
 
 def quiet_rails(vdd):
-    """Return steady rails that collapse once in the quiet cycle and stay collapsed."""
+    """Return steady rails with one collapse edge in the first quiet cycle and the return in its write phase."""
     swing = stimulus.RIPPLE_MV / 1000.0
-    start = stimulus.rising_edge(QUIET) + QUIET_COLLAPSE_NS - stimulus.RIPPLE_EDGE_NS / 2
-    stop = start + stimulus.RIPPLE_EDGE_NS
-    return [f"* one collapse edge {QUIET_COLLAPSE_NS:g} ns after the quiet cycle's rising edge",
-            f"vsupply vdd 0 pwl(0 {vdd} {start:g}n {vdd} {stop:g}n {vdd - swing:g})",
-            f"vground vss 0 pwl(0 0 {start:g}n 0 {stop:g}n {swing:g})"]
+    edge = stimulus.RIPPLE_EDGE_NS
+    start = stimulus.rising_edge(QUIET_COLLAPSE) + QUIET_COLLAPSE_NS - edge / 2
+    back = stimulus.rising_edge(QUIET_COLLAPSE) + QUIET_RETURN_NS - edge / 2
+    shape = lambda base, moved: (f"pwl(0 {base:g} {start:g}n {base:g} {start + edge:g}n {moved:g} "
+                                 f"{back:g}n {moved:g} {back + edge:g}n {base:g})")
+    return [f"* one collapse edge {QUIET_COLLAPSE_NS:g} ns into cycle {QUIET_COLLAPSE}",
+            f"vsupply vdd 0 {shape(vdd, vdd - swing)}", f"vground vss 0 {shape(0, swing)}"]
 
 
-def quiet_figures(waves, cycle=QUIET):
-    """Return RBL - REFBL in mV across the collapse edge, across the ISO edge and as ISO isolates the inputs.
-
-    Nothing moves the floating bitlines between the collapse edge's end and ISO's rise, so the ISO
-    step is taken from the one to ISO's 90% point.
-    """
+def iso_crossings(waves, cycle, shares):
+    """Return the times at which ISO passes each share of the rails in a cycle's high half."""
     start = stimulus.rising_edge(cycle)
-    times = waves["time"]
-    difference = lambda time: 1000 * (value_at(waves, node("rbl"), time) - value_at(waves, node("refbl"), time))
-
-    # ISO's 10%, 50% and 90% points between the rails
-    levels = {}
-    for share in (0.1, 0.5, 0.9):
+    found = {}
+    for share in shares:
         iso = [value - ground - share * (supply - ground)
                for value, supply, ground in zip(waves[node("iso")], waves["v(vdd)"], waves["v(vss)"])]
-        levels[share] = first_crossing(times, iso, 0.0, start, start + stimulus.PERIOD_NS / 2)
-        require(levels[share] is not None, f"ISO does not rise in the quiet cycle {cycle}")
+        found[share] = first_crossing(waves["time"], iso, 0.0, start, start + stimulus.PERIOD_NS / 2)
+    return found
 
-    edge_start = start + QUIET_COLLAPSE_NS - stimulus.RIPPLE_EDGE_NS / 2
+
+def quiet_figures(waves):
+    """Return RBL - REFBL in mV across the collapse edge, across the ISO edge and as ISO isolates the inputs."""
+    difference = lambda time: 1000 * (value_at(waves, node("rbl"), time) - value_at(waves, node("refbl"), time))
+
+    # collapse edge on the floating bitlines, with no strobe in that cycle
+    require(iso_crossings(waves, QUIET_COLLAPSE, [0.5])[0.5] is None, f"ISO rises in cycle {QUIET_COLLAPSE}")
+    edge_start = stimulus.rising_edge(QUIET_COLLAPSE) + QUIET_COLLAPSE_NS - stimulus.RIPPLE_EDGE_NS / 2
     edge_stop = edge_start + stimulus.RIPPLE_EDGE_NS + SETTLE_NS
-    require(edge_stop < levels[0.1], f"ISO starts to rise {levels[0.1] - start:.2f} ns after the clock edge, "
-            "before the collapse edge has settled")
+
+    # ISO edge, from its first rise to its 90% point
+    levels = iso_crossings(waves, QUIET_STROBE, [ISO_START, 0.5, 0.9])
+    require(all(time is not None for time in levels.values()), f"ISO does not rise in cycle {QUIET_STROBE}")
     return {"quiet_collapse_mv": difference(edge_stop) - difference(edge_start),
-            "quiet_iso_mv": difference(levels[0.9] + SETTLE_NS) - difference(edge_stop),
+            "quiet_iso_mv": difference(levels[0.9] + SETTLE_NS) - difference(levels[ISO_START]),
             "quiet_at_iso_mv": difference(levels[0.5])}
 
 
@@ -162,9 +169,9 @@ def main(latch=False):
     title = f"phomap access bench, corner {settings['corner']}, vdd {settings['vdd']:g} V"
 
     # start the core run and the current run side by side, and the model's leaf runs beside them
-    cycles = stimulus.access_sequence() + [Cycle(strobe=True)]
+    cycles = stimulus.access_sequence() + [Cycle(), Cycle(strobe=True)]
     text = core_bench.deck_text(title, cycles, settings, SAVES, rails=quiet_rails(settings["vdd"]),
-                                stop_ns=stimulus.rising_edge(QUIET) + QUIET_STOP_NS)
+                                stop_ns=stimulus.rising_edge(QUIET_STROBE) + QUIET_STOP_NS)
     deck = decks.write_deck(folder / "core", "access", text)
     current = decks.write_deck(folder / "current", "current",
                                core_bench.cell_pair_deck(title + ", cell currents", settings, CURRENT_BODY))

@@ -366,18 +366,19 @@ def test_storage_nodes_must_be_in_the_netlist(tmp_path):
         retention.check_storage_nodes(netlist)
 
 
-# Quiet cycle
+# Quiet cycles
 
-def quiet_waves(iso_at=2.5, collapse_step_mv=12.0, iso_step_mv=-3.0):
-    """Return a quiet cycle in which RBL - REFBL steps across the collapse edge and across ISO's rise."""
-    edge = stimulus.rising_edge(access.QUIET)
-    collapse_start = edge + access.QUIET_COLLAPSE_NS - stimulus.RIPPLE_EDGE_NS / 2
+def quiet_waves(collapse_step_mv=12.0, iso_step_mv=-3.0, iso_in_first=False):
+    """Return two quiet cycles: RBL - REFBL steps across the collapse edge in the first, across ISO's rise in the second."""
+    first, second = stimulus.rising_edge(access.QUIET_COLLAPSE), stimulus.rising_edge(access.QUIET_STROBE)
+    collapse_start = first + access.QUIET_COLLAPSE_NS - stimulus.RIPPLE_EDGE_NS / 2
     collapse_stop = collapse_start + stimulus.RIPPLE_EDGE_NS
-    times = [edge - 5 + 0.01 * step for step in range(2000)]
+    iso_at = (first if iso_in_first else second) + 2.5
+    times = [first - 5 + 0.01 * step for step in range(int((second + 20 - first + 5) / 0.01))]
     rbl, refbl, iso = [], [], []
     for time in times:
         moved = collapse_step_mv * min(max((time - collapse_start) / (collapse_stop - collapse_start), 0), 1)
-        rising = min(max((time - (edge + iso_at)) / 0.2, 0), 1)
+        rising = min(max((time - iso_at) / 0.2, 0), 1)
         moved += iso_step_mv * rising
         refbl.append(1.80)
         rbl.append(1.80 + moved / 1000)
@@ -389,22 +390,22 @@ def quiet_waves(iso_at=2.5, collapse_step_mv=12.0, iso_step_mv=-3.0):
 def test_quiet_steps_across_the_collapse_and_iso_edges():
     figures = access.quiet_figures(quiet_waves())
     assert figures["quiet_collapse_mv"] == pytest.approx(12.0, abs=0.05)
-    assert figures["quiet_iso_mv"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["quiet_iso_mv"] == pytest.approx(-3.0, abs=0.1)
     assert figures["quiet_at_iso_mv"] == pytest.approx(10.5, abs=0.1)
 
 
 def test_quiet_signs_follow_rbl_less_refbl():
     figures = access.quiet_figures(quiet_waves(collapse_step_mv=-5.0, iso_step_mv=4.0))
     assert figures["quiet_collapse_mv"] == pytest.approx(-5.0, abs=0.05)
-    assert figures["quiet_iso_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["quiet_iso_mv"] == pytest.approx(4.0, abs=0.1)
 
 
-def test_iso_rising_before_the_collapse_edge_settles_fails():
-    with pytest.raises(BenchError, match="before the collapse edge"):
-        access.quiet_figures(quiet_waves(iso_at=1.2))
+def test_a_strobe_in_the_collapse_cycle_fails():
+    with pytest.raises(BenchError, match="ISO rises in cycle"):
+        access.quiet_figures(quiet_waves(iso_in_first=True))
 
 
-def test_the_quiet_rails_collapse_once_by_the_ripple_swing():
+def test_the_quiet_rails_collapse_by_the_ripple_swing_and_return():
     supply, ground = access.quiet_rails(VDD)[1:]
-    assert supply.endswith(f"{VDD - stimulus.RIPPLE_MV / 1000:g})")
-    assert ground.endswith(f"{stimulus.RIPPLE_MV / 1000:g})")
+    assert f" {VDD - stimulus.RIPPLE_MV / 1000:g} " in supply and supply.endswith(f"{VDD:g})")
+    assert f" {stimulus.RIPPLE_MV / 1000:g} " in ground and ground.endswith(" 0)")
