@@ -42,13 +42,14 @@ SOURCES = {
     "retention": "extracted core",
     "trip": "extracted core",
     "gates": "extracted core",
+    "loads": "extracted core",
     "sequencer": "logic",
     "flow": "logic",
 }
-CORE_BENCHES = ("access", "retention", "trip", "gates")
+CORE_BENCHES = ("access", "retention", "trip", "gates", "loads")
 EXTRACTED_MARK = "extracted by Magic"
 
-PLOTS = ("read", "access", "retention", "offset", "power", "model")
+PLOTS = ("read", "access", "retention", "offset", "power", "model", "dummy")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 COMMIT = re.compile(r"\bcommit\s+([0-9a-f]{7,40})\b")
 LADDER_LINE = re.compile(r"^ladder 1: SN (\S+) V, (\S+) fA, (\S+) fF$")
@@ -728,7 +729,8 @@ def result_lines(found, several):
 READ_COLUMNS = (("Access", "t_ns", "ns"), ("Margin of a 1", "read_margin_one_mv", "mV"),
                 ("Margin of a 0", "read_margin_zero_mv", "mV"), ("Trip, 0 level", "trip_zero_mv", "mV"),
                 ("Trip, 1 level", "trip_one_mv", "mV"), ("Latch margin of a 1", "latch_margin_one_mv", "mV"),
-                ("Latch margin of a 0", "latch_margin_zero_mv", "mV"))
+                ("Latch margin of a 0", "latch_margin_zero_mv", "mV"), ("Quiet, collapse", "quiet_collapse_mv", "mV"),
+                ("Quiet, ISO edge", "quiet_iso_mv", "mV"), ("Quiet, at ISO", "quiet_at_iso_mv", "mV"))
 
 
 def read_table(run, values):
@@ -742,9 +744,59 @@ def read_table(run, values):
         missing = [name for _, name, _ in READ_COLUMNS if name not in figures]
         if missing:
             raise DatasheetError(f"the access run at {where} printed no {', '.join(missing)}")
-        lines.append([place(where)] + [f"{figures[name]:.2f}" if unit == "ns" or name.startswith("trip") else
-                                       f"{figures[name]:.1f}" for _, name, unit in READ_COLUMNS])
+        lines.append([place(where)] + [f"{figures[name]:.2f}" if unit == "ns" or name.startswith(("trip", "quiet"))
+                                       else f"{figures[name]:.1f}" for _, name, unit in READ_COLUMNS])
     return table(["Corner"] + [f"{label} ({unit})" for label, _, unit in READ_COLUMNS], lines)
+
+
+# the dummy's share and the live inputs' share of each terminal at each corner, in the table's order
+DUMMY_COLUMNS = (("C to RBL at 100 mV", "cbl_dummy_ff_100", "cbl_live_ff_100", "fF"),
+                 ("C to VDD", "c_vdd_dummy_ff", "c_vdd_live_ff", "fF"), ("C to VSS", "c_vss_dummy_ff", "c_vss_live_ff", "fF"),
+                 ("ISO charge", "q_iso_dummy_fc", "q_iso_live_fc", "fC"))
+DUMMY_ERRORS = ("cbl_err_pct", "c_vdd_err_pct", "c_vss_err_pct", "q_iso_err_pct")
+
+
+def dummy_places(run, values):
+    """Return [(place, figures)] of the loads bench at every place of its row in a run."""
+    places = [value.where for value in values if value.row == "dummy_match"]
+    if not places:
+        raise DatasheetError(f"{run} holds no dummy_match value")
+    found = []
+    for where in dict.fromkeys(places):
+        figures = bench_figures(run_folder(run, "loads", where))
+        needed = [name for _, dummy, live, _ in DUMMY_COLUMNS for name in (dummy, live)] + list(DUMMY_ERRORS)
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise DatasheetError(f"the loads run at {where} printed no {', '.join(missing)}")
+        found.append((where, figures))
+    return found
+
+
+def dummy_table(found):
+    """Return a table of the RBL dummy's share against fifteen live inputs' at every corner."""
+    lines = []
+    for where, figures in found:
+        cells = [place(where)]
+        for (_, dummy, live, _), error in zip(DUMMY_COLUMNS, DUMMY_ERRORS):
+            cells.append(f"{figures[dummy]:.1f} / {figures[live]:.1f} ({figures[error]:+.1f}%)")
+        lines.append(cells)
+    header = ["Corner"] + [f"{label}, dummy / live ({unit})" for label, _, _, unit in DUMMY_COLUMNS]
+    return table(header, lines)
+
+
+def draw_dummy(found, run, out):
+    """Draw the dummy's and the live inputs' capacitance to RBL against RBL's level at every corner."""
+    curves = []
+    for where, figures in found:
+        levels = sorted(float(name.rpartition("_")[2]) for name in figures if name.startswith("cbl_dummy_ff_"))
+        dummy = [figures[f"cbl_dummy_ff_{level:g}"] for level in levels]
+        live = [figures[f"cbl_live_ff_{level:g}"] for level in levels]
+        curves.append((place(where), levels, dummy, live))
+    title = "Capacitance that the RBL dummy and fifteen live inputs give RBL, against RBL's level"
+    path = plots.dummy_plot(curves, out / "datasheet_dummy.png", title, stamp(run, "extracted core"))
+    return path, ("The RBL dummy's capacitance to the bitline (solid) against fifteen copies of the extracted live "
+                  "amplifier's REFBL side (dashed), from VDD down past the lowest level that RBL reaches at "
+                  "isolation, at every corner")
 
 
 def caption(path, heading, words, runs, out):
@@ -837,6 +889,15 @@ def write_datasheet(arguments):
              "common level of a 0's read and of a 1's, and the latch margins take it away from a 1 and add it "
              "to a 0.", ""]
     text += read_table(core_run.folder, core_values) + [""]
+    text += ["The quiet columns are RBL - REFBL with no cell reading, from two last cycles that select no row: "
+             "its step across a collapse edge of the ripple with ISO low, its step across the ISO edge of a "
+             "strobe, and its value as that ISO isolates the inputs.", ""]
+    dummy_found = dummy_places(core_run.folder, core_values)
+    text += ["The RBL dummy stands for the fifteen other live inputs that REFBL meets in the macro. Its share "
+             "of each terminal (loads bench) is the extracted core's less the same core with the dummy taken "
+             "out, and the live inputs' share is that of fifteen copies of the extracted live amplifier, each "
+             "with its REFBL side on RBL and its RBL side following RBL.", ""]
+    text += dummy_table(dummy_found) + [""]
 
     # plots
     text += ["## Plots", ""]
@@ -886,6 +947,8 @@ def write_datasheet(arguments):
     add("Model against transistors", draw_model(by_name, run_of, out),
         "The model's figures (t_model_ns, hold_model_us) are not in this run, so the model is not drawn against "
         "the transistors.")
+
+    add("RBL dummy", (*draw_dummy(dummy_found, core_run, out), core_run), "")
 
     text += ["### Layout", ""]
     if LAYOUT_PNG.is_file():

@@ -185,3 +185,22 @@ def model_plot(panels, path, title, stamp):
     axes[0][0].legend(fontsize=6)
     figure.suptitle(title, fontsize=8)
     return _finish(figure, path, stamp)
+
+
+def dummy_plot(curves, path, title, stamp):
+    """Plot the dummy's and the live inputs' capacitance to the bitline against its level.
+
+    curves is a list of (corner label, mV below VDD, dummy fF, live fF).
+    """
+    figure, axis = plt.subplots(figsize=SIZE)
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, (label, levels, dummy, live) in enumerate(curves):
+        color = colors[index % len(colors)]
+        axis.plot(levels, dummy, color=color, linewidth=1, marker=".", label=f"{label}, dummy")
+        axis.plot(levels, live, color=color, linewidth=1, linestyle="--", label=f"{label}, live")
+    axis.set_xlabel("RBL below VDD (mV)", fontsize=7)
+    axis.set_ylabel("capacitance to RBL (fF)", fontsize=7)
+    axis.legend(fontsize=5, ncol=2, loc="best")
+    _style(axis)
+    figure.suptitle(title, fontsize=8)
+    return _finish(figure, path, stamp)

@@ -160,3 +160,30 @@ def test_read_table_without_the_trip_point_fails():
     run = CASES / "datasheet_run"
     with pytest.raises(DatasheetError, match="trip_zero_mv"):
         datasheet.read_table(run, datasheet.read_values(run))
+
+
+def test_dummy_table_gives_both_shares_and_the_error_at_every_corner():
+    run = CASES / "datasheet_core_run"
+    found = datasheet.dummy_places(run, datasheet.read_values(run))
+    assert [where for where, _ in found] == ["ss", "tt"]
+    lines = datasheet.dummy_table(found)
+    print("\n".join(lines))
+    assert lines[3] == "| tt | 181.4 / 180.0 (+0.8%) | 59.7 / 60.0 (-0.5%) | 120.3 / 120.0 (+0.2%) | 5.5 / 5.5 (+0.1%) |"
+    assert "(-1.5%)" in lines[2]
+
+
+def test_dummy_table_without_a_share_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_core_run", run)
+    log = run / "spec" / "loads" / "tt" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("c_vss_live")))
+    with pytest.raises(DatasheetError, match="c_vss_live_ff"):
+        datasheet.dummy_places(run, datasheet.read_values(run))
+
+
+def test_the_dummy_plot_is_drawn_from_every_corner(tmp_path):
+    run = CASES / "datasheet_core_run"
+    found = datasheet.dummy_places(run, datasheet.read_values(run))
+    path, words = datasheet.draw_dummy(found, datasheet.Run(run, None, None, None), tmp_path)
+    assert path.is_file() and path.stat().st_size < 100_000
+    assert "every corner" in words
