@@ -163,15 +163,18 @@ def current_ratio(log_text):
     return replica / one
 
 
-def main(latch=False):
+def main(latch=False, quiet=False):
     settings = decks.settings_from_environment()
     folder = settings["folder"]
     title = f"phomap access bench, corner {settings['corner']}, vdd {settings['vdd']:g} V"
 
     # start the core run and the current run side by side, and the model's leaf runs beside them
-    cycles = stimulus.access_sequence() + [Cycle(), Cycle(strobe=True)]
-    text = core_bench.deck_text(title, cycles, settings, SAVES, rails=quiet_rails(settings["vdd"]),
-                                stop_ns=stimulus.rising_edge(QUIET_STROBE) + QUIET_STOP_NS)
+    if quiet:
+        cycles = stimulus.access_sequence() + [Cycle(), Cycle(strobe=True)]
+        text = core_bench.deck_text(title, cycles, settings, SAVES, rails=quiet_rails(settings["vdd"]),
+                                    stop_ns=stimulus.rising_edge(QUIET_STROBE) + QUIET_STOP_NS)
+    else:
+        text = core_bench.deck_text(title, stimulus.access_sequence(), settings, SAVES)
     deck = decks.write_deck(folder / "core", "access", text)
     current = decks.write_deck(folder / "current", "current",
                                core_bench.cell_pair_deck(title + ", cell currents", settings, CURRENT_BODY))
@@ -191,7 +194,8 @@ def main(latch=False):
 
     waves = decks.read_waves(deck.parent / core_bench.WAVES, SAVES)
     figures = measure(waves)
-    figures.update(quiet_figures(waves))
+    if quiet:
+        figures.update(quiet_figures(waves))
     figures["i_ratio"] = current_ratio((current.parent / decks.LOG).read_text())
     if latch:
         trips = trip.figures(trip_deck, settings["vdd"])
@@ -217,5 +221,7 @@ def main(latch=False):
 
 
 if __name__ == "__main__":
-    # --latch also bisects the amplifier's trip point and prints the margins at the latch
-    sys.exit(decks.run_command("access", lambda: main(latch="--latch" in sys.argv[1:])))
+    # --latch also bisects the amplifier's trip point and prints the margins at the latch, and --quiet
+    # adds the two cycles that read no cell
+    options = sys.argv[1:]
+    sys.exit(decks.run_command("access", lambda: main(latch="--latch" in options, quiet="--quiet" in options)))
