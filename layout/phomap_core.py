@@ -15,6 +15,7 @@ except ImportError:
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "phomap_core.gds"
+DUMMY_GDS = GDS.with_name("sa_dummy.gds")
 AREAS = GDS.with_name("phomap_core_area.csv")
 ROWS = 16
 LOADS = 15
@@ -57,6 +58,17 @@ DN_RUN = 0.5           # dn's strap past the input pair's far end
 EDGE_MATCH = 0.2       # input pair's middle drain region past both end regions' width, for their outer edges
 COLUMN_GAP = 2.65      # keeps the RBL and REFBL column trunks 2.9 um apart
 
+# Trims of the dense RBL dummy against fifteen live inputs. The metal1 plates lie under the gate
+# node's metal2 plate, so each plate's height sets the gate node's wire to that net.
+DUMMY_VDD_PLATE = 0.28     # VDD plate down from the strip's top
+DUMMY_SOURCE_PLATE = 0.26  # common source plate under the VDD plate
+DUMMY_VSS_PLATE = 6.45     # VSS plate's top edge, up from the strip's foot
+DUMMY_ISO_END = 3.55       # chain's gate-node end region, widened into a block: pdiff to n-well, so to VDD
+DUMMY_SOURCE_END = 0.0     # strip's source end region, lengthened: common source to VSS
+DUMMY_ISO_REACH = 4.7      # ISO plate in metal1 past the chain, over the block: ISO to the gate node
+DUMMY_ISO_PLATE = 4.7      # gate node's metal2 plate over the ISO plate, from the chain's end
+FLOOR_TRIM = 0.25          # RBL's floor lines short of the row's end: RBL's wire against REFBL's
+
 
 def snap(value):
     return round(value * 200) / 200
@@ -71,24 +83,31 @@ class Device:
     model: str
     w: float
     l: float
+    m: int = 1
 
     @property
     def pfet(self):
         return "pfet" in self.model
 
 
-def leaf(block):
-    """Return {instance: Device} of the kit devices in spice/BLOCK.spice."""
-    devices = {}
+def leaf(block, subckt=None):
+    """Return {instance: Device} of the kit devices in spice/BLOCK.spice, or in its one subcircuit."""
+    devices, inside = {}, subckt is None
     for line in (ROOT / "spice" / f"{block}.spice").read_text().splitlines():
         fields = line.split()
+        if subckt and fields and fields[0].lower() in (".subckt", ".ends"):
+            inside = fields[0].lower() == ".subckt" and fields[1].lower() == subckt
+            continue
+        if not inside:
+            continue
         models = [field for field in fields if field.startswith("sky130_fd_pr__")]
         if not fields or not fields[0].lower().startswith("x") or not models:
             continue
         values = dict(field.split("=", 1) for field in fields if "=" in field)
-        devices[fields[0].lower()] = Device(fields[0].lower(), fields[1:5], models[0], float(values["w"]), float(values["l"]))
+        m = int(values["m"]) if values.get("m", "").isdigit() else 1
+        devices[fields[0].lower()] = Device(fields[0].lower(), fields[1:5], models[0], float(values["w"]), float(values["l"]), m)
     if not devices:
-        sys.exit(f"spice/{block}.spice holds no kit devices")
+        sys.exit(f"spice/{block}.spice holds no kit devices" + (f" in {subckt}" if subckt else ""))
     return devices
 
 
@@ -617,41 +636,72 @@ class LoadUnit:
             canvas.rect("met1", x - 0.17, y - STRAP / 2, x + 0.17, y + STRAP / 2)
 
 
-def draw_loads(canvas, unit, joined, bus_y, top_y, length):
-    """Draw the sense inputs in a row, their rails and the bitline's run over them; return the places.
-
-    The run climbs to the bitline line at top_y and is length long in all; bus_y gives each supply
-    line's y, and joined makes the loads one copies=15 dummy.
-    """
-    first = len(canvas.cell.polygons)
+def load_origins(unit):
+    """Return each load's x along the row; every second load is mirrored onto its neighbour's end contact."""
     x, origins = LOAD_START, []
     for index in range(LOADS):
         origins.append(x)
-        if index % 2 == 0:
-            unit.draw(canvas.shifted(x))
-            x += unit.width + GAP
-        else:
-            unit.draw(canvas.shifted(x + unit.width, mirror=True))
-            x += unit.width - END
+        x += unit.width + GAP if index % 2 == 0 else unit.width - END
+    return origins
+
+
+def draw_loads(canvas, unit, bus_y, top_y, length, dummy=None):
+    """Draw the sense inputs in a row, their rails and the bitline's run over them; return the places.
+
+    The run climbs to the bitline line at top_y and is length long in all; bus_y gives each supply
+    line's y. Given a dense dummy, that stands over the row's inner end and the row holds only the
+    loads' taps and rails, a floor that gives the run the surroundings of REFBL's.
+    """
+    first = len(canvas.cell.polygons)
+    origins = load_origins(unit)
     end = max(origin + unit.width for origin in origins)
+    stack_x = end + 0.5
+    rails = {"vss": unit.tap_y, "vdd": unit.ntap_y, "iso": unit.iso_y}
+    tops = dict(rails)
+    if dummy:
+        # the dense dummy stands over the row's inner end, clear of the run, its tap above the row's n-well
+        x = LOAD_START + 0.7
+        shift = unit.ntap_y + 0.4 + DUMMY_RISE - dummy.tap_y
+        dummy.draw(canvas.shifted(x, shift))
+        block = extent(canvas.cell, first)
+        level = {net: y + shift for net, y in dummy.levels().items()}
+
+        # the drops climb on to its straps, and the bitline climbs from the row's line beside them
+        climb = LOAD_START + 0.17
+        reach = dict(LOAD_DROPS, **{"in": climb})
+        for net, y in level.items():
+            tops[net] = y
+            canvas.rect("met1", reach[net] - 0.17, y - STRAP / 2, x + 0.2, y + STRAP / 2)
+            via1(canvas, reach[net], y)
+        canvas.rect("met2", climb - TRUNK / 2, unit.bitline_y, climb + TRUNK / 2, level["in"])
+        via1(canvas, climb, unit.bitline_y)
+
+        # the loads' node lines under the run, held at VSS
+        spine = LOAD_START + 0.4
+        for y in (unit.source_y, unit.gate_y, unit.drain_y):
+            canvas.rect("met2", spine - TRUNK / 2, y - TRUNK / 2, end - FLOOR_TRIM, y + TRUNK / 2)
+        canvas.rect("met2", spine - TRUNK / 2, unit.tap_y, spine + TRUNK / 2, unit.drain_y)
+        via1(canvas, spine, unit.tap_y)
+    else:
+        for index, origin in enumerate(origins):
+            if index % 2 == 0:
+                unit.draw(canvas.shifted(origin))
+            else:
+                unit.draw(canvas.shifted(origin + unit.width, mirror=True))
+        # REFBL's loads keep their gate, drain and source nodes on pieces of one line each
+        for y in (unit.source_y, unit.gate_y, unit.drain_y):
+            for origin in origins:
+                canvas.rect("met2", origin + 0.25, y - TRUNK / 2, origin + unit.width - 0.25, y + TRUNK / 2)
+        for y in (unit.pad_y, unit.gate_y, unit.iso_y):
+            canvas.rect("npc", LOAD_START, y - 0.185, end, y + 0.185)
 
     # taps, rails and lines along the row
     tap(canvas, LOAD_START, end, unit.tap_y)
     tap(canvas, LOAD_START, end, unit.ntap_y)
-    stack_x = end + 0.5
-    rails = {"vss": unit.tap_y, "vdd": unit.ntap_y, "iso": unit.iso_y}
     for net, y in rails.items():
         canvas.rect("met1", LOAD_DROPS[net] - 0.17, y - STRAP / 2, end, y + STRAP / 2)
         via1(canvas, LOAD_DROPS[net], y)
     canvas.rect("met1", LOAD_START, unit.bitline_y - STRAP / 2, stack_x + 0.17, unit.bitline_y + STRAP / 2)
-    # The dummy's gate, drain and source nodes each run through all its loads. REFBL's loads keep
-    # their own nodes on pieces of the same lines, so both bitlines pass over the same metal.
-    for y in (unit.source_y, unit.gate_y, unit.drain_y):
-        if joined:
-            canvas.rect("met2", LOAD_START + 0.25, y - TRUNK / 2, end - 0.25, y + TRUNK / 2)
-        else:
-            for origin in origins:
-                canvas.rect("met2", origin + 0.25, y - TRUNK / 2, origin + unit.width - 0.25, y + TRUNK / 2)
 
     # implants and well
     left, right = LOAD_START - 0.2, end + 0.2
@@ -660,14 +710,13 @@ def draw_loads(canvas, unit, joined, bus_y, top_y, length):
     canvas.rect("psdm", left, unit.well_y, right, unit.ntap_y - 0.33)
     canvas.rect("nsdm", left, unit.ntap_y - 0.33, right, unit.ntap_y + 0.33)
     canvas.rect("nwell", left - 0.2, unit.well_y, right + 0.2, unit.ntap_y + 0.4)
-    for y in (unit.pad_y, unit.gate_y, unit.iso_y):
-        canvas.rect("npc", LOAD_START, y - 0.185, end, y + 0.185)
 
-    mark = len(canvas.cell.polygons)
+    if not dummy:
+        block = extent(canvas.cell, first)
 
     # supplies down to their lines
-    for net, y in rails.items():
-        canvas.rect("met2", LOAD_DROPS[net] - TRUNK / 2, bus_y[net], LOAD_DROPS[net] + TRUNK / 2, y)
+    for net in rails:
+        canvas.rect("met2", LOAD_DROPS[net] - TRUNK / 2, bus_y[net], LOAD_DROPS[net] + TRUNK / 2, tops[net])
         via2(canvas, LOAD_DROPS[net], bus_y[net])
 
     # bitline: a stack from the loads' line up to metal4
@@ -699,7 +748,183 @@ def draw_loads(canvas, unit, joined, bus_y, top_y, length):
             remaining -= drop
             y -= drop
         lines += 1
-    return {"end": end, "lines": lines, "block": extent(canvas.cell, first, mark)}
+    return {"end": end, "lines": lines, "block": block}
+
+
+# Dense RBL dummy
+
+DUMMY_FINGER = 8.0     # input finger width
+DUMMY_BOOSTS = 2       # boost fingers
+PLATE_GAP = 0.28       # metal1 plates wider than 3 um keep this apart
+DUMMY_RISE = 0.55      # the row's n-well to the dense dummy's tap
+
+
+class DenseDummy:
+    """Places in the dense dummy, x from the strip's inner end, y up from the strip.
+
+    The input fingers stand in one tall strip with the gate boost beside it, and the isolation
+    chain runs over the strip, its gate-node end region widened into a block. VDD, the common
+    source and VSS cross the strip in metal1 under a metal2 plate of the gate node, and VDD
+    covers that plate in metal3.
+    """
+
+    def __init__(self, dummy):
+        iso, boost, inputs = (dummy[name] for name in ("xiso", "xboost", "xinput"))
+        self.bitline, self.iso_net, self.gate, self.vdd = iso.nets
+        _, _, self.source, self.vss = inputs.nets
+        expected = {"xboost": [self.gate, self.vss, self.gate, self.vss], "xinput": [self.vdd, self.gate, self.source, self.vss]}
+        if any(dummy[name].nets != nets for name, nets in expected.items()):
+            sys.exit("spice/sa_load.spice no longer wires sa_dummy as drawn")
+        count = round(inputs.w * inputs.m / DUMMY_FINGER)
+        if abs(count * DUMMY_FINGER - inputs.w * inputs.m) > 1e-6:
+            sys.exit(f"sa_dummy's input width is no multiple of {DUMMY_FINGER} um fingers")
+        self.w = DUMMY_FINGER
+
+        # strip: drains and sources in turn, a source region at the outer end
+        regions = [self.source if (count - index) % 2 == 0 else self.vdd for index in range(count + 1)]
+        self.strip = Island(regions, [(self.gate, inputs.l)] * count, self.w)
+        self.strip_end = self.strip.width + DUMMY_SOURCE_END
+
+        # boost beside the strip, raised so that its gate contact keeps 0.235 from the p+ tap
+        boost_w = snap(boost.w * boost.m / DUMMY_BOOSTS)
+        self.boost = Island([self.gate] * (DUMMY_BOOSTS + 1), [(self.vss, boost.l)] * DUMMY_BOOSTS, boost_w,
+                            self.strip_end + GAP, GATE_TO_PAD + 0.05)
+        self.boost_end = self.boost.x0 + self.boost.width
+
+        # levels: the tap, the strip's gate bar, then the isolation chain and its gate bar
+        self.tap_y = -TAP_CLEAR
+        self.boost_pad_y = self.boost.y0 - GATE_TO_PAD
+        self.gate_y = self.w + GATE_TO_PAD
+        self.pfet_y = self.gate_y + 0.165 + 0.21 + POLY_END
+        self.in_y = self.pfet_y + iso.w / 2
+        self.iso_y = self.pfet_y + iso.w + PGATE_TO_PAD
+        self.top = self.iso_y + 0.185
+        self.well_y = self.w + 0.37
+        self.vdd_top = self.w - 0.12
+        self.vdd_low = self.vdd_top - DUMMY_VDD_PLATE
+        self.vdd_y = self.vdd_top - STRAP / 2
+        self.source_top = self.vdd_low - PLATE_GAP
+        self.source_low = self.source_top - DUMMY_SOURCE_PLATE
+        if DUMMY_VSS_PLATE > self.source_low - PLATE_GAP or min(DUMMY_VDD_PLATE, DUMMY_SOURCE_PLATE) < STRAP:
+            sys.exit("the dense dummy's metal1 plates overlap or are narrower than a strap")
+
+        # isolation chain over the strip's inner end, its gate-node region outermost
+        count = iso.m
+        regions = [self.gate if (count - index) % 2 == 0 else self.bitline for index in range(count + 1)]
+        self.chain = Island(regions, [(self.iso_net, iso.l)] * count, iso.w, 0.0, self.pfet_y)
+        self.chain_end = self.chain.width + DUMMY_ISO_END
+        # the block stands clear of the last gate contact on the strip's gate bar
+        self.block = (self.chain.width + 0.25, self.well_y + 0.18, self.chain_end, self.top - 0.18)
+        if self.chain_end > self.boost.x0 - GAP:
+            sys.exit("the isolation chain's end region runs into the n-well tap")
+        self.right = self.boost_end + 0.2
+
+    def draw(self, canvas):
+        strip, boost, chain = self.strip, self.boost, self.chain
+        for island, extra in ((strip, DUMMY_SOURCE_END), (boost, 0.0), (chain, DUMMY_ISO_END)):
+            canvas.rect("diff", island.x0, island.y0, island.x0 + island.width + extra, island.y0 + island.w)
+            for x in island.region_x():
+                for y in island.cuts:
+                    canvas.square("licon", x, y, CUT)
+        left, low, right, high = self.block
+        if right - left >= 0.15:
+            canvas.rect("diff", left, low, right, high)
+
+        # strip: every region's column, drains onto the VDD plate and sources onto theirs
+        plates = {self.vdd: (self.vdd_low, self.vdd_top), self.source: (self.source_low, self.source_top)}
+        for net, x in zip(strip.regions, strip.region_x()):
+            canvas.rect("li", x - 0.085, strip.cuts[0] - 0.165, x + 0.085, strip.cuts[-1] + 0.165)
+            canvas.square("mcon", x, sum(plates[net]) / 2, CUT)
+        canvas.rect("met1", 0.0, self.source_low, self.strip_end, self.source_top)
+        canvas.rect("met1", 0.0, self.vdd_low, self.boost_end, self.vdd_top)
+
+        # input gates up to one poly bar, which runs on over the boost's regions
+        spans = strip.gate_x()
+        for left, right in spans:
+            canvas.rect("poly", left, -POLY_END, right, self.gate_y)
+        chain_pads = [x for net, x in zip(chain.regions, chain.region_x()) if net == self.gate]
+        last = boost.region_x()[-1]
+        canvas.rect("poly", spans[0][0], self.gate_y - 0.165, last + 0.135, self.gate_y + 0.165)
+        for x in chain_pads:
+            gate_pad(canvas, (x, x), x, self.gate_y)
+        for x in boost.region_x():
+            gate_pad(canvas, (x, x), x, self.gate_y, mcon=False)
+        canvas.rect("met1", chain_pads[0] - 0.17, self.gate_y - STRAP / 2, chain_pads[-1] + 0.17, self.gate_y + STRAP / 2)
+        canvas.rect("npc", spans[0][0], self.gate_y - 0.185, last + 0.185, self.gate_y + 0.185)
+
+        # boost: regions up to the gate bar, gates down to the tap
+        for x in boost.region_x():
+            region_li(canvas, x, boost.cuts, self.gate_y, mcon=False)
+        boost_spans = boost.gate_x()
+        for left, right in boost_spans:
+            canvas.rect("poly", left, self.boost_pad_y, right, boost.y0 + boost.w + POLY_END)
+        middle = (boost_spans[0][0] + boost_spans[-1][1]) / 2
+        canvas.rect("poly", boost_spans[0][0], self.boost_pad_y - 0.165, boost_spans[-1][1], self.boost_pad_y + 0.165)
+        gate_pad(canvas, (middle, middle), middle, self.boost_pad_y, mcon=False)
+        canvas.rect("li", middle - 0.085, self.tap_y, middle + 0.085, self.boost_pad_y)
+        canvas.rect("npc", middle - 0.185, self.boost_pad_y - 0.185, middle + 0.185, self.boost_pad_y + 0.185)
+
+        # isolation chain: bitline regions onto their strap, gate-node regions down to the gate bar
+        xs = chain.region_x()
+        bitlines = [x for net, x in zip(chain.regions, xs) if net == self.bitline]
+        for net, x in zip(chain.regions, xs):
+            if net == self.bitline:
+                region_li(canvas, x, chain.cuts, self.in_y)
+            else:
+                region_li(canvas, x, chain.cuts, self.gate_y, mcon=False)
+        canvas.rect("met1", bitlines[0] - 0.145, self.in_y - STRAP / 2, bitlines[-1] + 0.145, self.in_y + STRAP / 2)
+        iso_spans = chain.gate_x()
+        for left, right in iso_spans:
+            canvas.rect("poly", left, self.pfet_y - POLY_END, right, self.iso_y)
+        # ISO runs along the chain in poly alone, so RBL's strap has no ISO metal beside it. Its
+        # contacts are at the ends: the port at the inner one, and at the outer one a strap on over the block.
+        ends = (bitlines[0], xs[-1])
+        canvas.rect("poly", ends[0] - 0.135, self.iso_y - 0.165, ends[1] + 0.135, self.iso_y + 0.165)
+        for x in ends:
+            gate_pad(canvas, (x, x), x, self.iso_y)
+        canvas.rect("met1", ends[0] - 0.17, self.iso_y - STRAP / 2, ends[0] + 0.17, self.iso_y + STRAP / 2)
+        reach = ends[1] + 0.145 + DUMMY_ISO_REACH
+        canvas.rect("met1", ends[1] - 0.145, self.iso_y - STRAP / 2, reach, self.iso_y + STRAP / 2)
+        canvas.rect("met1", chain.width + 0.1, self.iso_y + STRAP / 2 - 0.8, reach, self.iso_y + STRAP / 2)
+        canvas.rect("npc", ends[0] - 0.185, self.iso_y - 0.185, ends[1] + 0.185, self.iso_y + 0.185)
+
+        # n-well tap over the boost, down to the VDD plate in metal1
+        tap(canvas, boost.x0, self.boost_end, self.in_y)
+        drop = (boost.x0 + self.boost_end) / 2
+        canvas.rect("met1", drop - STRAP / 2, self.vdd_low, drop + STRAP / 2, self.in_y)
+
+        # VSS: tap under the strip and the boost, its plate over their foot
+        tap(canvas, 0.0, self.boost_end, self.tap_y)
+        canvas.rect("met1", 0.0, self.tap_y - STRAP / 2, self.boost_end, max(DUMMY_VSS_PLATE, self.tap_y + STRAP / 2))
+
+        # gate node's plate over the strip and the boost
+        for x in chain_pads:
+            canvas.square("via", x, self.gate_y, VIA)
+        canvas.rect("met2", 0.0, 0.0, self.boost_end, self.gate_y + 0.16)
+        canvas.rect("met2", chain.width - 0.3, self.gate_y, chain.width + DUMMY_ISO_PLATE, self.top)
+
+        # VDD over the gate node's plates in metal3, down at the n-well tap
+        canvas.rect("met3", 0.0, -0.1, self.boost_end, self.gate_y + 0.16)
+        canvas.rect("met3", drop - 0.3, self.gate_y, drop + 0.3, self.in_y + 0.2)
+        via1(canvas, drop, self.in_y)
+        via2(canvas, drop, self.in_y)
+
+        # implants and well
+        edge = (self.chain_end + boost.x0) / 2
+        canvas.rect("psdm", -0.2, self.tap_y - 0.33, self.right, self.tap_y + 0.33)
+        canvas.rect("nsdm", -0.2, self.tap_y + 0.33, self.right, self.well_y)
+        canvas.rect("psdm", -0.2, self.well_y, edge, self.top)
+        canvas.rect("nsdm", edge, self.well_y, self.right, self.top)
+        canvas.rect("nwell", -0.2, self.well_y, self.right, self.top)
+
+    def ports(self):
+        """Return a place on each port's metal1: {net: (x, y)}."""
+        middle = self.strip.width / 2
+        return {self.bitline: (0.145, self.in_y), self.iso_net: (0.145, self.iso_y), self.vdd: (middle, self.vdd_y),
+                self.vss: (middle, self.tap_y)}
+
+    def levels(self):
+        return {net: y for net, (_, y) in self.ports().items()}
 
 
 # Sense amplifier
@@ -1183,7 +1408,8 @@ def extent(cell, start, stop=None):
 def build():
     if gdstk is None:
         sys.exit("gdstk is missing: python3 -m pip install -r requirements.txt")
-    sense, load, precharge = leaf("sense_amp"), leaf("sa_load"), leaf("precharge")
+    sense, precharge = leaf("sense_amp"), leaf("precharge")
+    load, dummy = leaf("sa_load", "sa_load"), leaf("sa_load", "sa_dummy")
     data, ref = leaf("gc3t"), leaf("gc3t_ref")
     data_plan = CellPlan(data["xwrite"], data["xstore"], data["xread"])
     ref_plan = CellPlan(ref["xwrite"], ref["xstore"], ref["xread"])
@@ -1210,14 +1436,15 @@ def build():
     if pitch > amplifier_pitch:
         sys.exit(f"the sense amplifier ({pitch:.2f} um) is wider than three columns")
 
-    # loads on REFBL to the right, the dummy on RBL mirrored to the left, both under their runs
+    # loads on REFBL to the right, the dense dummy on RBL mirrored to the left, both under their runs
     unit = LoadUnit(load)
+    dense = DenseDummy(dummy)
     origin = snap(pitch / 2 + 0.2)
     blocks = {}
-    for side, net, joined in ((1, "refbl", False), (-1, "rbl", True)):
+    for side, net, element in ((1, "refbl", None), (-1, "rbl", dense)):
         canvas = Canvas(top, side * origin, -unit.tap_y, mirror=side < 0)
         local = {name: line_y[name] + unit.tap_y for name in ("vdd", "iso", "vss")}
-        blocks[net] = draw_loads(canvas, unit, joined, local, line_y["bitline"] + unit.tap_y, run)
+        blocks[net] = draw_loads(canvas, unit, local, line_y["bitline"] + unit.tap_y, run, element)
     outer = origin + blocks["refbl"]["end"] + 0.7
     board = Canvas(top)
     for name in ("vss", "vdd", "iso"):
@@ -1281,8 +1508,19 @@ def build():
     width, height = box[1][0] - box[0][0], box[1][1] - box[0][1]
     print(f"wrote {GDS.relative_to(ROOT)}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
     print(f"gain cell {data_plan.width + 0.27:.2f} x {data_plan.pitch:.2f} um, sense amplifier "
-          f"{sense_box[0]:.2f} x {sense_box[1]:.2f} um, load blocks {blocks['rbl']['block'][0]:.2f} x "
+          f"{sense_box[0]:.2f} x {sense_box[1]:.2f} um, REFBL loads {blocks['refbl']['block'][0]:.2f} x "
+          f"{blocks['refbl']['block'][1]:.2f} um, dense dummy {blocks['rbl']['block'][0]:.2f} x "
           f"{blocks['rbl']['block'][1]:.2f} um, bitline runs {run:.1f} um in {blocks['rbl']['lines']} lines")
+
+    # the dense dummy alone, for its own DRC and LVS
+    alone = gdstk.Library("phomap", unit=1e-6, precision=1e-9)
+    cell = alone.new_cell("sa_dummy")
+    board = Canvas(cell)
+    dense.draw(board)
+    for net, (x, y) in dense.ports().items():
+        board.label("met1", net, x, y)
+    alone.write_gds(DUMMY_GDS)
+    print(f"wrote {DUMMY_GDS.relative_to(ROOT)}")
 
     # area a bit against the budget
     area = lambda box: box[0] * box[1]

@@ -21,6 +21,6 @@ xcell14 wbl rbl wwl14 rwl14 vss gc3t
 xcell15 wbl rbl wwl15 rwl15 vss gc3t
 * precharge
 xpre rbl pre_b vdd precharge
-* the other 15 sense inputs that REFBL carries; one draw, harmless for a load
-xdummy rbl iso vdd vss sa_load copies=15
+* the other 15 sense inputs that REFBL carries, in one dense element
+xdummy rbl iso vdd vss sa_dummy
 .ends bitcolumn

@@ -28,8 +28,8 @@ def bitcolumn():
     lines += [
         "* precharge",
         "xpre rbl pre_b vdd precharge",
-        "* the other 15 sense inputs that REFBL carries; one draw, harmless for a load",
-        "xdummy rbl iso vdd vss sa_load copies=15",
+        "* the other 15 sense inputs that REFBL carries, in one dense element",
+        "xdummy rbl iso vdd vss sa_dummy",
         ".ends bitcolumn",
     ]
     return "\n".join(lines) + "\n"
