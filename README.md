@@ -115,7 +115,7 @@ A read accepted at rising edge n is strobed by the macro at edge n+1, its Q is t
 
 The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.5 times longer (0.6/4.6 um), so it sinks about 0.41 of a fresh 1's current in a cell pair on its own at 0 C. That balances the margins that the latch sees for a fresh 1 and a fresh 0 on the extracted core at ss and fs, 0 C, where the data cell's fresh 1 stands about 27 mV lower than in the schematic because its drawn storage node couples to its own WWL and to WBL (`doc/failures.md`). The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
 
-Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_load`, one instance with `copies=15`) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline in the timing block with eight reading replica cells on a copy of REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature, and on the redrawn core's extraction it fires with 80 to 84 mV between REFBL and a fresh 0 or 1 at ss and fs, 0 C. The trip of the dummy bitline sets a latch (an AOI21 whose output holds ISO) that only the end of the read phase clears, so the strobe fires exactly once per read phase, whatever the dummy bitline does after its wordline ends. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired. The amplifier is drawn symmetric about its axis, so its extracted trip point stays within 2 mV of zero (trip bench).
+Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_dummy`, one dense element) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline in the timing block with eight reading replica cells on a copy of REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature, and on the redrawn core's extraction it fires with 80 to 84 mV between REFBL and a fresh 0 or 1 at ss and fs, 0 C. The trip of the dummy bitline sets a latch (an AOI21 whose output holds ISO) that only the end of the read phase clears, so the strobe fires exactly once per read phase, whatever the dummy bitline does after its wordline ends. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired. The amplifier is drawn symmetric about its axis, so its extracted trip point stays within 2 mV of zero (trip bench).
 
 ### Model
 
@@ -123,28 +123,41 @@ Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of t
 
 ### Layout
 
-`layout/phomap_core.py` draws the core with gdstk: the data column and the replica column side by side, mirrored about the sense amplifier, with a dummy row at both ends of each column. Each bitline's 15 sense-input loads stand in one block beside the sense amplifier, one load after another with neighbours mirrored and sharing their contacts. On RBL metal2 lines join the loads' gate, drain and source nodes, so LVS merges them into the schematic's `copies=15`. On REFBL the same lines are cut between loads, because REFBL's loads stand for 15 separate amplifiers. Each bitline then runs in metal4 over its load block in four folded lines, 210.5 um in all, the length of REFBL's run in the macro (three tiers of six 9.78 um sense-amplifier pitches and the spine down them, which the script takes from the amplifier's drawn height). The script reads every device's size and terminal nets from the leaf SPICE files, so a resized device needs no layout edit.
+`layout/phomap_core.py` draws the core with gdstk: the data column and the replica column side by side, mirrored about the sense amplifier, with a dummy row at both ends of each column. REFBL's 15 sense-input loads stand in one row beside the sense amplifier, one load after another with neighbours mirrored and sharing their contacts, and metal2 lines cut between loads hold each load's gate, drain and source node. RBL's dummy is one dense element that stands over the inner end of a row of the same taps and rails, in which metal2 lines held at VSS take the place of the loads' node lines. Each bitline then runs in metal4 over its row in four folded lines, 210.5 um in all, the length of REFBL's run in the macro (three tiers of six 9.78 um sense-amplifier pitches and the spine down them, which the script takes from the amplifier's drawn height). The script reads every device's size and terminal nets from the leaf SPICE files, so a resized device needs no layout edit.
+
+The dense dummy (`sa_dummy` in `spice/sa_load.spice`) holds the 15 input devices as 8 um fingers in one strip, the gate boosts as two 6.3 um fingers beside it and the 15 isolation pfets as one chain of 0.42 um fingers over the strip, so its isolation pfets keep the live amplifier's narrow-width channel. It is matched to 15 copies of the extracted live amplifier on every terminal (the `loads` bench): RBL's capacitance from 25 to 275 mV below VDD, the shares that move with VDD and with VSS, and the charge of the ISO edge. Its shared diffusions carry less junction than the live inputs' tails, boosts and isolation pfets, so trims at the top of the layout script add the difference as the gate node's wire. Metal1 plates of VDD, of the common source and of VSS lie under a metal2 plate of the gate node, and VDD covers that plate in metal3. The chain's gate-node end region is widened into a block for the n-well junction, and a metal1 plate of ISO under the gate node's plate sets the ISO edge's charge. Because the dummy stands outside the run, RBL's run and bitline line see the same rails as REFBL's, and both bitlines carry the same wire and the same coupling to ISO, whose rising edge kicks both before the strobe. The layout script also writes the element alone (`build/layout/sa_dummy.gds`), which passes DRC and LVS against its own subcircuit.
+
+| Corner | RBL capacitance | VDD edge | VSS edge | ISO edge |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | +0.36% | +0.15% | +0.18% | 0.00% |
+| ss, 1.62 V, 0 C | +0.96% | +0.67% | +0.42% | -0.18% |
+| fs, 1.62 V, 0 C | +0.53% | +0.72% | +0.03% | +0.09% |
+| ff, 1.98 V, 70 C | -0.98% | -0.72% | -0.65% | +0.32% |
+| sf, 1.98 V, 70 C | -0.64% | -1.05% | +0.04% | -0.10% |
+
+The table gives the dense dummy's error against 15 live inputs (`signoff sim signoff/phomap_core.toml loads --corner CORNER`), the worst over RBL's levels for the capacitance.
 
 The sense amplifier is drawn as rows of abutted devices over local straps in li and metal1, with short metal2 risers where a net must cross another. Its right half is drawn once and mirrored for the left, so every complementary net (gp and gn, dp and dn, outp and outn, the output stages, Q and QB) has its mirror's neighbours, and SAE, ISO and PRE_B cross both halves alike. The input pair sits on the axis in A B B A fingering. Because that fingering gives dp two end drain regions and dn one middle region, dn's middle region is drawn wider and its strap runs on past the pair, so both drains carry the same junction and wire (`doc/failures.md`). From the bottom the rows hold the output stage, a tap strip, the input pair with the tail halves, the gate boosts and the latch nfets beside it, and at the top the isolation pfets with both bitline precharges, the latch pfets and the reset pfets. The macro repeats this amplifier 16 times, and only one copy connects its REFBL-side precharge to REFBL, so the macro schematic carries the other 15 as dummies on VDD.
 
 ![Core layout](doc/layout.png)
 
-The extraction (Magic, capacitance only) in the clean-clone runs at commits 50f3a3d and d77b09b, identical, gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
+The extraction (Magic, capacitance only) gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
 
 | Gate node | Wire |
 |---|---|
 | Live amplifier, gp (RBL) | 2.42 fF |
 | Live amplifier, gn (REFBL) | 2.50 fF |
 | Each of REFBL's 15 loads | 2.71 to 2.84 fF, mean 2.79 fF |
-| RBL dummy, a copy | 2.55 fF |
+| RBL's dense dummy, a fifteenth | 2.94 fF |
 
-In the same extraction the bitlines carry 30.3 fF (RBL) and 30.5 fF (REFBL) of wire, and the gate nodes behind the isolation pfets carry 40.6 fF (RBL) and 44.4 fF (REFBL) more, which a bitline sees while its isolation pfets are on.
+In the same extraction the bitlines carry 30.3 fF (RBL) and 30.5 fF (REFBL) of wire, and the gate nodes behind the isolation pfets carry 46.6 fF (RBL) and 44.4 fF (REFBL) more, which a bitline sees while its isolation pfets are on. The dense dummy's gate node carries the trims' wire, which stands for the junction that its shared diffusions lack.
 
 | Item | Size | Area |
 |---|---|---|
 | Data cell (gc3t) | 3.26 x 2.84 um | 9.3 um2 |
 | Sense amplifier with both precharges | 9.70 x 11.18 um | 108.4 um2 |
-| Load block of 15 sense inputs | 51.38 x 8.96 um | 460 um2 |
+| REFBL's row of 15 sense-input loads | 51.38 x 8.96 um | 460 um2 |
+| Dense RBL dummy (sa_dummy) | 13.81 x 10.59 um | 146 um2 |
 | Core (phomap_core) | 113.29 x 68.08 um | 7,712 um2 |
 
 The bit's parts against the budget, from the drawn core (`python3 layout/phomap_core.py`, which also writes them to `build/layout/phomap_core_area.csv` for the datasheet):
@@ -153,12 +166,12 @@ The bit's parts against the budget, from the drawn core (`python3 layout/phomap_
 |---|---|---|
 | Data cell | 9.26 um2 | 9.3 um2 |
 | Sense amplifier with both precharges, a sixteenth | 6.78 um2 | 5.0 um2 |
-| Dummy of 15 sense inputs on RBL, a sixteenth | 28.78 um2 | 2.0 um2 |
+| Dummy of 15 sense inputs on RBL, a sixteenth | 9.14 um2 | 2.0 um2 |
 | Replica column and REFBL loads, a 256th | 3.27 um2 | 1.0 um2 |
 | Dummy rows, a sixteenth (drivers, timing and write drivers are not drawn) | 1.16 um2 | 3.0 um2 |
-| Bit without the periphery | 49.23 um2 | 20.3 um2 |
+| Bit without the periphery | 29.60 um2 | 20.3 um2 |
 
-A bit costs about 49 um2 without the periphery, against 61 um2 in the compact drawing, 172 um2 in the first drawing and 15.0 um2 for the kit's smallest latch. The cell meets its budget. The sense amplifier misses its 80 um2 by 28 um2 after three recorded drawings (`doc/failures.md`), because the 8/0.5 um input pair in 4 um fingers, with the tail, the gate boosts and the latch nfets beside it, fills the 9.78 um pitch of three columns and 4.6 um of height. The dummy misses its budget because 15 copies of the front end, each with its 8/0.5 um input device and 4/0.15 um tail, hold about 205 um of gate width. Both wait on a smaller input pair, which could not shrink yet (`doc/offset.md`), and the dummy on a denser element, which is not built yet.
+A bit costs about 30 um2 without the periphery, against 49 um2 with the dummy drawn as 15 joined loads, 61 um2 in the compact drawing, 172 um2 in the first drawing and 15.0 um2 for the kit's smallest latch. The cell meets its budget. The sense amplifier misses its 80 um2 by 28 um2 after three recorded drawings (`doc/failures.md`), because the 8/0.5 um input pair in 4 um fingers, with the tail, the gate boosts and the latch nfets beside it, fills the 9.78 um pitch of three columns and 4.6 um of height. The dense dummy misses its budget by 7.1 um2, because the diffusion of its 120 um of 0.5 um input gate alone takes about 95 um2. Both wait on a smaller input pair, which could not shrink yet (`doc/offset.md`).
 
 ## Commands
 
