@@ -80,7 +80,7 @@ def dc_deck(settings):
     for row in range(COLUMN_CELLS):
         lines.append(f"xrblcell{row} vss rblc vdd vss vss gc3t")
     lines += ["xrblpre rblc vdd vdd precharge", "xrblsa rblc senseref vss vss rblq rblqb vdd vss sense_amp",
-              "xrbldummy rblc vss vdd vss sa_load copies=15", "vsenseref senseref vdd 0"]
+              "xrbldummy rblc vss vdd vss sa_dummy", "vsenseref senseref vdd 0"]
     lines.append(f"crblcwire rblc vss {wire('rbl')}")
     lines.append("vrblc rblc 0 dc {vdd} ac 1".format(vdd=vdd))
 

@@ -147,7 +147,7 @@ xsaedrive hold 0 0 vdd vdd sae sky130_fd_sc_hd__inv_2
 xcell wbl rblcell wwl rwl 0 gc3t
 vcell rbl rblcell 0
 xprerbl rbl pre_b vdd precharge
-xdummy rbl iso vdd 0 sa_load copies=15
+xdummy rbl iso vdd 0 sa_dummy
 * 60 um of metal1
 cwirerbl rbl 0 8f
 
