@@ -3,7 +3,7 @@
 import collections
 import sys
 
-from phomap import decks, stimulus
+from phomap import decks, gate_nodes, stimulus
 from phomap.decks import progress, require
 from phomap.stimulus import ROWS
 
@@ -15,7 +15,10 @@ from phomap.stimulus import ROWS
 # a fresh 0 and a fresh 1. (With the partners held at VDD instead, as when every column reads a 0, the
 # copies held 8% more at tt on the extraction at d77b09b, a data-dependent load that no dummy removes.)
 DUMMY_PREFIX = "xcolumn_xdummy_"
+LIVE_GATE = "xsense_gn"
 COPIES = 15
+# nets that the loads share with the rest of the core
+SHARED_NETS = {"rbl", "refbl", "iso", "sae", "pre_b", "vdd", "vss"}
 
 # Bench plan in ns and mV. RBL is held by a source: it ramps from VDD down past the lowest level that
 # RBL reaches at ISO at any corner (about 230 mV at ff on the extracted core), then stands at HOLD_MV
@@ -37,6 +40,7 @@ MAX_STEP_PS = 20
 RIPPLE_V = stimulus.RIPPLE_MV / 2000.0
 WAVES = "waves.txt"
 VARIANTS = ("with", "without", "live")
+VECTORS = ("i(vdrive)",)
 
 
 def join_lines(text):
@@ -60,18 +64,50 @@ def element_nodes(fields):
     return None
 
 
-def without_dummy(text):
-    """Return the netlist with every device and capacitor on a dummy net taken out, and the count taken."""
+def without_nets(text, inside):
+    """Return the netlist with every device and capacitor on a net that inside() picks taken out, and the count taken."""
     kept, taken = [], collections.Counter()
     for line in join_lines(text):
         fields = line.split()
         nodes = element_nodes(fields) if fields and not fields[0].startswith(("*", ".")) else None
-        if nodes and any(node.startswith(DUMMY_PREFIX) for node in nodes):
+        if nodes and any(inside(node) for node in nodes):
             taken["device" if fields[0][0].upper() == "X" else "capacitor"] += 1
             continue
         kept.append(line)
-    require(taken["device"] > 0, f"the netlist holds no device on a net named {DUMMY_PREFIX}*: no RBL dummy to take out")
     return "\n".join(kept) + "\n", taken
+
+
+def without_dummy(text):
+    """Return the netlist with the RBL dummy taken out, and the count taken."""
+    bare, taken = without_nets(text, lambda node: node.startswith(DUMMY_PREFIX))
+    require(taken["device"] > 0, f"the netlist holds no device on a net named {DUMMY_PREFIX}*: no RBL dummy to take out")
+    return bare, taken
+
+
+def refbl_load_nets(text):
+    """Return the inner nets of REFBL's loads: their gate nodes and every net that their devices reach."""
+    devices, _ = gate_nodes.parse(text)
+    seeds = [node for node in gate_nodes.gate_nodes(devices)["refbl"] if node != LIVE_GATE]
+    require(seeds, "REFBL carries no load gate nodes")
+    linked = collections.defaultdict(set)
+    for _, terminals, _, _ in devices:
+        inner = [node for node in terminals if node not in SHARED_NETS]
+        for node in inner:
+            linked[node].update(inner)
+    found, waiting = set(seeds), list(seeds)
+    while waiting:
+        for node in linked[waiting.pop()]:
+            require(not amp_local(node), f"a REFBL load reaches the live amplifier's net {node}")
+            if node not in found:
+                found.add(node)
+                waiting.append(node)
+    return found
+
+
+def without_refbl_loads(text):
+    """Return the netlist with REFBL's loads taken out, and the count taken."""
+    nets = refbl_load_nets(text)
+    return without_nets(text, lambda node: node in nets)
 
 
 AMP_PORTS = {"refbl": "in", "rbl": "partner", "iso": "iso", "sae": "sae", "vdd": "vdd", "vss": "vss", "pre_b": "pre_b"}
@@ -116,7 +152,7 @@ def rails(vdd):
     return [f"vsupply vdd 0 {step(vdd, -1, VDD_EDGE_NS)}", f"vground vss 0 {step(0.0, 1, VSS_EDGE_NS)}"]
 
 
-def deck_text(title, settings, netlist, variant, amplifier):
+def deck_text(title, settings, netlist, variant, amplifier, driven="rbl"):
     """Return the deck of one variant: the core's ports held quiet and RBL driven."""
     vdd = settings["vdd"]
     low = vdd - SWING_MV / 1000
@@ -128,23 +164,24 @@ def deck_text(title, settings, netlist, variant, amplifier):
 
     # ISO and SAE are driven from VSS, PRE_B from VDD, so each follows its rail's edge
     lines.append(f"viso iso vss pwl(0 0 {ISO_EDGE_NS:g}n 0 {ISO_EDGE_NS + ISO_RISE_NS:g}n {vdd})")
-    lines += ["vsae sae vss 0", "vpre pre_b vdd 0", f"vrefbl refbl 0 {vdd}"]
-    lines.append(f"vrbl rbl 0 pwl(0 {vdd} {RAMP_START_NS:g}n {vdd} {stop_ramp:g}n {low:.4f} "
+    held = "refbl" if driven == "rbl" else "rbl"
+    lines += ["vsae sae vss 0", "vpre pre_b vdd 0", f"vheld {held} 0 {vdd}"]
+    lines.append(f"vdrive {driven} 0 pwl(0 {vdd} {RAMP_START_NS:g}n {vdd} {stop_ramp:g}n {low:.4f} "
                  f"{stop_ramp + 2:g}n {low:.4f} {stop_ramp + 3:g}n {hold:.4f})")
     wordlines = " ".join(["vss"] * (2 * ROWS))
     lines.append(f"xcore vss rbl refbl {wordlines} vss vss pre_b iso sae q qb vdd vss phomap_core")
     if variant == "live":
-        # the copies' RBL sides follow RBL, and their SAE is low
-        lines += amplifier + ["epartner partner 0 rbl 0 1"]
-        lines += [f"xlive{index} rbl partner iso vss vdd vss pre_b live_amp" for index in range(COPIES)]
-    lines += [".save i(vrbl) v(rbl)", f".tran {STEP_PS}p {STOP_NS:g}n 0 {MAX_STEP_PS}p", ".control", "run",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {WAVES} i(vrbl) v(rbl)", ".endc", ".end", ""]
+        # the copies' partner sides follow the driven bitline, and their SAE is low
+        lines += amplifier + [f"epartner partner 0 {driven} 0 1"]
+        lines += [f"xlive{index} {driven} partner iso vss vdd vss pre_b live_amp" for index in range(COPIES)]
+    lines += [f".save {' '.join(VECTORS)}", f".tran {STEP_PS}p {STOP_NS:g}n 0 {MAX_STEP_PS}p", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {WAVES} {' '.join(VECTORS)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def charge(waves, start, stop):
     """Return the charge in fC that flows out of the RBL source between two times in ns."""
-    times, current = waves["time"], waves["i(vrbl)"]
+    times, current = waves["time"], waves["i(vdrive)"]
     total = 0.0
     for index in range(1, len(times)):
         left, right = max(times[index - 1], start), min(times[index], stop)
@@ -154,7 +191,7 @@ def charge(waves, start, stop):
         share = (middle - times[index - 1]) / (times[index] - times[index - 1])
         value = current[index - 1] + share * (current[index] - current[index - 1])
         total += value * (right - left)
-    # i(vrbl) is the current into the source's positive terminal, ns * A = 1e6 fC
+    # i(vdrive) is the current into the source's positive terminal, ns * A = 1e6 fC
     return 1e6 * total
 
 
@@ -165,8 +202,8 @@ def measure(waves, vdd):
     result = {}
     for below in POINTS_MV:
         moment = RAMP_START_NS + below / slope
-        # a falling RBL draws current out of the core into the source: i(vrbl) > 0 by SPICE's sign
-        current = decks.value_at(waves, "i(vrbl)", moment)
+        # a falling bitline draws current out of the core into the source: i(vdrive) > 0 by SPICE's sign
+        current = decks.value_at(waves, "i(vdrive)", moment)
         result[f"c_{below:g}"] = 1e15 * current / (slope * 1e6)
     for name, start in (("vdd", VDD_EDGE_NS), ("vss", VSS_EDGE_NS)):
         # VDD falls and VSS rises by RIPPLE_V; a capacitance to the rail gives charge of the rail's sign
@@ -205,25 +242,27 @@ def compare(runs):
     return figures
 
 
-def main():
+def main(refbl=False):
+    """Measure the RBL dummy, or with refbl REFBL's fifteen loads, against fifteen live inputs."""
     settings = decks.settings_from_environment()
     text = settings["netlist"].read_text()
     require("phomap_core" in decks.subcircuits(settings["netlist"]), "the netlist defines no phomap_core")
-    bare, taken = without_dummy(text)
+    bare, taken = without_refbl_loads(text) if refbl else without_dummy(text)
+    driven, name = ("refbl", "REFBL's loads") if refbl else ("rbl", "the dummy")
     amplifier = live_amplifier(text)
-    progress(f"loads: took out {taken['device']} devices and {taken['capacitor']} capacitors of the dummy")
+    progress(f"loads: took out {taken['device']} devices and {taken['capacitor']} capacitors of {name}")
     folder = settings["folder"]
-    bare_path = folder / "without_dummy.spice"
+    bare_path = folder / "bare.spice"
     folder.mkdir(parents=True, exist_ok=True)
     bare_path.write_text(bare)
     runs = {}
     for variant in VARIANTS:
         netlist = settings["netlist"] if variant == "with" else bare_path
-        title = f"phomap dummy load bench, {variant} dummy, corner {settings['corner']}"
-        deck = decks.write_deck(folder / variant, "loads", deck_text(title, settings, netlist, variant, amplifier))
+        title = f"phomap load bench on {driven}, {variant}, corner {settings['corner']}"
+        deck = decks.write_deck(folder / variant, "loads", deck_text(title, settings, netlist, variant, amplifier, driven))
         runs[variant] = (decks.start_run(deck), deck.parent)
     cpu = decks.finish_all(runs)
-    measured = {variant: measure(decks.read_waves(folder / variant / WAVES, ["i(vrbl)", "v(rbl)"]), settings["vdd"])
+    measured = {variant: measure(decks.read_waves(folder / variant / WAVES, VECTORS), settings["vdd"])
                 for variant in VARIANTS}
     figures = compare(measured)
     progress("loads: " + ", ".join(f"{key} {value:.2f}" for key, value in figures.items() if "err" in key))
@@ -232,4 +271,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(decks.run_command("loads", main))
+    # --refbl measures REFBL's loads in the dummy's place; no row reads it
+    sys.exit(decks.run_command("loads", lambda: main(refbl="--refbl" in sys.argv[1:])))

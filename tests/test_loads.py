@@ -73,7 +73,7 @@ def synthetic(c_bl_ff, c_vdd_ff, c_vss_ff, q_iso_fc, tilt=0.0):
             current += q_iso_fc * 1e-15 / 0.1e-9
         times.append(time)
         currents.append(current)
-    return {"time": times, "i(vrbl)": currents, "v(rbl)": [VDD] * steps}
+    return {"time": times, "i(vdrive)": currents}
 
 
 def test_known_capacitances_and_charge_come_back():
@@ -146,3 +146,25 @@ def test_the_deck_holds_fifteen_live_copies_only_in_the_live_variant(tmp_path):
     assert "epartner partner 0 rbl 0 1" in live
     assert "live_amp" not in bare
     assert "method=gear" in bare
+
+
+def test_refbl_loads_are_found_from_their_gate_nodes():
+    assert loads.refbl_load_nets(CORE) == {"net_a", "net_d", "net_s"}
+    bare, taken = loads.without_refbl_loads(CORE)
+    assert taken == {"device": 3, "capacitor": 1}
+    assert "X0 refbl iso xsense_gn" in bare and "net_" not in bare
+
+
+def test_a_refbl_load_joined_to_the_live_amplifier_fails():
+    text = CORE.replace("X12 net_d vss vdd vdd", "X12 net_d vss xsense_dn vdd")
+    with pytest.raises(BenchError, match="live amplifier's net xsense_dn"):
+        loads.refbl_load_nets(text)
+
+
+def test_the_refbl_deck_drives_refbl_and_holds_rbl(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    amplifier = loads.live_amplifier(CORE, least=5)
+    deck = loads.deck_text("title", {"vdd": VDD, "header": header}, tmp_path / "core.spice", "live", amplifier, "refbl")
+    assert "vdrive refbl 0 pwl(" in deck and f"vheld rbl 0 {VDD}" in deck
+    assert "xlive0 refbl partner" in deck and "epartner partner 0 refbl 0 1" in deck

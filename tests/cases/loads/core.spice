@@ -1,4 +1,4 @@
-* small extracted core: a live amplifier, a dummy of two inputs and a column device
+* small extracted core: a live amplifier, a dummy of two inputs, a column device and a REFBL load
 .subckt phomap_core rbl refbl iso sae pre_b q qb vdd vss
 X0 refbl iso xsense_gn vdd sky130_fd_pr__pfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
 X1 rbl iso xsense_gp vdd sky130_fd_pr__pfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
@@ -16,4 +16,8 @@ Cw2 xcolumn_xdummy_gate vss 4e-15
 Cw3 rbl xcolumn_xdummy_source 0.3e-15
 Cw4 rbl vss 30e-15
 Cw5 xsense_dp rwl0 0.01e-15
+X10 refbl iso net_a vdd sky130_fd_pr__pfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
+X11 net_d net_a net_s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=8 l=0.5
+X12 net_d vss vdd vdd sky130_fd_pr__pfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
+Cw6 net_a vss 2e-15
 .ends phomap_core
