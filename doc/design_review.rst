@@ -364,8 +364,14 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - high
      - A dense RBL dummy matched only in its capacitance to the bitline leaves REFBL sampled about
        45 mV high, or lets a collapse edge move REFBL against RBL.
-     - The dummy matches 15 live inputs within 2% on every terminal (not built yet).
-     - Not built yet: RBL minus REFBL with no cell reading across the ISO edge and a collapse edge.
+     - The dummy is one dense element (``sa_dummy``: 15 input devices with their drains on VDD
+       and no tail, the boosts and 15 minimum isolation pfets), trimmed with gate-node wire to
+       within 1.05% of 15 copies of the extracted live amplifier on RBL's capacitance, the VDD
+       and VSS edges and the ISO charge at every corner; 146.25 um2, against its 32 um2 budget
+       after three recorded drawings (``doc/failures.md``).
+     - The ``dummy_match`` row of ``signoff/phomap_core.toml`` (load bench) at every corner; the
+       access bench's two quiet cycles print RBL - REFBL across a collapse edge, across the ISO
+       edge and at isolation, at every corner (datasheet read table).
    * - R45
      - medium
      - A precharge turned on once ISO is high cannot lower the bitline lift and would couple a

@@ -113,7 +113,7 @@ A read accepted at rising edge n is strobed by the macro at edge n+1, its Q is t
 
 ## Design
 
-The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.5 times longer (0.6/4.6 um), so it sinks about 0.41 of a fresh 1's current in a cell pair on its own at 0 C. That balances the margins that the latch sees for a fresh 1 and a fresh 0 on the extracted core at ss and fs, 0 C, where the data cell's fresh 1 stands about 27 mV lower than in the schematic because its drawn storage node couples to its own WWL and to WBL (`doc/failures.md`). The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
+The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.4 times longer (0.6/4.4 um), so it sinks about 0.42 of a fresh 1's current in a cell pair on its own at 0 C. That balances the margins that the latch sees for a fresh 1 and a fresh 0 on the extracted core at ss and fs, 0 C, where the data cell's fresh 1 stands about 27 mV lower than in the schematic because its drawn storage node couples to its own WWL and to WBL (`doc/failures.md`). The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
 
 Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_dummy`, one dense element) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline in the timing block with eight reading replica cells on a copy of REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature, and on the redrawn core's extraction it fires with 80 to 84 mV between REFBL and a fresh 0 or 1 at ss and fs, 0 C. The trip of the dummy bitline sets a latch (an AOI21 whose output holds ISO) that only the end of the read phase clears, so the strobe fires exactly once per read phase, whatever the dummy bitline does after its wordline ends. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired. The amplifier is drawn symmetric about its axis, so its extracted trip point stays within 2 mV of zero (trip bench).
 
@@ -181,7 +181,7 @@ You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts und
 |---|---|
 | `make typ` | Writes and reads the whole macro at typical with ngspice, and prints errors, bits checked and power |
 | `make check` | Installs the Python test packages, runs the tests, draws the core, runs `signoff run` on both configurations in `signoff/` side by side (logs in `build/check/`) and prints `signoff/pending` |
-| `make core` | Draws the core into `build/layout/phomap_core.gds`, renders `doc/layout.png` with KLayout's Python (`$PYTHON_EXE`), and runs `signoff run signoff/phomap_core.toml`: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, and the access, trip and gate-node rows on the extraction |
+| `make core` | Draws the core into `build/layout/phomap_core.gds`, renders `doc/layout.png` with KLayout's Python (`$PYTHON_EXE`), and runs `signoff run signoff/phomap_core.toml`: DRC (KLayout and Magic), LVS (Magic and netgen) and extraction of the core and of the dense dummy alone, and the access, trip, gate-node and dummy rows on the extraction |
 | `make tables` | Sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the five corners into gm/ID and inverter delay tables under `build/tables`, and prints each corner's thresholds and the stored-1 overdrive |
 | `make retention T=70` | Runs the retention bench at every corner at T and prints the hold time and margin |
 | `make levels` | Rewrites the level netlists (`spice/bitcolumn.spice`, `refcolumn.spice`, `phomap_core.spice`, `phomap.spice`) from `spice/levels.py` |
@@ -189,6 +189,8 @@ You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts und
 | `make retention-direct` | Holds a stored 1 on transistors at sf, 1.62 V, 70 C under the ripple until it reaches the trip level, beside the model's prediction |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations and the drawn core's area table |
 | `python3 -m phomap.gate_nodes` | Prints the wire capacitance on each sampled gate node (the live gp and gn, REFBL's loads, the RBL dummy) from the extracted core's netlist |
+| `signoff sim signoff/phomap_core.toml loads --corner tt` | Prints the RBL dummy's share of RBL's capacitance, of each rail's collapse edge and of the ISO edge against 15 copies of the extracted live amplifier |
+| `python3 -m phomap.loads --refbl` | The same for REFBL's 15 loads, which no row reads; it takes the `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR` and `SIGNOFF_VDD` of a `signoff sim` run of the loads bench (the header and `cells.spice` in its folder) |
 | `make offset-contributors` | Finds each device's share of the sense offset at tt by a 1 mV source in series with its gate and a short mismatch run of the device alone, and writes the table to `build/offset_contributors` (`doc/offset.md`); about 4 minutes, outside CI |
 
 The sequencer and flow benches run alone with `signoff sim signoff/phomap.toml sequencer` and `signoff sim signoff/phomap.toml flow`, or by hand with `python3 -m phomap.sequencer --out DIR` and `python3 -m phomap.flow --out DIR`.

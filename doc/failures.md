@@ -155,3 +155,53 @@ With the symmetric amplifier, the replica's 4.8 um storage gate left the margins
 ## The access benches locked each other out
 
 The second clean-clone run of this drawing stopped making progress after about eight minutes, with six pattern runs going and no other ngspice process alive. Seven access benches of the core's configuration each held a core slot and a leaf slot for runs that had already ended, because a bench freed a run's slot only when it reaped the run, and each waited for one more core slot for its trip deck, while the eighth access bench held the last core slot and waited for a leaf slot. The access benches of the first run had started at other moments and passed. The slot's locks now go to the ngspice process alone, so a slot is free the moment its run ends, whatever its bench is waiting for (`phomap/decks.py`, `tests/test_slots.py`).
+
+## The joined copies missed fifteen live inputs by 8%
+
+The load bench (`phomap/loads.py`) compares the RBL dummy's share of four figures with that of 15 copies of the extracted live amplifier, each with its REFBL side on RBL and its partner side following RBL: RBL's capacitance from 25 to 275 mV below VDD, the charge that RBL takes from a collapse edge of VDD and of VSS, and the charge of the ISO edge. On the drawing of commit d77b09b, whose dummy joined 15 drawn copies of REFBL's load, `signoff sim signoff/phomap_core.toml loads --corner tt` gave +4.8% on RBL's capacitance, -2.5% to VDD, +8.2% to VSS and +0.5% on the ISO charge. Each copy carries a whole 4 um tail on its source node, where a live input shares a 4 um tail with a partner whose gate falls with its own, and the joined copies' node lines add wire to VSS. The copies were replaced by the dense element of the next entries.
+
+## The dense dummy at the row's inner end tripped at 5.3 mV
+
+The first placement stood the dense element at the inner end of RBL's load row, where the copies had begun, with the row's rails running on from it. It matched the live inputs within 0.5% at tt and 1.0% at every corner after the trims, but the trip bench then gave 5.3 mV at tt. RBL's bitline line ran beside the ISO rail for 15 um less than REFBL's, so RBL took 1.42 fF less coupling from ISO (4.43 fF against 5.85 fF), and ISO's rising edge lifted REFBL more than RBL as the inputs were isolated. Adding exactly that coupling to the extracted netlist brought the trip point back to 1.56 mV, which confirmed the cause, and a metal3 band of ISO under RBL's line gave only 0.69 fF over 8 um. The element now stands above the inner end of a floor that repeats REFBL's taps, rails and bitline line, with VSS-tied metal2 lines in place of the loads' node lines. RBL then carries 30.29 fF of wire against REFBL's 30.45 fF, and the trip bench gives 0.94 mV at tt. RBL still takes 5.30 fF from ISO against REFBL's 5.85 fF, so once the inputs are isolated the ISO edge lifts RBL about 4 mV less than REFBL. With the joined copies the quiet cycle's ISO step was -2.3 mV at tt, and with the dense dummy it is -6 to -7 mV at ss and fs. The trip bench, whose bitlines are held through 100 kOhm as ISO rises, includes the part of that kick that reaches the inputs before they are isolated.
+
+## The dense dummy missed 32 um2
+
+The dummy's budget is 2 um2 a bit, 32 um2 for the element. Fifteen live inputs hold 120 um of input gate at 0.5 um, 60 um2 of gate alone, so no element with the live inputs' input devices can meet it, and an element with other devices would not track the live inputs' capacitance over corners. Three drawings were measured, each DRC clean and LVS matched:
+
+| Attempt | Structure | Area | Worst error against 15 live inputs |
+|---|---|---|---|
+| 15 joined copies of REFBL's load (commit d77b09b) | one copy after another, node lines joined in metal2 | 460 um2 (28.78 um2 a bit) | 8.2% (VSS edge, tt) |
+| Dense element with a widened source end region | the element below with 0.35 um more diffusion on the common source | 150.0 um2 (14.16 x 10.59 um) | 1.14% (fs); the corner spread did not fall, so it was reverted |
+| Dense element | 15 input fingers of 8 um in one strip, the boosts as two 6.3 um fingers beside it, the 15 isolation pfets as a chain of 0.42 um fingers over it, trims as wire on the gate node | 146.25 um2 (13.81 x 10.59 um, 9.14 um2 a bit) | 1.05% (VDD edge, sf) |
+
+The diffusion of the 120 um of input gate with its contacts takes about 95 um2, and the isolation chain, the boosts, the tap and the trims' plates the rest. The best figure, 146.25 um2, stands in the bit's table and in `signoff/pending`. A smaller element waits on a smaller input pair (`sense_input_pair` in `signoff/pending`). With it the bit without the periphery is 29.6 um2.
+
+## Matching the dense dummy
+
+The shared diffusions of the dense element carry less junction than the live inputs' separate tails, boosts and isolation pfets, so the first drawing missed every terminal at tt. The trims (constants at the top of `layout/phomap_core.py`) add the difference as wire on the gate node. Each step below was one `signoff sim signoff/phomap_core.toml loads` run on the extraction (errors in percent, RBL capacitance / VDD / VSS / ISO charge, at tt unless a corner is named).
+
+| Step | Structure and trims | Errors at tt | Worst |
+|---|---|---|---|
+| 1 | element at the row's end, no trims | -15.6 / -20.1 / -13.2 / +0.8 | 20.1 |
+| 2 | VSS plate 3.0 um | -12.0 / -20.8 / -7.5 / +0.4 | 20.8 |
+| 3 | VDD in metal3 over the gate node, n-well tap above the boost | -7.5 / -6.2 / -7.9 / -1.3 | 7.9 |
+| 4 | VSS plate 6.77 um, ISO block 3.0 um | -2.2 / -2.5 / -1.8 / -1.9 | 2.5 |
+| 5 | gate plate over the boost, ISO block 5.0 um | +1.0 / +2.3 / +0.1 / -2.1 | 2.3 |
+| 6 | ISO block 3.5 um, ISO reach 2.5 um | +0.2 / -0.1 / +0.1 / -1.8 | 1.8 |
+| 7 | gate metal2 over the ISO strap | +0.8 / +0.5 / +0.6 / -0.7 | 1.30 (ss) |
+| 8 | ISO block 2.95 um, VSS 6.45 um, ISO plate 9.2 um | +0.5 / +0.1 / +0.3 / -0.04 | 1.01 (ss) |
+| 9 | ISO block 2.75 um, VSS 6.3 um | worst 0.22 | 1.56 (sf) |
+| 10 | source end region 0.35 um (150.0 um2) | worst 0.46 | 1.14 (fs), reverted |
+| 11 | ISO block 3.1 um, VSS 6.42 um | worst 0.47 | 1.03 (ss), but the trip point at 5.3 mV |
+| 12 | element above a floor of REFBL's rails, ISO in poly along the chain | -0.46 / -0.27 / -0.36 / -0.77 | trip point 0.94 mV |
+| 13 | final trims | +0.36 / +0.15 / +0.18 / 0.00 | 1.05 (sf) |
+
+The share to VDD moves about 2% between sf and fs, because the live amplifier's tail couples more to its drains than the element's common source does. The trims balance it across the corners rather than remove it.
+
+## The replica favoured a 1 again with the dense dummy
+
+The dense dummy, matched to the live inputs, holds about 8 fF less than the joined copies that it replaced, so RBL fell faster. With the replica's 4.6 um storage gate the margins at the latch became 92.1 mV for a fresh 1 and 78.2 mV for a fresh 0 at ss, 0 C, and 88.4 mV and 80.7 mV at fs, 0 C (access bench of the core's configuration). A 4.4 um gate gives 86.8 mV and 81.9 mV at ss, 0 C, and 84.3 mV and 81.4 mV at fs, 0 C, so the storage gate is 4.4 um.
+
+## REFBL's loads hold more than the live inputs that they stand for
+
+With the RBL dummy matched to 15 live inputs, the core's REFBL keeps its 15 drawn copies of the front end (`sa_load`), and the load bench run by hand on REFBL (`python3 -m phomap.loads --refbl`, with the environment of the core configuration's tt run) gives them +4.0% on REFBL's capacitance, -3.8% to VDD, +7.6% to VSS and +0.6% on the ISO charge against 15 live inputs at tt, about the joined copies' errors above. The core's REFBL therefore stands about 7 fF heavier than its RBL, where the macro's REFBL, which meets 16 live amplifiers, would not. The access bench's quiet cycles show it: with no cell reading, a collapse edge of the ripple moves RBL about 4 mV below REFBL at every corner run, because REFBL holds more to VSS and less to VDD (README, Results). The replica is balanced on this core, so in the macro REFBL will fall about 3% faster than here. The drawn macro's REFBL and RBL are measured against each other when the macro is drawn (`phomap_macro` in `signoff/pending`), and the replica is balanced on it then.

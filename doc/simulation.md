@@ -61,3 +61,16 @@ The production runs behind the table also gave each bench's full figures at the 
 5. Evaluate both runs with the bench's functions (`access.measure`, `retention.evaluate`, `offset.latch_offset` and `offset.cell_error`, `macro_bench.check_reads` and its neighbours) and compare.
 
 Note that the production figures of a rerun copy must match the bench's printed figures before a reference is trusted. For every bench above they matched to the printed digits.
+
+## Load bench step
+
+The load bench (`phomap/loads.py`) takes a maximum step of 20 ps, because the ISO edge rises in 0.1 ns and its charge is integrated from the run's own time points. On the drawing of commit d77b09b at tt the four errors that the `dummy_match` row takes (dummy against live inputs) moved as below with the maximum step, at the default reltol. Only the step was varied, not reltol.
+
+| Maximum step | RBL capacitance | VDD edge | VSS edge | ISO charge | CPU (s), three runs |
+|---|---|---|---|---|---|
+| 5 ps | not printed in that run | -2.470% | +8.175% | +0.518% | 112 |
+| 10 ps | +4.82% | -2.470% | +8.175% | +0.515% | 63 |
+| 20 ps | +4.82% | -2.470% | +8.177% | +0.510% | 35 |
+| 50 ps | +4.83% | -2.470% | +8.181% | +0.645% | 17 |
+
+The ISO charge itself moved by 0.6% between 5 ps and 20 ps (5.482 fC against 5.513 fC for the dummy), alike for the dummy and the live inputs, so their difference moved by less than 0.01 of a percentage point. At 50 ps it moved by 0.13 of a point.
