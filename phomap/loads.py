@@ -26,6 +26,9 @@ SHARED_NETS = {"rbl", "refbl", "iso", "sae", "pre_b", "vdd", "vss"}
 SWING_MV = 300.0
 RAMP_START_NS = 5.0
 RAMP_NS = 6.0
+# The ramp starts this far above VDD, so the floating nodes behind the isolation pfets follow it at a
+# steady rate by the first point, 25 mV below VDD. Started at VDD, the first point read 1 to 3 fF low.
+LEAD_MV = 50.0
 POINTS_MV = [25.0 * step for step in range(1, 12)]
 PRINTED_MV = (25.0, 50.0, 100.0, 150.0, 200.0, 250.0, 275.0)
 HOLD_MV = 80.0
@@ -158,6 +161,7 @@ def deck_text(title, settings, netlist, variant, amplifier, driven="rbl"):
     low = vdd - SWING_MV / 1000
     hold = vdd - HOLD_MV / 1000
     stop_ramp = RAMP_START_NS + RAMP_NS
+    slope = SWING_MV / 1000 / RAMP_NS   # V/ns
     lines = [title, f".include {settings['header']}", f".include {netlist}"]
     lines += [".option num_threads=1 klu gmin=1e-15 method=gear", ""]
     lines += rails(vdd)
@@ -166,7 +170,9 @@ def deck_text(title, settings, netlist, variant, amplifier, driven="rbl"):
     lines.append(f"viso iso vss pwl(0 0 {ISO_EDGE_NS:g}n 0 {ISO_EDGE_NS + ISO_RISE_NS:g}n {vdd})")
     held = "refbl" if driven == "rbl" else "rbl"
     lines += ["vsae sae vss 0", "vpre pre_b vdd 0", f"vheld {held} 0 {vdd}"]
-    lines.append(f"vdrive {driven} 0 pwl(0 {vdd} {RAMP_START_NS:g}n {vdd} {stop_ramp:g}n {low:.4f} "
+    lead = LEAD_MV / 1000
+    lines.append(f"vdrive {driven} 0 pwl(0 {vdd + lead:.4f} {RAMP_START_NS - lead / slope:g}n {vdd + lead:.4f} "
+                 f"{stop_ramp:g}n {low:.4f} "
                  f"{stop_ramp + 2:g}n {low:.4f} {stop_ramp + 3:g}n {hold:.4f})")
     wordlines = " ".join(["vss"] * (2 * ROWS))
     lines.append(f"xcore vss rbl refbl {wordlines} vss vss pre_b iso sae q qb vdd vss phomap_core")

@@ -196,7 +196,7 @@ The shared diffusions of the dense element carry less junction than the live inp
 | 12 | element above a floor of REFBL's rails, ISO in poly along the chain | -0.46 / -0.27 / -0.36 / -0.77 | trip point 0.94 mV |
 | 13 | final trims | +0.36 / +0.15 / +0.18 / 0.00 | 1.05 (sf) |
 
-The share to VDD moves about 2% between sf and fs, because the live amplifier's tail couples more to its drains than the element's common source does. The trims balance it across the corners rather than remove it.
+These runs started RBL's ramp at VDD, so the first point, 25 mV below VDD, read 1 to 3 fF low for the dummy and the live inputs alike. The ramp now starts 50 mV above VDD, and the README gives the final errors at every corner from the clean-clone run. The share to VDD moves about 2% between sf and fs, because the live amplifier's tail couples more to its drains than the element's common source does. The trims balance it across the corners rather than remove it.
 
 ## The replica favoured a 1 again with the dense dummy
 
@@ -205,3 +205,7 @@ The dense dummy, matched to the live inputs, holds about 8 fF less than the join
 ## REFBL's loads hold more than the live inputs that they stand for
 
 With the RBL dummy matched to 15 live inputs, the core's REFBL keeps its 15 drawn copies of the front end (`sa_load`), and the load bench run by hand on REFBL (`python3 -m phomap.loads --refbl`, with the environment of the core configuration's tt run) gives them +4.0% on REFBL's capacitance, -3.8% to VDD, +7.6% to VSS and +0.6% on the ISO charge against 15 live inputs at tt, about the joined copies' errors above. The core's REFBL therefore stands about 7 fF heavier than its RBL, where the macro's REFBL, which meets 16 live amplifiers, would not. The access bench's quiet cycles show it: with no cell reading, a collapse edge of the ripple moves RBL about 4 mV below REFBL at every corner run, because REFBL holds more to VSS and less to VDD (README, Results). The replica is balanced on this core, so in the macro REFBL will fall about 3% faster than here. The drawn macro's REFBL and RBL are measured against each other when the macro is drawn (`phomap_macro` in `signoff/pending`), and the replica is balanced on it then.
+
+## The macro configuration's decks lacked the dense dummy
+
+The first clean-clone run with the dense dummy (commit fdc7604) passed the core's configuration and failed every whole-macro, offset and model run of `signoff/phomap.toml` with ngspice's "unknown subckt ... sa_dummy". signoff writes each listed cell's own subcircuit into the netlist that the benches include, and `sa_dummy`, which shares `spice/sa_load.spice` with REFBL's load, was not listed, while the core's configuration, whose benches include the leaf files whole, ran. `sa_dummy` is now a cell of the macro configuration, with that file as its schematic, and every bench that lists `sa_load` lists it too.

@@ -64,7 +64,7 @@ Note that the production figures of a rerun copy must match the bench's printed 
 
 ## Load bench step
 
-The load bench (`phomap/loads.py`) takes a maximum step of 20 ps, because the ISO edge rises in 0.1 ns and its charge is integrated from the run's own time points. On the drawing of commit d77b09b at tt the four errors that the `dummy_match` row takes (dummy against live inputs) moved as below with the maximum step, at the default reltol. Only the step was varied, not reltol.
+The load bench (`phomap/loads.py`) takes a maximum step of 20 ps, because the ISO edge rises in 0.1 ns and its charge is integrated from the run's own time points. On the drawing of commit d77b09b at tt, with RBL's ramp then starting at VDD, the four errors that the `dummy_match` row takes (dummy against live inputs) moved as below with the maximum step, at the default reltol. Only the step was varied, not reltol.
 
 | Maximum step | RBL capacitance | VDD edge | VSS edge | ISO charge | CPU (s), three runs |
 |---|---|---|---|---|---|
