@@ -29,8 +29,9 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - high
      - REFBL carries 16 sense inputs and RBL one, so a half-current replica falls at about an
        eighth of a stored 1's rate and a stored 0 takes about 11 ns to show 60 mV.
-     - Every RBL carries one ``sa_load`` instance with ``copies=15`` and a wire run that mirrors
-       REFBL's, so both inputs see 16 sense inputs.
+     - Every RBL carries a dummy of 15 sense inputs (first one ``sa_load`` instance with
+       ``copies=15``, now the dense ``sa_dummy`` matched to 15 live inputs, R44) and a wire run
+       that mirrors REFBL's, so both inputs see 16 sense inputs.
      - ``access`` prints ``fall_ratio`` (REFBL's fall rate over a stored 1's) at every corner and
        both temperatures.
    * - R3
@@ -209,8 +210,10 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - high
      - Fifteen drawn dummies with fifteen sets of internal nets do not merge into the
        schematic's one sa_load with copies=15, so LVS fails.
-     - The 15 dummies are drawn with their gate, drain and source nodes joined in metal.
-     - LVS of phomap_core.
+     - The 15 dummies were drawn with their gate, drain and source nodes joined in metal. The
+       dense dummy (R44) is one element with one gate node and one source node, as its
+       subcircuit.
+     - LVS of phomap_core, and of sa_dummy on its own.
    * - R26
      - medium
      - Fifteen 8/0.5 um dummy input pairs on every RBL cost more area a bit than the cell.
@@ -327,8 +330,10 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        about 100 fF more than any RBL.
      - The amplifier is redrawn with its sampled gate nodes as short as a load's: 2.42 fF (gp) and
        2.50 fF (gn) against the loads' 2.71 to 2.84 fF in the clean-clone run at 50f3a3d. REFBL's
-       loads stay copies of the whole front end. The drawn macro's bitlines within 2% of each other
-       is not built yet.
+       loads stay copies of the whole front end. On the load bench run by hand on REFBL they hold
+       4.0% more bitline capacitance and 7.6% more to VSS than 15 live inputs at tt, so the core's
+       REFBL stands about 7 fF heavier than its RBL, whose dense dummy matches the live inputs
+       (``doc/failures.md``). The drawn macro's bitlines within 2% of each other is not built yet.
      - Row ``gate_nodes`` in ``signoff/phomap_core.toml`` (``phomap/gate_nodes.py`` on the
        extraction, at most 1 fF from a load's gate node); the README's gate-node table. The drawn
        macro's bitline capacitances are not built yet.
@@ -347,8 +352,8 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
        matched. It trips within 1.56 mV at every corner at 0 C and 70 C (clean-clone run at
        50f3a3d). The access bench of the core's configuration prints each read margin less the
        trip point, and the replica's storage gate went from 4.8 um to 4.6 um to balance those
-       margins at ss and fs, 0 C.
-     - Row ``trip`` in ``signoff/phomap_core.toml`` (``phomap/trip.py``, at most 2 mV at every
+       margins at ss and fs, 0 C, and to 4.4 um once the dense dummy lightened RBL (R44).
+     - Row ``trip`` in ``signoff/phomap_core.toml`` (``phomap/trip.py``, run by the access bench, at most 2 mV at every
        corner, 0 C and 70 C), shown failing on the compact drawing (``doc/failures.md``).
    * - R43
      - medium

@@ -76,11 +76,14 @@ def dc_deck(settings):
                       f"vleak{state}{index} xleak{state}{index}.sn vss dc {level:.6f} ac 1"]
 
     # data bitline: 16 cells, precharge off, the live sense input and the dummy of 15
+    # The dense dummy's schematic lacks the wire that the drawing adds for the junctions that its
+    # shared diffusions lack, about 30 fF, so the leaf deck keeps 15 front-end copies, which lie
+    # within about 10 fF of the drawn dummy; with sa_dummy the model's holds ran 23 to 25% long.
     lines.append("* data bitline")
     for row in range(COLUMN_CELLS):
         lines.append(f"xrblcell{row} vss rblc vdd vss vss gc3t")
     lines += ["xrblpre rblc vdd vdd precharge", "xrblsa rblc senseref vss vss rblq rblqb vdd vss sense_amp",
-              "xrbldummy rblc vss vdd vss sa_dummy", "vsenseref senseref vdd 0"]
+              "xrbldummy rblc vss vdd vss sa_load copies=15", "vsenseref senseref vdd 0"]
     lines.append(f"crblcwire rblc vss {wire('rbl')}")
     lines.append("vrblc rblc 0 dc {vdd} ac 1".format(vdd=vdd))
 

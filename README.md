@@ -127,21 +127,21 @@ Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of t
 
 The dense dummy (`sa_dummy` in `spice/sa_load.spice`) holds the 15 input devices as 8 um fingers in one strip, the gate boosts as two 6.3 um fingers beside it and the 15 isolation pfets as one chain of 0.42 um fingers over the strip, so its isolation pfets keep the live amplifier's narrow-width channel. It is matched to 15 copies of the extracted live amplifier on every terminal (the `loads` bench): RBL's capacitance from 25 to 275 mV below VDD, the shares that move with VDD and with VSS, and the charge of the ISO edge. Its shared diffusions carry less junction than the live inputs' tails, boosts and isolation pfets, so trims at the top of the layout script add the difference as the gate node's wire. Metal1 plates of VDD, of the common source and of VSS lie under a metal2 plate of the gate node, and VDD covers that plate in metal3. The chain's gate-node end region is widened into a block for the n-well junction, and a metal1 plate of ISO under the gate node's plate sets the ISO edge's charge. Because the dummy stands outside the run, RBL's run and bitline line see the same rails as REFBL's, and both bitlines carry the same wire and the same coupling to ISO, whose rising edge kicks both before the strobe. The layout script also writes the element alone (`build/layout/sa_dummy.gds`), which passes DRC and LVS against its own subcircuit.
 
-| Corner | RBL capacitance | VDD edge | VSS edge | ISO edge |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | +0.36% | +0.15% | +0.18% | 0.00% |
-| ss, 1.62 V, 0 C | +0.96% | +0.67% | +0.42% | -0.18% |
-| fs, 1.62 V, 0 C | +0.53% | +0.72% | +0.03% | +0.09% |
-| ff, 1.98 V, 70 C | -0.98% | -0.72% | -0.65% | +0.32% |
-| sf, 1.98 V, 70 C | -0.64% | -1.05% | +0.04% | -0.10% |
+| Corner | RBL capacitance | VDD edge | VSS edge | ISO edge | RBL capacitance at 100 mV below VDD, dummy / live |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | +0.41% | +0.23% | +0.30% | -0.01% | 179.7 / 179.3 fF |
+| ss, 1.62 V, 0 C | +0.51% | +0.69% | +0.47% | -0.18% | 183.7 / 182.8 fF |
+| fs, 1.62 V, 0 C | +0.28% | +0.75% | +0.08% | +0.09% | 185.8 / 185.3 fF |
+| ff, 1.98 V, 70 C | -0.82% | -0.49% | -0.37% | +0.29% | 175.3 / 176.1 fF |
+| sf, 1.98 V, 70 C | -0.50% | -0.83% | +0.30% | -0.12% | 174.0 / 174.2 fF |
 
-The table gives the dense dummy's error against 15 live inputs (`signoff sim signoff/phomap_core.toml loads --corner CORNER`), the worst over RBL's levels for the capacitance.
+The table gives the dense dummy's error against 15 live inputs from the `loads` bench of the clean-clone run at commit af83b38 (the `dummy_match` row, at most 2%), the worst over RBL's levels from 25 to 275 mV below VDD for the capacitance. The joined copies that the element replaced missed by up to 8.2% (`doc/failures.md`). REFBL keeps its 15 copies of the front end, which hold 4.0% more capacitance and 7.6% more to VSS than 15 live inputs at tt (`python3 -m phomap.loads --refbl`, run by hand), so the core's REFBL stands about 7 fF heavier than its RBL, where the macro's would not.
 
 The sense amplifier is drawn as rows of abutted devices over local straps in li and metal1, with short metal2 risers where a net must cross another. Its right half is drawn once and mirrored for the left, so every complementary net (gp and gn, dp and dn, outp and outn, the output stages, Q and QB) has its mirror's neighbours, and SAE, ISO and PRE_B cross both halves alike. The input pair sits on the axis in A B B A fingering. Because that fingering gives dp two end drain regions and dn one middle region, dn's middle region is drawn wider and its strap runs on past the pair, so both drains carry the same junction and wire (`doc/failures.md`). From the bottom the rows hold the output stage, a tap strip, the input pair with the tail halves, the gate boosts and the latch nfets beside it, and at the top the isolation pfets with both bitline precharges, the latch pfets and the reset pfets. The macro repeats this amplifier 16 times, and only one copy connects its REFBL-side precharge to REFBL, so the macro schematic carries the other 15 as dummies on VDD.
 
 ![Core layout](doc/layout.png)
 
-The extraction (Magic, capacitance only) gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
+The extraction (Magic, capacitance only) in the clean-clone run at commit af83b38 gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
 
 | Gate node | Wire |
 |---|---|
@@ -150,7 +150,7 @@ The extraction (Magic, capacitance only) gives the wire on each sampled gate nod
 | Each of REFBL's 15 loads | 2.71 to 2.84 fF, mean 2.79 fF |
 | RBL's dense dummy, a fifteenth | 2.94 fF |
 
-In the same extraction the bitlines carry 30.3 fF (RBL) and 30.5 fF (REFBL) of wire, and the gate nodes behind the isolation pfets carry 46.6 fF (RBL) and 44.4 fF (REFBL) more, which a bitline sees while its isolation pfets are on. The dense dummy's gate node carries the trims' wire, which stands for the junction that its shared diffusions lack.
+In the extraction of the clean-clone run at af83b38 the bitlines carry 30.3 fF (RBL) and 30.5 fF (REFBL) of wire, and the gate nodes behind the isolation pfets carry 46.6 fF (RBL) and 44.4 fF (REFBL) more, which a bitline sees while its isolation pfets are on. The dense dummy's gate node carries the trims' wire, which stands for the junction that its shared diffusions lack.
 
 | Item | Size | Area |
 |---|---|---|
@@ -167,9 +167,9 @@ The bit's parts against the budget, from the drawn core (`python3 layout/phomap_
 | Data cell | 9.26 um2 | 9.3 um2 |
 | Sense amplifier with both precharges, a sixteenth | 6.78 um2 | 5.0 um2 |
 | Dummy of 15 sense inputs on RBL, a sixteenth | 9.14 um2 | 2.0 um2 |
-| Replica column and REFBL loads, a 256th | 3.27 um2 | 1.0 um2 |
+| Replica column and REFBL loads, a 256th | 3.22 um2 | 1.0 um2 |
 | Dummy rows, a sixteenth (drivers, timing and write drivers are not drawn) | 1.16 um2 | 3.0 um2 |
-| Bit without the periphery | 29.60 um2 | 20.3 um2 |
+| Bit without the periphery | 29.56 um2 | 20.3 um2 |
 
 A bit costs about 30 um2 without the periphery, against 49 um2 with the dummy drawn as 15 joined loads, 61 um2 in the compact drawing, 172 um2 in the first drawing and 15.0 um2 for the kit's smallest latch. The cell meets its budget. The sense amplifier misses its 80 um2 by 28 um2 after three recorded drawings (`doc/failures.md`), because the 8/0.5 um input pair in 4 um fingers, with the tail, the gate boosts and the latch nfets beside it, fills the 9.78 um pitch of three columns and 4.6 um of height. The dense dummy misses its budget by 7.1 um2, because the diffusion of its 120 um of 0.5 um input gate alone takes about 95 um2. Both wait on a smaller input pair, which could not shrink yet (`doc/offset.md`).
 
