@@ -733,17 +733,25 @@ READ_COLUMNS = (("Access", "t_ns", "ns"), ("Margin of a 1", "read_margin_one_mv"
                 ("Quiet, ISO edge", "quiet_iso_mv", "mV"), ("Quiet, at ISO", "quiet_at_iso_mv", "mV"))
 
 
+def bench_places(run, values, row, bench, needed):
+    """Return [(place, figures)] of a bench at every place of a row in a run, each holding the needed figures."""
+    places = [value.where for value in values if value.row == row]
+    if not places:
+        raise DatasheetError(f"{run} holds no {row} value")
+    found = []
+    for where in dict.fromkeys(places):
+        figures = bench_figures(run_folder(run, bench, where))
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise DatasheetError(f"the {bench} run at {where} printed no {', '.join(missing)}")
+        found.append((where, figures))
+    return found
+
+
 def read_table(run, values):
     """Return a table of the access bench's reads at every place of the access row in a run."""
-    places = [value.where for value in values if value.row == "access"]
-    if not places:
-        raise DatasheetError(f"{run} holds no access value")
     lines = []
-    for where in dict.fromkeys(places):
-        figures = bench_figures(run_folder(run, "access", where))
-        missing = [name for _, name, _ in READ_COLUMNS if name not in figures]
-        if missing:
-            raise DatasheetError(f"the access run at {where} printed no {', '.join(missing)}")
+    for where, figures in bench_places(run, values, "access", "access", [name for _, name, _ in READ_COLUMNS]):
         lines.append([place(where)] + [f"{figures[name]:.2f}" if unit == "ns" or name.startswith(("trip", "quiet"))
                                        else f"{figures[name]:.1f}" for _, name, unit in READ_COLUMNS])
     return table(["Corner"] + [f"{label} ({unit})" for label, _, unit in READ_COLUMNS], lines)
@@ -758,18 +766,8 @@ DUMMY_ERRORS = ("cbl_err_pct", "c_vdd_err_pct", "c_vss_err_pct", "q_iso_err_pct"
 
 def dummy_places(run, values):
     """Return [(place, figures)] of the loads bench at every place of its row in a run."""
-    places = [value.where for value in values if value.row == "dummy_match"]
-    if not places:
-        raise DatasheetError(f"{run} holds no dummy_match value")
-    found = []
-    for where in dict.fromkeys(places):
-        figures = bench_figures(run_folder(run, "loads", where))
-        needed = [name for _, dummy, live, _ in DUMMY_COLUMNS for name in (dummy, live)] + list(DUMMY_ERRORS)
-        missing = [name for name in needed if name not in figures]
-        if missing:
-            raise DatasheetError(f"the loads run at {where} printed no {', '.join(missing)}")
-        found.append((where, figures))
-    return found
+    needed = [name for _, dummy, live, _ in DUMMY_COLUMNS for name in (dummy, live)] + list(DUMMY_ERRORS)
+    return bench_places(run, values, "dummy_match", "loads", needed)
 
 
 def dummy_table(found):
