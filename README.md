@@ -48,7 +48,7 @@ The figures below come from `.ci/run` on a clean clone of commit af83b38, beside
 | margin | at least 60 mV | 92.4 mV | ss | extracted core |
 | offset | at most 12 mV, sigma | 10.12 mV (latch 4.78 mV, cell with replica 7.89 mV) | tt, 30 samples | schematic leaf blocks |
 | model_access | at most 20% | 0.90% | sf, 0 C | model against extracted core |
-| model_retention | at most 20% | **25.3%, failed** in the CI run (model 3,883 us, transistors 3,099 us, fs); with the model's leaf deck back on 15 front-end copies, `signoff sim signoff/phomap.toml retention` at commit 166d648 gave 15.99% at fs (model 3,595 us), 10.45% at ff and 10.39% at sf | fs | model against extracted core |
+| model_retention | at most 20% | **25.3%, failed** in the CI run (model 3,883 us, transistors 3,099 us, fs); with the model's leaf deck back on 15 front-end copies, `signoff sim signoff/phomap.toml retention` at commit 166d648 gave 15.99% at fs (model 3,595 us), 15.74% at ss, 12.08% at tt, 10.45% at ff and 10.39% at sf, all met | fs | model against extracted core |
 | sequencer_failures | 0 checks | 0 | none | RTL and model in Icarus |
 | sequencer_reset | 0 outputs | 0 unknown outputs after reset | none | RTL in Icarus |
 | flow_violations | 0 | 0 | slow and fast | sequencer routed on sky130hd |

@@ -212,4 +212,4 @@ The first clean-clone run with the dense dummy (commit fdc7604) passed the core'
 
 ## The model's holds ran 23 to 25% long with the dense dummy's schematic
 
-The clean-clone run at commit af83b38 failed `model_retention` at every corner, from 22.9% at sf to 25.3% at fs (model 3,883 us against the transistors' 3,099 us), where the run at d77b09b had given 15.0% at worst. The model's data bitline came from a leaf deck that carried the dense dummy's schematic, which holds only its devices: the drawn element adds about 30 fF of wire on its gate node for the junction that its shared diffusions lack, and without it the schematic element stands about 30 fF under the drawn one, against about 10 fF for 15 schematic copies of the front end. The model's RBL therefore fell too fast, its stored 1 read right down to a lower storage-node level, and its holds ran long. With the leaf deck back on 15 front-end copies, the model run by hand on that CI run's transistor figures (`model.characterise` and `retention.model_figures` with the run's header and netlist) gave 16.0% at fs and 10.4% at sf, and `signoff sim signoff/phomap.toml retention` at commit 166d648 gave 15.99% at fs, 10.45% at ff and 10.39% at sf. The access model moved by under 0.2% at fs, ss and tt. The offset bench keeps the dense dummy's schematic, which gave 10.12 mV in that run.
+The clean-clone run at commit af83b38 failed `model_retention` at every corner, from 22.9% at sf to 25.3% at fs (model 3,883 us against the transistors' 3,099 us), where the run at d77b09b had given 15.0% at worst. The model's data bitline came from a leaf deck that carried the dense dummy's schematic, which holds only its devices: the drawn element adds about 30 fF of wire on its gate node for the junction that its shared diffusions lack, and without it the schematic element stands about 30 fF under the drawn one, against about 10 fF for 15 schematic copies of the front end. The model's RBL therefore fell too fast, its stored 1 read right down to a lower storage-node level, and its holds ran long. With the leaf deck back on 15 front-end copies, the model run by hand on that CI run's transistor figures (`model.characterise` and `retention.model_figures` with the run's header and netlist) gave 16.0% at fs and 10.4% at sf, and `signoff sim signoff/phomap.toml retention` at commit 166d648 gave 15.99% at fs, 15.74% at ss, 12.08% at tt, 10.45% at ff and 10.39% at sf. The access model moved by under 0.2% at fs, ss and tt. The offset bench keeps the dense dummy's schematic, which gave 10.12 mV in that run.
