@@ -20,7 +20,7 @@ COPIES = 15
 # nets that the loads share with the rest of the core
 SHARED_NETS = {"rbl", "refbl", "iso", "sae", "pre_b", "vdd", "vss"}
 
-# Bench plan in ns and mV. RBL is held by a source: it ramps from VDD down past the lowest level that
+# Bench plan in ns and mV. RBL is held by a source: it ramps from LEAD_MV above VDD down past the lowest level that
 # RBL reaches at ISO at any corner (about 230 mV at ff on the extracted core), then stands at HOLD_MV
 # below VDD for a collapse edge of each rail, as the ripple makes it, and last for the ISO edge.
 SWING_MV = 300.0
@@ -156,7 +156,7 @@ def rails(vdd):
 
 
 def deck_text(title, settings, netlist, variant, amplifier, driven="rbl"):
-    """Return the deck of one variant: the core's ports held quiet and RBL driven."""
+    """Return the deck of one variant: the core's ports held quiet and the driven bitline (RBL or REFBL) ramped."""
     vdd = settings["vdd"]
     low = vdd - SWING_MV / 1000
     hold = vdd - HOLD_MV / 1000
@@ -186,7 +186,7 @@ def deck_text(title, settings, netlist, variant, amplifier, driven="rbl"):
 
 
 def charge(waves, start, stop):
-    """Return the charge in fC that flows out of the RBL source between two times in ns."""
+    """Return the charge in fC that flows into the driven bitline's source between two times in ns."""
     times, current = waves["time"], waves["i(vdrive)"]
     total = 0.0
     for index in range(1, len(times)):
@@ -202,7 +202,7 @@ def charge(waves, start, stop):
 
 
 def measure(waves, vdd):
-    """Return the capacitances in fF and the ISO charge in fC that RBL's source sees."""
+    """Return the capacitances in fF and the ISO charge in fC that the driven bitline's source sees."""
     require(waves["time"] and waves["time"][-1] >= STOP_NS - 1e-3, "the run stops before the ISO edge")
     slope = SWING_MV / RAMP_NS  # mV/ns, falling
     result = {}
