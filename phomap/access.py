@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from phomap import core_bench, decks, model, stimulus, trip
 from phomap.core_bench import input_difference, node, read_bit
-from phomap.decks import BenchError, first_crossing, printed, progress, require, value_at
+from phomap.decks import BenchError, first_crossing, interpolate, printed, progress, require, value_at
 from phomap.stimulus import ONE, READ_ONE, READ_ZERO, ROW, ZERO, Cycle
 
 FROM_MV = 30.0
@@ -41,7 +41,12 @@ meas tran i_ref find i(vrefbl) at=69n
 """
 
 
-SAVES = ["v(vdd)", "v(vss)", "v(q0)", node(f"rwl{ROW}"), node("refbl"), node("rbl"), node("iso")]
+SAVES = ["v(vdd)", "v(vss)", "v(q0)", node(f"rwl{ROW}"), node("refbl"), node("rbl"), node("iso"), node("saed"),
+         node("pre_b")]
+
+# cycles that fire the strobe, and the level above VDD that a floating bitline may hold only briefly
+STROBE_CYCLES = (3, READ_ONE, READ_ZERO)
+LIFT_MV = 50.0
 
 
 def access_time(waves, cycle, bit):
@@ -157,6 +162,68 @@ def quiet_figures(waves):
             "quiet_at_iso_mv": difference(levels[0.5])}
 
 
+def time_above(times, values, level, start, stop):
+    """Return the time in [start, stop] that values spend above level, crossings interpolated."""
+    inside = [start] + [time for time in times if start < time < stop] + [stop]
+    points = [(time, interpolate(times, values, time)) for time in inside]
+    total = 0.0
+    for (t0, a), (t1, b) in zip(points, points[1:]):
+        if a > level and b > level:
+            total += t1 - t0
+        elif a > level or b > level:
+            share = (max(a, b) - level) / abs(b - a)
+            total += share * (t1 - t0)
+    return total
+
+
+def rail_middle(waves, name):
+    """Return a vector less the rails' midpoint."""
+    return [value - (supply + ground) / 2 for value, supply, ground in zip(waves[name], waves["v(vdd)"], waves["v(vss)"])]
+
+
+def lift_figures(waves, cycles):
+    """Return each bitline's highest level above VDD after isolation and the time it spends more than
+    LIFT_MV above VDD, from ISO's midpoint to the next cycle, the worst over the cycles."""
+    times = waves["time"]
+    end = times[-1]
+    figures = {}
+    for name in ("rbl", "refbl"):
+        lift = [1000 * (line - supply) for line, supply in zip(waves[node(name)], waves["v(vdd)"])]
+        peaks, highs = [], []
+        for cycle in cycles:
+            start = iso_crossings(waves, cycle, [0.5])[0.5]
+            require(start is not None, f"ISO does not rise in cycle {cycle}")
+            stop = min(stimulus.rising_edge(cycle + 1), end)
+            peaks.append(max([interpolate(times, lift, start)] + [value for time, value in zip(times, lift) if start <= time <= stop]))
+            highs.append(time_above(times, lift, LIFT_MV, start, stop))
+        figures[f"{name}_peak_mv"], figures[f"{name}_high_ns"] = max(peaks), max(highs)
+    figures["bitline_peak_mv"] = max(figures["rbl_peak_mv"], figures["refbl_peak_mv"])
+    figures["bitline_high_ns"] = max(figures["rbl_high_ns"], figures["refbl_high_ns"])
+    return figures
+
+
+def precharge_release(waves, cycles):
+    """Return the shortest time in ns from SAED's rise to PRE_B's fall over the cycles; negative
+    where the precharge turns on before the strobe has ended the read."""
+    times = waves["time"]
+    saed, pre_b = rail_middle(waves, node("saed")), rail_middle(waves, node("pre_b"))
+    falling = [-value for value in pre_b]
+    # PRE_B's fall is sought once it has passed 90% of the rails, so its own rise is never taken for it
+    near_top = [value - ground - 0.9 * (supply - ground)
+                for value, supply, ground in zip(waves[node("pre_b")], waves["v(vdd)"], waves["v(vss)"])]
+    gaps = []
+    for cycle in cycles:
+        start = stimulus.rising_edge(cycle)
+        stop = start + stimulus.PERIOD_NS
+        released = first_crossing(times, near_top, 0.0, start, stop)
+        require(released is not None, f"PRE_B does not rise in cycle {cycle}")
+        strobe = first_crossing(times, saed, 0.0, start, stop)
+        fall = first_crossing(times, falling, 0.0, released, stop)
+        require(strobe is not None and fall is not None, f"SAED does not rise or PRE_B does not fall in cycle {cycle}")
+        gaps.append(fall - strobe)
+    return min(gaps)
+
+
 def current_ratio(log_text):
     one, replica = printed(log_text, "i_one"), printed(log_text, "i_ref")
     require(one < 0 and replica < 0, f"cell currents flow the wrong way: i_one {one:g} A, i_ref {replica:g} A")
@@ -194,6 +261,8 @@ def main(latch=False, quiet=False):
 
     waves = decks.read_waves(deck.parent / core_bench.WAVES, SAVES)
     figures = measure(waves)
+    figures.update(lift_figures(waves, STROBE_CYCLES + ((QUIET_STROBE,) if quiet else ())))
+    figures["saed_to_pre_ns"] = precharge_release(waves, STROBE_CYCLES)
     if quiet:
         figures.update(quiet_figures(waves))
     figures["i_ratio"] = current_ratio((current.parent / decks.LOG).read_text())

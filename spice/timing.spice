@@ -12,8 +12,19 @@ xn1p clkn clkp vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8
 xn1n clkn clkp vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge gate of 18 bitline pull-ups, about 50 fF, released before RWL rises
-xp1p pre_b clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PRE_B = NOR(CLKB, SAED): the pull-ups turn on again once SAED has ended the read, so a bitline
+* that the ISO edge lifted above VDD returns to it within the read phase, not at its end
+* SAED passes two small inverters first, so PRE_B falls after SAED has risen at every corner
+xl1p sl1 saed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl1n sl1 saed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the NOR's two SAED gates, about 15 fF
+xl2p sl2 sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xl2n sl2 sl1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* two pfets in series, each twice the old inverter's width
+xp1p pn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2p pre_b sl2 pn vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp1n pre_b clkb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2n pre_b sl2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica write bitline: low for the first 2 ns of the write phase, which clears every replica SN
 * to 0 before the fresh 1, because a 1 rewritten over a 1 keeps climbing on the write nfet's subthreshold tail

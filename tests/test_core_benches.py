@@ -196,6 +196,80 @@ def test_read_margin_needs_iso():
         access.measure(waves)
 
 
+
+# Bitline lift and precharge release
+
+def test_time_above_interpolates_both_crossings():
+    # a triangle from 0 up to 100 mV and back over 4 ns is above 50 mV for 2 ns
+    times, values = [0.0, 1.0, 3.0, 5.0, 6.0], [0.0, 0.0, 100.0, 0.0, 0.0]
+    assert access.time_above(times, values, 50.0, 0.0, 6.0) == pytest.approx(2.0)
+    assert access.time_above(times, values, 50.0, 3.0, 6.0) == pytest.approx(1.0)
+    assert access.time_above(times, values, 150.0, 0.0, 6.0) == 0.0
+
+
+def lift_waves(lifts):
+    """Return waves in which ISO rises 3 ns into each strobe cycle and each bitline then stands its
+    lift in volts above VDD for a time, as {(net, cycle): (volts, ns)}, falling back over 0.1 ns."""
+    times = sorted({stimulus.rising_edge(cycle) + offset for cycle in range(7)
+                    for offset in (0.0, 2.9, 3.1, 3.2, 60.0, 95.0)}
+                   | {stimulus.rising_edge(cycle) + 3.2 + hold + step for (_, cycle), (_, hold) in lifts.items()
+                      for step in (0.0, 0.1)})
+    waves = {"time": times, "v(vdd)": [VDD] * len(times), "v(vss)": [0.0] * len(times)}
+    waves[node("iso")] = [VDD if 3.0 < (time - stimulus.FIRST_EDGE_NS) % stimulus.PERIOD_NS < 60.0 else 0.0 for time in times]
+    for net in ("rbl", "refbl"):
+        values = []
+        for time in times:
+            cycle = int((time - stimulus.FIRST_EDGE_NS) // stimulus.PERIOD_NS)
+            volts, hold = lifts.get((net, cycle), (0.0, 0.0))
+            offset = time - stimulus.rising_edge(cycle)
+            values.append(VDD + (volts if 3.2 - 1e-9 <= offset <= 3.2 + hold + 1e-9 else 0.0))
+        waves[node(net)] = values
+    return waves
+
+
+def test_lift_is_the_worst_bitline_and_cycle_in_either_order():
+    for rbl, refbl in (((0.2, 40.0), (0.1, 1.0)), ((0.1, 1.0), (0.2, 40.0))):
+        waves = lift_waves({("rbl", access.READ_ONE): rbl, ("refbl", access.READ_ZERO): refbl,
+                            ("rbl", 3): (0.06, 0.5)})
+        figures = access.lift_figures(waves, access.STROBE_CYCLES)
+        assert figures["bitline_peak_mv"] == pytest.approx(200.0)
+        # 40 ns held, and three quarters of each 0.1 ns edge, where 200 mV ramps through 50 mV
+        assert figures["bitline_high_ns"] == pytest.approx(40.0 + 2 * 0.075, abs=1e-6)
+        assert figures["rbl_high_ns"] != figures["refbl_high_ns"]
+
+
+def test_lift_needs_iso():
+    waves = lift_waves({("rbl", access.READ_ONE): (0.2, 1.0)})
+    waves[node("iso")] = [0.0] * len(waves["time"])
+    with pytest.raises(BenchError):
+        access.lift_figures(waves, access.STROBE_CYCLES)
+
+
+def release_waves(saed_at, pre_fall_at):
+    """Return waves with PRE_B high from 0.5 ns into each cycle until pre_fall_at, and SAED from saed_at to 70 ns."""
+    times = sorted({stimulus.rising_edge(cycle) + offset for cycle in range(7)
+                    for offset in (0.0, 0.4, 0.6, saed_at - 0.05, saed_at + 0.05, pre_fall_at - 0.05,
+                                   pre_fall_at + 0.05, 70.0, 70.1)})
+    waves = {"time": times, "v(vdd)": [VDD] * len(times), "v(vss)": [0.0] * len(times)}
+    offsets = [(time - stimulus.FIRST_EDGE_NS) % stimulus.PERIOD_NS for time in times]
+    ramp = lambda offset, at: min(1.0, max(0.0, (offset - at) / 0.1 + 0.5))
+    waves[node("pre_b")] = [VDD * ramp(offset, 0.5) * (1 - ramp(offset, pre_fall_at)) for offset in offsets]
+    waves[node("saed")] = [VDD * ramp(offset, saed_at) * (1 - ramp(offset, 70.0)) for offset in offsets]
+    return waves
+
+
+def test_precharge_release_after_saed_and_before():
+    assert access.precharge_release(release_waves(6.0, 8.5), access.STROBE_CYCLES) == pytest.approx(2.5, abs=1e-6)
+    assert access.precharge_release(release_waves(6.0, 4.0), access.STROBE_CYCLES) == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_precharge_release_needs_saed():
+    waves = release_waves(6.0, 8.5)
+    waves[node("saed")] = [0.0] * len(waves["time"])
+    with pytest.raises(BenchError):
+        access.precharge_release(waves, access.STROBE_CYCLES)
+
+
 # Core deck
 
 def core_settings(folder, netlist_text, header_text="* models\n"):

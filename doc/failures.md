@@ -213,3 +213,7 @@ The first clean-clone run with the dense dummy (commit fdc7604) passed the core'
 ## The model's holds ran 23 to 25% long with the dense dummy's schematic
 
 The clean-clone run at commit af83b38 failed `model_retention` at every corner, from 22.9% at sf to 25.3% at fs (model 3,883 us against the transistors' 3,099 us), where the run at d77b09b had given 15.0% at worst. The model's data bitline came from a leaf deck that carried the dense dummy's schematic, which holds only its devices: the drawn element adds about 30 fF of wire on its gate node for the junction that its shared diffusions lack, and without it the schematic element stands about 30 fF under the drawn one, against about 10 fF for 15 schematic copies of the front end. The model's RBL therefore fell too fast, its stored 1 read right down to a lower storage-node level, and its holds ran long. With the leaf deck back on 15 front-end copies, the model run by hand on that CI run's transistor figures (`model.characterise` and `retention.model_figures` with the run's header and netlist) gave 16.0% at fs and 10.4% at sf, and `signoff sim signoff/phomap.toml retention` at commit 166d648 gave 15.99% at fs, 15.74% at ss, 12.08% at tt, 10.45% at ff and 10.39% at sf. The access model moved by under 0.2% at fs, ss and tt. The offset bench keeps the dense dummy's schematic, which gave 10.12 mV in that run.
+
+## Bitlines stood above VDD until the next precharge
+
+With the bitline row in place and the timing block unchanged (PRE_B an inverter of CLK's inverse, so the pull-ups stayed off for the whole read phase), `signoff sim signoff/phomap.toml access --corner ff --at temp=0` on the extracted core (commit 0bfcfbb with the access bench's new lift figures) printed RBL 265 mV above VDD at its highest and 48.7 ns more than 50 mV above it after isolation (`bitline_high`, limit 2 ns), REFBL 74 mV and 0.18 ns: a fresh 0 leaves RBL floating, the ISO edge lifts it, and only the precharge at the end of the read phase returned it. REFBL comes down sooner because its replica cells are still reading. PRE_B is now NOR(CLKB, SAED), with SAED passed through two small inverters so that the pull-ups turn on after SAED at every corner. The same run then gave RBL 0.69 ns above 50 mV at ff, 0 C and 1.38 ns at ss, 0 C, with PRE_B falling 0.12 ns and 0.25 ns after SAED. The lift's peak is unchanged (265 mV at ff, 0 C, 239 mV at ss, 0 C), because it forms within the ISO edge. Shielding ISO from the bitline runs, which lowers the peak, is not drawn yet (`bitline_lift` in `signoff/pending`).
