@@ -562,7 +562,8 @@ class LoadUnit:
         self.drain_y = self.gate_y + 0.52
         self.pfet_y = self.drain_y + 0.35
         self.iso_y = self.pfet_y + max(iso.w, reset.w) + 0.52
-        self.bitline_y = self.iso_y + 0.5
+        self.shield_y = self.iso_y + 0.5
+        self.bitline_y = self.shield_y + 0.5
         self.ntap_y = self.bitline_y + 0.45
         self.well_y = self.pfet_y - 0.5
         self.iso.y0 = self.reset.y0 = self.pfet_y
@@ -702,6 +703,11 @@ def draw_loads(canvas, unit, bus_y, top_y, length, dummy=None):
         canvas.rect("met1", LOAD_DROPS[net] - 0.17, y - STRAP / 2, end, y + STRAP / 2)
         via1(canvas, LOAD_DROPS[net], y)
     canvas.rect("met1", LOAD_START, unit.bitline_y - STRAP / 2, stack_x + 0.17, unit.bitline_y + STRAP / 2)
+
+    # A VDD line between the ISO rail and the bitline's strap keeps the ISO edge off the bitline
+    # along the row; ISO then reaches the bitline only at the isolation pfets' own gates.
+    canvas.rect("met1", LOAD_DROPS["vdd"] - 0.17, unit.shield_y - STRAP / 2, end, unit.shield_y + STRAP / 2)
+    via1(canvas, LOAD_DROPS["vdd"], unit.shield_y)
 
     # implants and well
     left, right = LOAD_START - 0.2, end + 0.2
