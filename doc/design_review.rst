@@ -341,8 +341,17 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - medium
      - The ISO edge lifts the floating RBL of a read 0 by 225 to 281 mV above VDD until the next
        precharge.
-     - ISO shielded from the bitline runs and a precharge released from SAED (not built yet).
-     - Not built yet: the access bench's bitline row at every corner.
+     - PRE_B is NOR(CLKB, SAED), with SAED passed through two small inverters, so the pull-ups
+       turn on again once SAED has ended the read, never before it. A VDD line in metal1 runs
+       between the ISO rail and the bitline's strap in both load rows, which took ISO's coupling
+       to RBL from 5.29 to 0.83 fF and to REFBL from 5.85 to 1.39 fF on the extraction. Before
+       either, RBL stood 265 mV above VDD at its highest and 48.7 ns more than 50 mV above it at
+       ff, 0 C; after both, 139 mV and 0.60 ns at ff, 0 C and 110 mV and 1.22 ns at ss, 0 C
+       (``doc/failures.md``).
+     - Rows ``bitline_high`` (at most 2 ns above VDD + 50 mV after ISO's midpoint, the worse
+       bitline over the three reads) and ``precharge_after_saed`` (PRE_B falls at least 0 ns after
+       SAED) in ``signoff/phomap.toml`` on the access bench, at every corner, 0 C and 70 C; the
+       bench prints each bitline's highest level above VDD.
    * - R42
      - high
      - The extracted compact amplifier tripped 13 to 21 mV off zero, so a fresh 0 read with
@@ -381,9 +390,10 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - medium
      - A precharge turned on once ISO is high cannot lower the bitline lift and would couple a
        PRE_B edge into the regenerating latch.
-     - ISO shielded and crossing bitlines at right angles, and PRE_B released from SAED (not built
-       yet). The trip bench already drives PRE_B high.
-     - Not built yet: the bitline row on the access bench at every corner.
+     - ISO shielded from the load rows' bitline straps by a VDD line, and PRE_B released from
+       SAED (R41). The trip point is bisected with PRE_B held high, because the latch decides
+       before SAED rises.
+     - Rows ``bitline_high`` and ``precharge_after_saed`` in ``signoff/phomap.toml``.
    * - R46
      - medium
      - Repeating the amplifier with both precharges 16 times puts 16 pull-ups on REFBL where the
