@@ -1,7 +1,9 @@
 """Periphery layout"""
 
 import argparse
+import dataclasses
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -18,6 +20,332 @@ def block(function):
     """Register a drawing function under the block name that follows its draw_ prefix."""
     BLOCKS[function.__name__.removeprefix("draw_")] = function
     return function
+
+
+# Write driver
+
+EDGE = 0.195           # cell side to a chain's diffusion, n-well enclosure of pdiff with margin
+NEAR, FAR = 0.25, 0.65 # region strap levels in from a row's channel edge
+PAD_CLEAR = 0.47       # gate pads one metal1 level apart keep poly 0.21 apart at this finger pitch
+FAR_DEPTH = 1.1        # channel edge to the tap strip when a row uses its far level, li-clear of the tap
+RAIL_END = 0.33        # tap strip centre to the cell's bottom or top edge
+
+
+def subckt_ports(block):
+    for line in (ROOT / "spice" / f"{block}.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            return [field.lower() for field in fields[2:] if "=" not in field]
+    sys.exit(f"spice/{block}.spice holds no subcircuit")
+
+
+@dataclasses.dataclass
+class Band:
+    """A row of pfets and a row of nfets facing across a channel of gate levels, between two tap strips.
+
+    Gate levels are counted from the n row. A region level is 0 (near the channel), 1 (far), "tap" or
+    "local" (li over its own contacts).
+    """
+
+    p: list
+    n: list
+    p_pads: dict
+    n_pads: dict
+    p_levels: dict
+    n_levels: dict
+    gates: int
+
+    def place(self, base, n_first):
+        """Set the band's levels up from the tap strip at base; the n row comes first if n_first."""
+        wp = max(finger[2] for chain in self.p for finger in chain.fingers)
+        wn = max(finger[2] for chain in self.n for finger in chain.fingers)
+        depth_p = max(wp + core.TAP_CLEAR, FAR_DEPTH if 1 in self.p_levels.values() else 0)
+        depth_n = max(wn + core.TAP_CLEAR, FAR_DEPTH if 1 in self.n_levels.values() else 0)
+        pitch = self.pitch()
+        span = core.GATE_TO_PAD + (self.gates - 1) * pitch + core.PGATE_TO_PAD
+        if n_first:
+            self.n_edge = base + depth_n
+            self.p_edge = self.n_edge + span
+            self.top = self.p_edge + depth_p
+        else:
+            self.p_edge = base + depth_p
+            self.n_edge = self.p_edge + span
+            self.top = self.n_edge + depth_n
+        toward = 1 if n_first else -1
+        self.p_away, self.n_away = toward, -toward
+        self.gate_y = [self.n_edge + toward * (core.GATE_TO_PAD + index * pitch) for index in range(self.gates)]
+        self.p_tap, self.n_tap = (self.top, base) if n_first else (base, self.top)
+        return self.top
+
+    def pitch(self):
+        """Return the gate level pitch: a metal1 pitch where no two gate pads stand closer than poly allows."""
+        for chains, pads in ((self.p, self.p_pads), (self.n, self.n_pads)):
+            for chain in chains:
+                places = [(pads[gate], (left + right) / 2) for (gate, _, _), (left, right) in zip(chain.fingers, chain.gate_x())]
+                for (level, x), (next_level, next_x) in zip(places, places[1:]):
+                    if abs(level - next_level) == 1 and next_x - x < PAD_CLEAR:
+                        return core.GATE_PITCH
+        for p_chain, n_chain in zip(self.p, self.n):
+            for (p_gate, _, _), (n_gate, _, _) in zip(p_chain.fingers, n_chain.fingers):
+                if abs(self.p_pads[p_gate] - self.n_pads[n_gate]) == 1:
+                    return core.GATE_PITCH
+        return core.LEVEL
+
+    def end(self):
+        return max(chain.end for chain in self.p + self.n)
+
+    def level(self, row, index):
+        edge, away = (self.p_edge, self.p_away) if row == "p" else (self.n_edge, self.n_away)
+        return core.snap(edge + away * (NEAR, FAR)[index])
+
+    def gate(self, index):
+        return core.snap(self.gate_y[index])
+
+    def draw(self, canvas, wiring):
+        for row, chains, pads, levels in (("p", self.p, self.p_pads, self.p_levels), ("n", self.n, self.n_pads, self.n_levels)):
+            edge, away = (self.p_edge, self.p_away) if row == "p" else (self.n_edge, self.n_away)
+            tap_y = self.p_tap if row == "p" else self.n_tap
+            ys = {}
+            for net, index in levels.items():
+                if index == "tap":
+                    ys[net] = (tap_y,)
+                elif index == "local":
+                    ys[net] = (edge + away * NEAR,)
+                else:
+                    ys[net] = self.level(row, index)
+            for chain in chains:
+                core.draw_chain(canvas, wiring, chain, edge, away, {net: self.gate(index) for net, index in pads.items()}, ys)
+
+    def implants(self, canvas, width):
+        """Draw each row's implant from its tap strip's implant to the middle of the channel."""
+        middle = (self.n_edge + self.p_edge) / 2
+        for tap_y, layer in ((self.n_tap, "nsdm"), (self.p_tap, "psdm")):
+            side = 1 if tap_y > middle else -1
+            canvas.rect(layer, 0, middle, width, tap_y - side * RAIL_END)
+
+
+def straight(p, n, what):
+    """Give a p chain and an n chain the same gate places, and check that their gates stand in the same order."""
+    p, n = core.aligned(p, n)
+    if [finger[0] for finger in p.fingers] != [finger[0] for finger in n.fingers] or abs(p.width - n.width) > 1e-6:
+        sys.exit(f"the write driver's {what} pfets and nfets no longer line up gate for gate")
+    return p, n
+
+
+def one_chain(x, parts, what):
+    chains = core.place(x, parts)
+    if len(chains) != 1:
+        sys.exit(f"the write driver's {what} devices no longer share their contacts")
+    return chains[0]
+
+
+@block
+def draw_write_driver(cell):
+    d = core.leaf("write_driver")
+    plan = core.CellPlan(*(core.leaf("gc3t")[name] for name in ("xwrite", "xstore", "xread")))
+    width = core.snap(plan.width + 0.27)
+    wiring = core.Wiring(cell)
+    board = wiring.board
+    placed = set()
+
+    def take(*names):
+        missing = [name for name in names if name not in d]
+        if missing:
+            sys.exit(f"spice/write_driver.spice has no {', '.join(missing)}, which the drawing places")
+        placed.update(names)
+        return [d[name] for name in names]
+
+    # read the nets and check the wiring that the arrangement assumes
+    vdd, vss = d["xwbp"].nets[2], d["xwbn"].nets[2]
+    wbb, wb = d["xwbp"].nets[:2]
+    clkpb, clkp = d["xckp"].nets[:2]
+    muxb, q, mq = d["xmn1"].nets[:3]
+    data, md = d["xmn3"].nets[1:3]
+    mx = d["xmp1"].nets[0]
+    latb, lat = d["xtgn"].nets[2], d["xlin"].nets[0]
+    fp, fn = d["xfbp1"].nets[0], d["xfbn1"].nets[0]
+    expected = {
+        "xwbp": [wbb, wb, vdd, vdd], "xwbn": [wbb, wb, vss, vss], "xckp": [clkpb, clkp, vdd, vdd], "xckn": [clkpb, clkp, vss, vss],
+        "xmp1": [mx, q, vdd, vdd], "xmp2": [mx, wb, vdd, vdd], "xmp3": [muxb, data, mx, vdd], "xmp4": [muxb, wbb, mx, vdd],
+        "xmn1": [muxb, q, mq, vss], "xmn2": [mq, wb, vss, vss], "xmn3": [muxb, data, md, vss], "xmn4": [md, wbb, vss, vss],
+        "xtgn": [muxb, clkpb, latb, vss], "xtgp": [muxb, clkp, latb, vdd], "xlip": [lat, latb, vdd, vdd], "xlin": [lat, latb, vss, vss],
+        "xfbp1": [fp, lat, vdd, vdd], "xfbp2": [latb, clkpb, fp, vdd], "xfbn1": [fn, lat, vss, vss], "xfbn2": [latb, clkp, fn, vss]}
+    for name, nets in expected.items():
+        if name in d and d[name].nets != nets:
+            sys.exit(f"spice/write_driver.spice no longer wires {name} as drawn")
+
+    # collect the output buffer: every pair xb<k>p, xb<k>n in order, each stage driving the next
+    numbers = sorted({int(match.group(1)) for match in (re.fullmatch(r"xb(\d+)[pn]", name) for name in d) if match})
+    stages, source = [], lat
+    for number in numbers:
+        up, down = take(f"xb{number}p", f"xb{number}n")
+        if up.nets != [up.nets[0], source, vdd, vdd] or down.nets != [up.nets[0], source, vss, vss]:
+            sys.exit(f"xb{number}p and xb{number}n are no inverter stage driven by {source}")
+        stages.append((up, down))
+        source = up.nets[0]
+    ports = subckt_ports("write_driver")
+    if not stages or source not in ports:
+        sys.exit("the write driver's output buffer does not end on a port")
+    output = source
+
+    # place the AOI22 mux, its pfets and nfets gate for gate
+    xmp1, xmp2, xmp3, xmp4, xmn1, xmn2, xmn3, xmn4 = take("xmp1", "xmp2", "xmp3", "xmp4", "xmn1", "xmn2", "xmn3", "xmn4")
+    mux_p = one_chain(EDGE, [core.part(xmp1), core.part(xmp2, first="source"), core.part(xmp4, first="source"), core.part(xmp3)], "mux")
+    mux_n = one_chain(EDGE, [core.part(xmn1), core.part(xmn2), core.part(xmn4, first="source"), core.part(xmn3, first="source")], "mux")
+    mux_p, mux_n = straight(mux_p, mux_n, "mux")
+    mux = Band([mux_p], [mux_n], {q: 0, wbb: 0, wb: 1, data: 1}, {q: 0, wbb: 0, wb: 1, data: 1},
+               {mx: 1, vdd: "tap", muxb: 0}, {muxb: 0, mq: "local", md: "local", vss: "tap"}, 2)
+
+    # place the select and clock inverters, then the transmission gate, under the CLKP and WB rails
+    xckp, xwbp, xtgp, xckn, xwbn, xtgn = take("xckp", "xwbp", "xtgp", "xckn", "xwbn", "xtgn")
+    inverter_p, gate_p = core.place(EDGE, [core.part(xckp), core.part(xwbp, first="source"), core.part(xtgp)])
+    inverter_n, gate_n = core.place(EDGE, [core.part(xckn), core.part(xwbn, first="source"), core.part(xtgn)])
+    inverter_p, inverter_n = straight(inverter_p, inverter_n, "select and clock inverter")
+    gate_p, gate_n = core.aligned(gate_p, gate_n)
+    clock_rail, select_rail = 2, 1
+    inverters = Band([inverter_p, gate_p], [inverter_n, gate_n], {clkp: clock_rail, wb: select_rail},
+                     {clkp: clock_rail, wb: select_rail, clkpb: 0},
+                     {clkpb: 0, vdd: "tap", wbb: 0, muxb: 0, latb: 1}, {clkpb: 0, vss: "tap", wbb: 0, muxb: 0, latb: 1}, 3)
+
+    # place the latch inverter and its clocked feedback. The clock finger stands off the lat finger
+    # so that their gate pads can share a level.
+    xlip, xfbp1, xfbp2, xlin, xfbn1, xfbn2 = take("xlip", "xfbp1", "xfbp2", "xlin", "xfbn1", "xfbn2")
+    latch_p = one_chain(EDGE, [core.part(xlip), core.part(xfbp1, first="source"), core.part(xfbp2, first="source")], "latch")
+    latch_n = one_chain(EDGE, [core.part(xlin), core.part(xfbn1, first="source"), core.part(xfbn2, first="source")], "latch")
+    latch_p.wide = latch_n.wide = ((2, core.JOG),)
+    latch_p, latch_n = core.aligned(latch_p, latch_n)
+    if [finger[0] for finger in latch_p.fingers[:2]] != [finger[0] for finger in latch_n.fingers[:2]]:
+        sys.exit("the write driver's latch pfets and nfets no longer line up gate for gate")
+    latch = Band([latch_p], [latch_n], {latb: 1, lat: 0, clkpb: 2}, {latb: 1, lat: 0, clkp: 0},
+                 {lat: 0, vdd: "tap", fp: "local", latb: 0}, {lat: 0, vss: "tap", fn: "local", latb: 0}, 3)
+
+    # place the buffer stages in one row, abutted on their supplies, the output under the gain cell's WBL
+    def buffer_chains(x):
+        parts_p, parts_n = [], []
+        for index, (up, down) in enumerate(stages):
+            count = max(core.fingers(up.w), core.fingers(down.w))
+            first = "drain" if index == 0 else "source"
+            parts_p.append(core.part(up, first=first, count=count))
+            parts_n.append(core.part(down, first=first, count=count))
+        pairs = [core.aligned(p, n) for p, n in zip(core.place(x, parts_p), core.place(x, parts_n))]
+        return [p for p, _ in pairs], [n for _, n in pairs]
+
+    buffer_p, _ = buffer_chains(EDGE)
+    lat_x = latch_p.x_of(lat)
+    highest = width - EDGE - (buffer_p[-1].end - EDGE)
+    lowest = lat_x + core.RISER_PITCH - 0.145
+    if highest < EDGE:
+        sys.exit(f"the write driver's {len(stages)} buffer stages do not fit across the {width:.2f} um pitch")
+    wanted = EDGE + plan.wbl_x - buffer_p[-1].x_of(output)
+    x0 = min(max(wanted, lowest, EDGE), highest)
+    buffer_p, buffer_n = buffer_chains(core.snap(x0))
+    levels = [1 - index % 2 for index in range(len(stages))]
+    buffer_pads = {up.nets[1]: level for (up, _), level in zip(stages, levels)}
+    buffer = Band(buffer_p, buffer_n, buffer_pads, buffer_pads, dict({up.nets[0]: 0 for up, _ in stages}, **{vdd: "tap"}),
+                  dict({up.nets[0]: 0 for up, _ in stages}, **{vss: "tap"}), 2)
+
+    unplaced = sorted(set(d) - placed)
+    if unplaced:
+        sys.exit(f"the write driver's arrangement places no {', '.join(unplaced)}")
+    bands = [mux, inverters, latch, buffer]
+    if max(band.end() for band in bands) > width - EDGE + 1e-6:
+        sys.exit(f"the write driver does not fit the column pitch of {width:.2f} um")
+
+    # stack the bands up from the bottom tap, the n row first in every second one
+    taps = [RAIL_END]
+    for index, band in enumerate(bands):
+        taps.append(band.place(taps[-1], index % 2 == 0))
+    supplies = [vss if index % 2 == 0 else vdd for index in range(len(taps))]
+    for band in bands:
+        band.draw(board, wiring)
+    top = taps[-1] + RAIL_END
+
+    # draw the tap strips and their rails across the cell; n-taps stop short of the sides, inside the well
+    for y, net in zip(taps, supplies):
+        inset = 0 if net == vss else 0.18
+        core.tap(board, inset, width - inset, y)
+        board.rect("li", inset, y - 0.085, width - inset, y + 0.085)
+        board.rect("met1", 0, y - core.STRAP / 2, width, y + core.STRAP / 2)
+        board.rect("psdm" if net == vss else "nsdm", 0, y - RAIL_END, width, y + RAIL_END)
+
+    # run the CLKP and WB rails across the cell in the inverters' channel
+    for index in (clock_rail, select_rail):
+        y = inverters.gate(index)
+        board.rect("met1", 0, y - core.STRAP / 2, width, y + core.STRAP / 2)
+
+    # list the risers as (net, x, levels); each gets a via wherever its net has a contact at a level
+    risers = []
+    bottom, ceiling = 0.16, top - 0.16
+    buffer_drains = []
+    for index, (up, _) in enumerate(stages):
+        chain = next(chain for chain in buffer_p if up.nets[0] in chain.regions)
+        xs = [x for net, x in zip(chain.regions, chain.region_x()) if net == up.nets[0]]
+        buffer_drains.append(xs[-1] if index + 1 < len(stages) else xs[len(xs) // 2])
+    input_x = min(lat_x, buffer_drains[0] - core.RISER_PITCH)
+    if input_x < 0.21:
+        sys.exit("the write driver's buffer leaves no room for the latch output's riser")
+    q_x, data_x = mux_n.finger_x(q), mux_p.region_x()[-1] + core.RISER_PITCH
+    risers += [
+        (q, q_x, [bottom, mux.gate(0)]),
+        (data, data_x, [bottom, mux.gate(1)]),
+        (wb, inverter_p.x_of(vdd), [mux.gate(1), inverters.gate(select_rail)]),
+        (wbb, inverter_p.x_of(wbb), [mux.gate(0), inverters.level("p", 0), inverters.level("n", 0)]),
+        (muxb, gate_p.x_of(muxb), [mux.level("n", 0), mux.level("p", 0), inverters.level("p", 0), inverters.level("n", 0)]),
+        (clkpb, inverter_p.x_of(clkpb), [inverters.level("p", 0), inverters.gate(0), inverters.level("n", 0)]),
+        (clkpb, inverter_p.x_of(vdd), [inverters.gate(0), latch.gate(2)]),
+        (latb, gate_p.x_of(latb), [inverters.level("p", 1), inverters.level("n", 1), latch.level("n", 0), latch.gate(1),
+                                   latch.level("p", 0)]),
+        (clkp, gate_p.x_of(latb) + core.RISER_PITCH, [inverters.gate(clock_rail), latch.gate(0)]),
+        (lat, input_x, [latch.level("n", 0), latch.gate(0), latch.level("p", 0), buffer.gate(levels[0])]),
+    ]
+    for index, (x, (up, _)) in enumerate(zip(buffer_drains, stages)):
+        ys = [buffer.level("p", 0), buffer.level("n", 0)]
+        ys.append(buffer.gate(levels[index + 1]) if index + 1 < len(stages) else ceiling)
+        risers.append((up.nets[0], x, ys))
+
+    # join the supply rails: VSS in metal2 and VDD in metal3 up the right side
+    vss_x = core.snap(width - 0.21)
+    vdd_x = core.snap(vss_x - core.RISER_PITCH)
+    vss_taps = [y for y, net in zip(taps, supplies) if net == vss]
+    vdd_taps = [y for y, net in zip(taps, supplies) if net == vdd]
+    for y in vss_taps:
+        wiring.contact(board, vss, vss_x, y)
+    risers.append((vss, vss_x, vss_taps))
+    for y in vdd_taps:
+        core.via1(board, vdd_x, y)
+        core.via2(board, vdd_x, y)
+    board.rect("met3", vdd_x - core.LINE / 2, vdd_taps[0] - 0.2, vdd_x + core.LINE / 2, vdd_taps[-1] + 0.2)
+    stacks = [(vdd, vdd_x, [y, y]) for y in vdd_taps]
+
+    # check that risers of different nets keep a metal2 space apart
+    def reach(levels):
+        return min(levels) - 0.16, max(levels) + 0.16
+    for index, (net, x, ys) in enumerate(risers + stacks):
+        for other, x_other, ys_other in (risers + stacks)[index + 1:]:
+            (low, high), (low_other, high_other) = reach(ys), reach(ys_other)
+            if net != other and abs(x - x_other) < core.RISER + 0.14 - 1e-6 and low < high_other + 0.14 and low_other < high + 0.14:
+                sys.exit(f"the write driver's {net} and {other} risers run into each other at x = {x:.3f} and {x_other:.3f}")
+    for net, x, ys in risers:
+        wiring.riser(board, net, x, min(ys), max(ys), ys)
+    wiring.finish()
+
+    # draw the wells around the pfets on each side of every VDD tap, and the implants
+    for y in vdd_taps:
+        index = taps.index(y)
+        low = bands[index - 1].p_edge - 0.18 if index > 0 else y - 0.385
+        high = bands[index].p_edge + 0.18 if index < len(bands) else y + 0.385
+        board.rect("nwell", 0, low, width, high)
+    for band in bands:
+        band.implants(board, width)
+
+    # label D and Q at the bottom, WBL at the top and the rails at the middle
+    middle = width / 2
+    labels = {vss: ("met1", middle, taps[0]), vdd: ("met1", middle, vdd_taps[0]), q: ("met2", q_x, 0.1),
+              data: ("met2", data_x, 0.1), wb: ("met1", middle, inverters.gate(select_rail)),
+              clkp: ("met1", middle, inverters.gate(clock_rail)), output: ("met2", buffer_drains[-1], top - 0.1)}
+    if sorted(labels) != sorted(ports):
+        sys.exit(f"the write driver's labels {sorted(labels)} do not match its ports {sorted(ports)}")
+    return labels
 
 
 def build(names):
