@@ -32,6 +32,7 @@ check:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/phomap_core.py
+	$(PYTHON) layout/periphery.py
 	@# run the configurations side by side, the macro's first, each into its own log
 	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
