@@ -348,10 +348,17 @@ def draw_write_driver(cell):
     return labels
 
 
+# copies of each leaf in the macro
+COPIES = {"rwl_driver": 16, "wwl_driver": 17, "write_driver": 16, "timing": 1}
+SIDE_BY_SIDE = OUT / "periphery.gds"
+AREAS = OUT / "periphery_area.csv"
+
+
 def build(names):
     if core.gdstk is None:
         sys.exit("gdstk is missing: python3 -m pip install -r requirements.txt")
     OUT.mkdir(parents=True, exist_ok=True)
+    drawn = []
     for name in names:
         library = core.gdstk.Library("phomap", unit=1e-6, precision=1e-9)
         cell = library.new_cell(name)
@@ -363,12 +370,50 @@ def build(names):
         library.write_gds(path)
         (x0, y0), (x1, y1) = cell.bounding_box()
         print(f"wrote {path.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
+        drawn.append((name, cell, (x1 - x0) * (y1 - y0)))
+
+    # area a bit of each leaf, over its copies in the macro
+    with open(AREAS, "w") as handle:
+        handle.write("# written by layout/periphery.py from the drawn periphery leaves\n")
+        handle.write("leaf,copies,drawn_um2,per_bit_um2\n")
+        for name, _, area in drawn:
+            per_bit = COPIES[name] * area / core.ROWS ** 2
+            handle.write(f"{name},{COPIES[name]},{area:.1f},{per_bit:.2f}\n")
+            print(f"{name}: {COPIES[name]} copies, {per_bit:.2f} um2 a bit")
+
+    # every drawn leaf side by side, for the picture
+    library = core.gdstk.Library("phomap", unit=1e-6, precision=1e-9)
+    top = library.new_cell("periphery")
+    x = 0.0
+    for _, cell, _ in drawn:
+        library.add(cell)
+        (x0, y0), (x1, _) = cell.bounding_box()
+        top.add(core.gdstk.Reference(cell, (x - x0, -y0)))
+        x += x1 - x0 + 2.0
+    library.write_gds(SIDE_BY_SIDE)
+
+
+def picture(path):
+    """Render the drawn leaves side by side to a PNG with KLayout."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(SIDE_BY_SIDE))
+    view.max_hier()
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
+    width = 1200
+    view.save_image(str(path), width, round(width * box.height() / box.width()))
+    print(f"wrote {path}")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("blocks", nargs="*", help="blocks to draw (default: every one)")
+    parser.add_argument("--png", help="render the drawn leaves side by side to this PNG instead of drawing them")
     args = parser.parse_args()
+    if args.png:
+        picture(args.png)
+        sys.exit(0)
     unknown = [name for name in args.blocks if name not in BLOCKS]
     if unknown:
         sys.exit(f"no drawing for {', '.join(unknown)}; drawn blocks: {', '.join(BLOCKS) or 'none'}")
