@@ -1,5 +1,10 @@
 """Wire load estimates"""
 
+# Each estimate below stands for wire outside every drawn block: the array's row wires and columns
+# in the macro schematic, the macro's strobe wires, and the core's wiring for the model's leaf runs.
+# The drawn periphery leaves carry only their own internal wiring in their extractions, which no
+# estimate here stood for; their outputs' row and column wires stay here until the macro is drawn.
+#
 # The bitline loads are those of the first drawing of the core (Magic, capacitance only): metal2
 # down the column and a metal3 run across 15 sense-input slots of 9.3 um, about half of it to VSS.
 # The compact drawing extracts 33 fF on each bitline, with its run folded to the macro's length,
