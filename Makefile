@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 T ?= 70
 
-.PHONY: tables typ retention check test levels core model datasheet retention-direct offset-contributors
+.PHONY: tables typ retention check test levels core periphery model datasheet retention-direct offset-contributors
 
 tables:
 	$(PYTHON) -m phomap.tables --out build/tables
@@ -53,6 +53,14 @@ core:
 	$(PYTHON) layout/phomap_core.py
 	$(PYTHON_EXE) layout/phomap_core.py --png doc/layout.png
 	signoff run signoff/phomap_core.toml
+
+PERIPHERY := rwl_driver wwl_driver write_driver
+
+periphery:
+	@test -n "$(PYTHON_EXE)" || { echo "periphery: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON) layout/periphery.py
+	$(PYTHON_EXE) layout/periphery.py --png doc/periphery.png
+	@for leaf in $(PERIPHERY); do signoff run signoff/$$leaf.toml || exit 1; done
 
 model:
 	$(PYTHON) -m phomap.model table --run build/signoff/phomap

@@ -157,7 +157,7 @@ In the extraction of the clean-clone run at af83b38 the bitlines carry 30.3 fF (
 |---|---|---|
 | Data cell (gc3t) | 3.26 x 2.84 um | 9.3 um2 |
 | Sense amplifier with both precharges | 9.70 x 11.18 um | 108.4 um2 |
-| REFBL's row of 15 sense-input loads | 51.38 x 8.96 um | 460 um2 |
+| REFBL's row of 15 sense-input loads | 51.38 x 9.46 um | 486 um2 |
 | Dense RBL dummy (sa_dummy) | 13.81 x 10.59 um | 146 um2 |
 | Core (phomap_core) | 113.29 x 68.08 um | 7,712 um2 |
 
@@ -168,11 +168,23 @@ The bit's parts against the budget, from the drawn core (`python3 layout/phomap_
 | Data cell | 9.26 um2 | 9.3 um2 |
 | Sense amplifier with both precharges, a sixteenth | 6.78 um2 | 5.0 um2 |
 | Dummy of 15 sense inputs on RBL, a sixteenth | 9.14 um2 | 2.0 um2 |
-| Replica column and REFBL loads, a 256th | 3.22 um2 | 1.0 um2 |
-| Dummy rows, a sixteenth (drivers, timing and write drivers are not drawn) | 1.16 um2 | 3.0 um2 |
-| Bit without the periphery | 29.56 um2 | 20.3 um2 |
+| Replica column and REFBL loads, a 256th | 3.32 um2 | 1.0 um2 |
+| Dummy rows, a sixteenth (the drivers are in the periphery's table below; timing is not drawn) | 1.16 um2 | 3.0 um2 |
+| Bit without the periphery | 29.66 um2 | 20.3 um2 |
 
 A bit costs about 30 um2 without the periphery, against 49 um2 with the dummy drawn as 15 joined loads, 61 um2 in the compact drawing, 172 um2 in the first drawing and 15.0 um2 for the kit's smallest latch. The cell meets its budget. The sense amplifier misses its 80 um2 by 28 um2 after three recorded drawings (`doc/failures.md`), because the 8/0.5 um input pair in 4 um fingers, with the tail, the gate boosts and the latch nfets beside it, fills the 9.78 um pitch of three columns and 4.6 um of height. The dense dummy misses its budget by 7.1 um2, because the diffusion of its 120 um of 0.5 um input gate alone takes about 95 um2. Both wait on a smaller input pair, which could not shrink yet (`doc/offset.md`).
+
+`layout/periphery.py` draws the periphery leaves with the core script's primitives, each as its own GDS top cell with every port labelled on metal, and reads every device from the leaf's SPICE file as the core script does. The wordline drivers stand one to a row at the rows' ends, so each is exactly the gain cell's row pitch (2.84 um) high, with its supplies and clocks in metal2 lines that join the drivers above and below by abutment. The write driver stands at the foot of its column, so it is exactly the column pitch (3.26 um) wide, with its supplies, WB and CLKP in metal1 rails across it. It draws its output buffer as a chain of as many inverter stages as the file holds, so the planted write-driver fault's third inverter is drawn too. The timing block is not drawn yet (`periphery_drawn` in `signoff/pending`). Each drawn leaf has a configuration of its own with DRC, LVS, extraction and one row on a plain deck with the leaf's real load (`signoff/rwl_driver.toml`, `signoff/wwl_driver.toml`, `signoff/write_driver.toml`), and `signoff/phomap.toml` and `signoff/phomap_core.toml` give the three leaves their layout keys, so every bench that holds them simulates their extractions.
+
+| Leaf | Size | Copies | Area a bit | Row (limit) | Worst, extracted | Corner |
+|---|---|---|---|---|---|---|
+| rwl_driver | 8.52 x 2.84 um | 16 | 1.51 um2 | RWL rise, 10% to 90%, into 17 read gates and 8 fF of row wire (at most 0.6 ns) | 0.106 ns | ss |
+| wwl_driver | 5.67 x 2.84 um | 17 | 1.07 um2 | CLKN's edge to WWL within 10 mV of VDD, into the 16 write gates of a data row and 8 fF (at most 2 ns) | 0.878 ns | ss |
+| write_driver | 3.26 x 15.60 um | 16 | 3.18 um2 | CLKP's fall to WBL within 10 mV of its new level, 16 write drains and 11 fF (at most 5 ns) | 0.92 ns | ss |
+
+The figures come from `signoff run` of each leaf's configuration at commit 29eb049, all three SIGNOFF PASS. The three drivers take 5.76 um2 a bit against the 3.0 um2 that the periphery's budget holds with timing and the dummy rows. They are first cuts whose sizes were not changed for the drawing: RWL rises in a sixth of its budget, so the output stages have room to shrink. The replica row's driver, which feeds RWWL, is not covered by a row: in one run at tt of the write wordline deck with the driver on RWWL and the replicas' write gates on it (outside the bench, not repeated), RWBL's rise through the 16 replicas lifted RWWL about 39 mV above VDD, and it took about 4 ns to come back within 10 mV. That lift is upward, so it does not weaken the replicas' write.
+
+![Periphery leaves](doc/periphery.png)
 
 ## Commands
 
@@ -181,8 +193,9 @@ You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts und
 | Command | What it does |
 |---|---|
 | `make typ` | Writes and reads the whole macro at typical with ngspice, and prints errors, bits checked and power |
-| `make check` | Installs the Python test packages, runs the tests, draws the core, runs `signoff run` on both configurations in `signoff/` side by side (logs in `build/check/`) and prints `signoff/pending` |
+| `make check` | Installs the Python test packages, runs the tests, draws the core and the periphery leaves, runs `signoff run` on every configuration in `signoff/` side by side (logs in `build/check/`) and prints `signoff/pending` |
 | `make core` | Draws the core into `build/layout/phomap_core.gds`, renders `doc/layout.png` with KLayout's Python (`$PYTHON_EXE`), and runs `signoff run signoff/phomap_core.toml`: DRC (KLayout and Magic), LVS (Magic and netgen) and extraction of the core and of the dense dummy alone, and the access, trip, gate-node and dummy rows on the extraction |
+| `make periphery` | Draws the periphery leaves into `build/layout/`, renders them side by side into `doc/periphery.png` with KLayout's Python, and runs `signoff run` on each leaf's configuration: DRC, LVS, extraction and its row |
 | `make tables` | Sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the five corners into gm/ID and inverter delay tables under `build/tables`, and prints each corner's thresholds and the stored-1 overdrive |
 | `make retention T=70` | Runs the retention bench at every corner at T and prints the hold time and margin |
 | `make levels` | Rewrites the level netlists (`spice/bitcolumn.spice`, `refcolumn.spice`, `phomap_core.spice`, `phomap.spice`) from `spice/levels.py` |
@@ -227,10 +240,10 @@ The retention bench takes the leakage into the storage node from DC operating po
 | Path | Contents |
 |---|---|
 | `spice/` | One leaf block a file, and the levels written by `spice/levels.py` (devices only; the wire loads are placed by the level above) |
-| `layout/` | The core's layout script |
+| `layout/` | The core's layout script and the periphery leaves' (`periphery.py`) |
 | `phomap/` | Tables, stimulus, wire loads, benches and their measurements (product code) |
-| `benches/` | Plain ngspice decks |
-| `signoff/` | The two configurations, the locked limits (copies of the lock, never edited) and the pending list |
+| `benches/` | Plain ngspice decks: the sense amplifier's speed and each drawn periphery leaf's row |
+| `signoff/` | The configurations of the macro, the core and each drawn periphery leaf, the locked limits (copies of the lock, never edited) and the pending list |
 | `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `model/` | The real-number model (`phomap_model.sv`), its replay testbench, and the worst corner's parameters that `make model` writes |
 | `rtl/`, `tb/` | The refresh sequencer, its testbench around the model and its reset test |
