@@ -116,7 +116,7 @@ A read accepted at rising edge n is strobed by the macro at edge n+1, its Q is t
 
 The cell (`spice/gc3t.spice`) is a standard-Vt write nfet (0.6/0.8 um), a low-Vt storage gate (0.6/1.85 um) and a minimum read switch. The long write channel keeps its off-current at 70 C in the picoampere range, and the low-Vt storage gate leaves 0.40 V of overdrive on a fresh 1 at fs, 1.62 V, 0 C (`make tables`). Each read bitline is compared with one reference bitline (REFBL), discharged by a replica cell of the same row whose storage gate is 2.4 times longer (0.6/4.4 um), so it sinks about 0.42 of a fresh 1's current in a cell pair on its own at 0 C. That balances the margins that the latch sees for a fresh 1 and a fresh 0 on the extracted core at ss and fs, 0 C, where the data cell's fresh 1 stands about 27 mV lower than in the schematic because its drawn storage node couples to its own WWL and to WBL (`doc/failures.md`). The replica's storage node is cleared by a 2 ns low pulse on RWBL at the start of every write phase and then written with a fresh 1, so it always holds the level of a 1 written over a 0 in one write phase, with the same threshold, body effect and feedthrough as a data cell.
 
-Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_dummy`, one dense element) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline in the timing block with eight reading replica cells on a copy of REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature, and on the redrawn core's extraction it fires with 80 to 84 mV between REFBL and a fresh 0 or 1 at ss and fs, 0 C. The trip of the dummy bitline sets a latch (an AOI21 whose output holds ISO) that only the end of the read phase clears, so the strobe fires exactly once per read phase, whatever the dummy bitline does after its wordline ends. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes, and the read wordline ends once the strobe has fired. The amplifier is drawn symmetric about its axis, so its extracted trip point stays within 2 mV of zero (trip bench).
+Every bitline carries 16 sense inputs: the live sense amplifier and a dummy of the other fifteen (`sa_dummy`, one dense element) on RBL, and sixteen live sense amplifiers on REFBL. The strobe comes from a dummy bitline in the timing block with eight reading replica cells on a copy of REFBL's load, so it tracks cell current and bitline capacitance over process, supply and temperature, and on the redrawn core's extraction it fires with 80 to 84 mV between REFBL and a fresh 0 or 1 at ss and fs, 0 C. The trip of the dummy bitline sets a latch (an AOI21 whose output holds ISO) that only the end of the read phase clears, so the strobe fires exactly once per read phase, whatever the dummy bitline does after its wordline ends. Each sense amplifier isolates its inputs before the strobe, so it kicks back only onto its own nodes: SAE follows ISO through four small inverters and its own driver, so it starts to rise at least 100 ps after ISO stands at 90% of VDD at every corner (the `iso_before_sae` row of `signoff/timing.toml`, on the schematic block until timing is drawn). The read wordline ends once the strobe has fired, and the bitline precharge turns on again once SAED has risen (PRE_B is NOR(CLKB, SAED)), so a floating bitline that the ISO edge lifted above VDD returns to it within 2 ns (the `bitline_high` row). The amplifier is drawn symmetric about its axis, so its extracted trip point stays within 2 mV of zero (trip bench).
 
 ### Model
 

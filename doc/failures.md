@@ -219,3 +219,7 @@ The clean-clone run at commit af83b38 failed `model_retention` at every corner, 
 With the bitline row in place and the timing block unchanged (PRE_B an inverter of CLK's inverse, so the pull-ups stayed off for the whole read phase), `signoff sim signoff/phomap.toml access --corner ff --at temp=0` on the extracted core (commit 0bfcfbb with the access bench's new lift figures) printed RBL 265 mV above VDD at its highest and 48.7 ns more than 50 mV above it after isolation (`bitline_high`, limit 2 ns), REFBL 74 mV and 0.18 ns: a fresh 0 leaves RBL floating, the ISO edge lifts it, and only the precharge at the end of the read phase returned it. REFBL comes down sooner because its replica cells are still reading. PRE_B is now NOR(CLKB, SAED), with SAED passed through two small inverters so that the pull-ups turn on after SAED at every corner. The same run then gave RBL 0.69 ns above 50 mV at ff, 0 C and 1.38 ns at ss, 0 C, with PRE_B falling 0.12 ns and 0.25 ns after SAED. The lift's peak was unchanged (265 mV at ff, 0 C, 239 mV at ss, 0 C), because it forms within the ISO edge.
 
 Most of the peak came from the loads' rows, where REFBL's strap and RBL's floor strap run in metal1 0.24 um from the ISO rail along the whole row: the extraction coupled 5.29 fF of ISO to RBL and 5.85 fF to REFBL. A VDD line in metal1 now runs between the two in both rows (each row 0.5 um taller), and the extraction couples 0.83 fF and 1.39 fF, what the isolation pfets' own gates hold. On the same bench (commit 734c27f with the VDD line drawn) RBL's peak fell to 139 mV at ff, 0 C, and the core configuration's access bench gave 110 mV and 1.22 ns above 50 mV at ss, 0 C, and 117 mV and 1.03 ns at fs, 0 C. The margins at the latch rose with the smaller ISO kick, to 94.4 mV (fresh 1) and 85.5 mV (fresh 0) at ss, 0 C, and 88.6 mV and 86.1 mV at fs, 0 C, so the replica was left at 4.4 um. The dense dummy's match at tt moved to 0.41% (load bench). REFBL's block grew to 51.38 by 9.46 um, 3.32 um2 a bit for the replica column and REFBL's loads.
+
+## The latch fired before ISO was high
+
+The timing block's own bench (`benches/timing.sp`, on the schematic block with the macro's 16 sense amplifiers and 16 RBL dummies on ISO and SAE) measures the time from ISO at 90% of VDD to SAE at 10%, at least 50 ps by the `iso_before_sae` row of `signoff/timing.toml`. With SAE one inverter pair after ISO, as drawn since the first cut, `signoff sim signoff/timing.toml strobe` gave 24.7 ps at ss: ISO's edge into 272 isolation gates and about 42 fF of wire, from a 4 um pfet, was slower than the two small stages that follow its midpoint. Two more small inverters before SAE's own gave 70 ps at ss and -84 ps at ff, where ISO's 10% to 90% edge took about 0.4 ns. ISO's driver is now three times wider (12/6 um, with the trip nfet that pulls ISOB down at 1.5 um), which gave 197 ps at ss and 62 ps at ff, and four small inverters between ISO and SAE's own give 103 ps (ff), 126 ps (sf), 168 ps (tt), 241 ps (fs) and 284 ps (ss).
