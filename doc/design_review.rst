@@ -304,7 +304,7 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - Both circuit faults patch leaves that the periphery's drawing will cover, and their fault
        entries have no build step, so neither would be caught once those leaves have layout keys.
      - The write driver is drawn (``layout/periphery.py``), and its fault has the build step
-       ``python3 layout/periphery.py write_driver``, which draws the patched leaf's third output
+       ``python3 layout/phomap_core.py && python3 layout/periphery.py``, which draws the patched leaf's third output
        inverter, since the script reads every device of the output chain from the file. On a copy
        with the patch applied and the leaf redrawn, the access bench at tt, 0 C read 3 of 3 bits
        wrong. The timing block is not drawn yet, so its fault still patches the schematic that

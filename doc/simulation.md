@@ -20,6 +20,8 @@ CPU seconds are the ngspice processes' own, summed over the runs of a bench. The
 | sa_speed | tt, 1.8 V, 27 C, schematic sense amplifier, 2 ps step in both runs | sae_rise_ps<br>q_rise_low_ns<br>q_fall_low_ns<br>q_rise_high_ns<br>q_fall_high_ns | 87.135<br>0.4848<br>0.4745<br>0.3704<br>0.3584 | 87.135<br>0.4848<br>0.4745<br>0.3704<br>0.3584 | under 0.001% each | 18.5 / 12.9 |
 | access, trapezoidal | fs, 1.62 V, 0 C, the production core deck with `method=trap` | t_one_ns<br>t_zero_ns<br>read_margin_one_mv<br>read_margin_zero_mv<br>REFBL 5 ns after ISO, cycle 4 and 5 (mV below VDD)<br>refbl_fall_mv_ns, fall_ratio | 4.529<br>4.342<br>126.0<br>108.5<br>74.6, 73.2<br>none | 4.663<br>4.545<br>99.31<br>89.50<br>116.7, 116.3<br>23.69, 0.4647 | **-2.9%**<br>**-4.5%**<br>**+26.9%**<br>**+21.2%**<br>**-42.2 mV, -43.1 mV**<br>the bench stops | 33.8 / 150.9 (core deck) |
 | trip | tt, 1.8 V, 0 C, extracted core of commit 50f3a3d (reference: reltol 1e-4 and a 2 ps step, against 1e-3 and 10 ps), run while a clean-clone CI run held the other cores | trip_zero_mv<br>trip_one_mv<br>every one of the 18 decisions | 0.3125<br>-0.9375<br>as the reference | 0.3125<br>-0.9375<br>as the production run | equal, within the 0.625 mV step | 38 / 169 |
+| access, bitline lift | ss, 1.62 V, 0 C, extracted core with its extracted drivers and schematic timing, commit d18b2c9 (reference: a 20 ps maximum step, against 1 ns) | rbl_high_ns<br>rbl_peak_mv<br>saed_to_pre_ns<br>read_margin_one_mv<br>read_margin_zero_mv<br>t_ns | 1.448<br>125.3<br>0.288<br>87.91<br>79.69<br>5.484 | 1.444<br>122.2<br>0.301<br>85.89<br>79.91<br>5.512 | +0.3%<br>+3.1 mV<br>-0.013 ns<br>+2.3%<br>-0.3%<br>-0.5% | 122 / 815 |
+| rwl_rise, wwl_settle, wbl_settle | the drawn drivers' own decks (`benches/`), extracted (reference: reltol 1e-4 and a 1 ps step for the wordline decks, 2 ps for the write driver's) | rwl_rise_ns, wwl_settle_ns<br>wbl_settle_ns at ss | within 0.1% of the reference<br>0.92 | as the production runs<br>0.924 | under 0.1%<br>-0.4% | under 15 a corner |
 
 The power of the cut typ run covers write cycles and three reads, so it is lower than the typ power figure, whose window holds only reads and refreshes. The latched output comes up from power-on in a state that the tolerances decide (every Q at 1 in the production runs and at 0 in the reference), so the first read of each cut run is left out of the Q delay. In the march every Q holds 0 through reads 18 and 19, which leaves no Q edge to time. The trapezoidal run's REFBL never stays 90 mV below VDD in cycle 4, so `access.measure` stops with "REFBL does not fall 90 mV" and the other figures of that row were taken one by one. REFBL 5 ns after ISO, the SAE delay and the Q delay are printed by no bench. They were taken from the saved waveforms with the benches' own interpolation and crossing helpers.
 
