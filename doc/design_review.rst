@@ -306,9 +306,11 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - The write driver is drawn (``layout/periphery.py``), and its fault has the build step
        ``python3 layout/phomap_core.py && python3 layout/periphery.py``, which draws the patched leaf's third output
        inverter, since the script reads every device of the output chain from the file. On a copy
-       with the patch applied and the leaf redrawn, the access bench at tt, 0 C read 3 of 3 bits
-       wrong. The timing block is not drawn yet, so its fault still patches the schematic that
-       the benches simulate; it gets its build step with the timing block's drawing.
+       with the patch applied, the leaf redrawn and the write driver's layout key in
+       ``signoff/phomap.toml``, the access bench at tt, 0 C read 3 of 3 bits wrong. The drivers'
+       layout keys are out of the macro and core configurations again for CI's time
+       (``periphery_layout_keys`` in ``signoff/pending``), so both faults patch schematics that the
+       benches simulate; the timing block's fault gets its build step with its drawing.
      - The faults check (``dummy_bitline_data_cells``, ``write_driver_extra_inverter``).
    * - R38
      - high
@@ -410,8 +412,11 @@ yet" stands in ``signoff/pending`` under the part that will carry the fix.
      - The timing twin's 16 front-end copies would cost about 1.9 um2 a bit and push the periphery
        past its 3 um2.
      - The twin uses the dense element or a half-scale twin, with its own line in the bit's table
-       (not built yet).
-     - Not built yet: the bit's table from the drawn periphery.
+       (not built yet). The three drivers are drawn and take 5.76 um2 a bit (rwl_driver 1.51,
+       wwl_driver 1.07, write_driver 3.18) before timing, above the periphery's 3.0 um2; they are
+       first cuts whose output stages were not shrunk.
+     - The README's periphery table (``layout/periphery.py``, which writes
+       ``build/layout/periphery_area.csv``); timing's line is not built yet.
    * - R48
      - medium
      - Standby current and the standby sequence as whole-macro transients at every corner would

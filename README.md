@@ -174,7 +174,7 @@ The bit's parts against the budget, from the drawn core (`python3 layout/phomap_
 
 A bit costs about 30 um2 without the periphery, against 49 um2 with the dummy drawn as 15 joined loads, 61 um2 in the compact drawing, 172 um2 in the first drawing and 15.0 um2 for the kit's smallest latch. The cell meets its budget. The sense amplifier misses its 80 um2 by 28 um2 after three recorded drawings (`doc/failures.md`), because the 8/0.5 um input pair in 4 um fingers, with the tail, the gate boosts and the latch nfets beside it, fills the 9.78 um pitch of three columns and 4.6 um of height. The dense dummy misses its budget by 7.1 um2, because the diffusion of its 120 um of 0.5 um input gate alone takes about 95 um2. Both wait on a smaller input pair, which could not shrink yet (`doc/offset.md`).
 
-`layout/periphery.py` draws the periphery leaves with the core script's primitives, each as its own GDS top cell with every port labelled on metal, and reads every device from the leaf's SPICE file as the core script does. The wordline drivers stand one to a row at the rows' ends, so each is exactly the gain cell's row pitch (2.84 um) high, with its supplies and clocks in metal2 lines that join the drivers above and below by abutment. The write driver stands at the foot of its column, so it is exactly the column pitch (3.26 um) wide, with its supplies, WB and CLKP in metal1 rails across it. It draws its output buffer as a chain of as many inverter stages as the file holds, so the planted write-driver fault's third inverter is drawn too. The timing block is not drawn yet (`periphery_drawn` in `signoff/pending`). Each drawn leaf has a configuration of its own with DRC, LVS, extraction and one row on a plain deck with the leaf's real load (`signoff/rwl_driver.toml`, `signoff/wwl_driver.toml`, `signoff/write_driver.toml`), and `signoff/phomap.toml` and `signoff/phomap_core.toml` give the three leaves their layout keys, so every bench that holds them simulates their extractions.
+`layout/periphery.py` draws the periphery leaves with the core script's primitives, each as its own GDS top cell with every port labelled on metal, and reads every device from the leaf's SPICE file as the core script does. The wordline drivers stand one to a row at the rows' ends, so each is exactly the gain cell's row pitch (2.84 um) high, with its supplies and clocks in metal2 lines that join the drivers above and below by abutment. The write driver stands at the foot of its column, so it is exactly the column pitch (3.26 um) wide, with its supplies, WB and CLKP in metal1 rails across it. It draws its output buffer as a chain of as many inverter stages as the file holds, so the planted write-driver fault's third inverter is drawn too. The timing block is not drawn yet (`periphery_drawn` in `signoff/pending`). Each drawn leaf has a configuration of its own with DRC, LVS, extraction and one row on a plain deck with the leaf's real load (`signoff/rwl_driver.toml`, `signoff/wwl_driver.toml`, `signoff/write_driver.toml`), The macro and core benches still simulate the drivers' schematics. With the three leaves' layout keys in `signoff/phomap.toml` and `signoff/phomap_core.toml`, the clean-clone run at 59bdd83 took 1.6 to 1.8 times the CPU on every core run, because each extracted finger is a device of its own, and the kernel killed the whole-macro runs for want of memory, so the keys wait for a saving (`periphery_layout_keys` in `signoff/pending`, `doc/failures.md`).
 
 | Leaf | Size | Copies | Area a bit | Row (limit) | Worst, extracted | Corner |
 |---|---|---|---|---|---|---|
@@ -226,6 +226,10 @@ Each bench feeds every macro input through a kit standard-cell buffer on the sha
 | sequencer | phomap_ctrl around the model in Icarus at the sf parameters: the contour-reduction replay on five images of 13 objects, the refresh-age check in every cycle, a read followed by a refresh, a 1.5 ms idle hold with a read-back, and the reset test | 14 s | 1, and 1 for the pointer fault |
 | flow | phomap_ctrl through OpenROAD-flow-scripts on sky130hd, repaired and timed at the slow and fast corners, on 2 cores | about 330 s (4 minutes of wall time) | 1 |
 | sa_speed | the sense amplifier alone, resolving 20 mV at VDD and at VDD-0.3 V | 18.5 s | none (no row uses it; run it with `signoff sim signoff/phomap.toml sa_speed`) |
+| rise (`signoff/rwl_driver.toml`) | the extracted rwl_driver raising RWL into the read gates of 16 data cells and a replica, bitlines precharged, and 8 fF of row wire | 40 s for `signoff run` of its configuration: five corners, DRC, LVS and extraction | 5 |
+| wwl (`signoff/wwl_driver.toml`) | the extracted wwl_driver raising WWL into the write gates of a data row writing a 1 over a 0, and 8 fF | 22 s for the whole run, as above | 5 |
+| settle (`signoff/write_driver.toml`) | the extracted write driver onto 16 write drains and 11 fF, five 20 ns cycles writing by D and by Q | 35 s for the whole run, as above | 5 |
+| strobe (`signoff/timing.toml`) | the schematic timing block through a write phase and a read phase, with the macro's 16 sense amplifiers and 16 RBL dummies on ISO and SAE | 250 s for the whole run of five corners, about 50 s a corner | 5 |
 
 The CPU figures of typ, patterns, retention, access, loads and sequencer come from the clean-clone run at commit af83b38, each bench's own `cpu_s`. The offset figure comes from an earlier `signoff sim` run of its 30 samples at tt, and the flow's from an earlier run, because neither bench prints its CPU time. The benches that print their CPU add up to 571 CPU minutes in that run, 32 of them in the faults, and with the offset samples, the flow, the tables, the tests and the layout checks CI takes about 585 CPU minutes, against about 403 in the run at d77b09b. Most of the rise is the machine's: the access bench of `signoff/phomap.toml`, whose decks did not change but for the dense dummy on RBL, took 77 to 158 s a corner against 39 to 53 s, and the pattern runs took 3,617 to 3,925 s against 2,274 to 2,958 s. The benches added here (the load bench, 5 CPU minutes, and the quiet cycles of the core's access bench, about 2) are paid for by the trip bench's own ten runs, about 6 CPU minutes, whose figures the core's access bench already printed at the same places. On a machine of two cores CI would take about five hours, past CI's limit, and no saving reaches that without dropping corners from the pattern rows, which the specification runs at every corner. CI's CPU is therefore kept from growing.
 

@@ -223,3 +223,7 @@ Most of the peak came from the loads' rows, where REFBL's strap and RBL's floor 
 ## The latch fired before ISO was high
 
 The timing block's own bench (`benches/timing.sp`, on the schematic block with the macro's 16 sense amplifiers and 16 RBL dummies on ISO and SAE) measures the time from ISO at 90% of VDD to SAE at 10%, at least 50 ps by the `iso_before_sae` row of `signoff/timing.toml`. With SAE one inverter pair after ISO, as drawn since the first cut, `signoff sim signoff/timing.toml strobe` gave 24.7 ps at ss: ISO's edge into 272 isolation gates and about 42 fF of wire, from a 4 um pfet, was slower than the two small stages that follow its midpoint. Two more small inverters before SAE's own gave 70 ps at ss and -84 ps at ff, where ISO's 10% to 90% edge took about 0.4 ns. ISO's driver is now three times wider (12/6 um, with the trip nfet that pulls ISOB down at 1.5 um), which gave 197 ps at ss and 62 ps at ff, and four small inverters between ISO and SAE's own give 103 ps (ff), 126 ps (sf), 168 ps (tt), 241 ps (fs) and 284 ps (ss).
+
+## The drivers' extractions did not fit CI
+
+With the three drawn drivers' layout keys in `signoff/phomap.toml` and `signoff/phomap_core.toml`, the clean-clone run at commit 59bdd83 exited 2 after 5,388 s. Every bench that held the drivers simulated their extractions, in which each finger is a device of its own: the extracted rwl_driver holds 22 transistors against its schematic's 11, and the core fixture holds 35 wordline drivers. The core runs of the access bench took 62 to 85 s of CPU against 42 to 48 s at c3a329f, the retention bench's direct holds 1,339 to 1,469 s against 703 to 818 s, and every whole-macro run grew to 2.2 GB, so the kernel killed typ and the pattern runs for want of memory (ngspice exit -9) and their rows gave no value. Every other row was met, and the three faults were caught. The layout keys are out of the two configurations again, the drivers stay judged in their own, and `periphery_layout_keys` in `signoff/pending` holds the step. Fewer and wider fingers on a taller pitch are not possible in the row pitch, so the keys wait for a saving elsewhere or for the extracted netlist's parallel fingers to be merged before simulation.
