@@ -1534,7 +1534,7 @@ def build():
              ("sense amplifier with both precharges, a sixteenth", area(sense_box) / ROWS, 5.0),
              ("dummy on RBL, a sixteenth", area(blocks["rbl"]["block"]) / ROWS, 2.0),
              ("replica column and REFBL loads, a 256th", (area(replica_box) + area(blocks["refbl"]["block"])) / ROWS ** 2, 1.0),
-             ("dummy rows, a sixteenth (drivers, timing and write drivers not drawn)",
+             ("dummy rows, a sixteenth (drivers: periphery_area.csv; timing not drawn)",
               2 * (data_plan.width + 0.27) * data_plan.pitch / ROWS, 3.0)]
     parts.append(("bit without the periphery", sum(drawn for _, drawn, _ in parts), sum(budget for _, _, budget in parts)))
     parts.append(("core outline, a sixteenth", width * height / ROWS, None))
