@@ -28,13 +28,13 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit af83b38, beside `../shared` and with an empty HOME, which ran `signoff run` on both configurations side by side. It took 4,826 s (80.4 min) of wall time and exited 2. `signoff/phomap_core.toml` ended SIGNOFF PASS, with its layout fault caught, and `signoff/phomap.toml` ended SIGNOFF FAIL on one row, `model_retention`, with all three of its planted faults caught. The model's data bitline was then given back the 15 front-end copies of its leaf deck, in place of the dense dummy's schematic (`doc/failures.md`). That fix has not been through `.ci/run`; the `model_retention` line below gives the run that shows it. The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table in `signoff/phomap.toml` calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit b61d7f1, beside `../shared` and with an empty HOME, which ran `signoff run` on every configuration side by side. It took 5,218 s (87.0 min) of wall time and exited 0. `signoff/phomap.toml` and `signoff/phomap_core.toml` ended SIGNOFF PASS with every planted fault caught (three and one), the three drivers' configurations ended SIGNOFF PASS, and `signoff/timing.toml` ended SIGNOFF OPEN on its one row, which is met on the schematic block and waits for the drawing. The commits after it change documents, the datasheet and one label of the core's area table. The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table in `signoff/phomap.toml` calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
 | Row | Limit | Worst value | Corner | From |
 |---|---|---|---|---|
 | typ_errors | 0 bits | 0 bits | tt | schematic macro |
 | typ_bits | at least 512 | 768 | tt | schematic macro |
-| power | at most 200 uW | 97.1 uW | tt | schematic macro |
+| power | at most 200 uW | 97.4 uW | tt | schematic macro |
 | patterns_errors | 0 bits | 0 bits | every corner | schematic macro |
 | patterns_bits | at least 512 | 2,304 | every corner | schematic macro |
 | patterns_cycles | at most 200 | 178 | every corner | schematic macro |
@@ -42,13 +42,15 @@ The figures below come from `.ci/run` on a clean clone of commit af83b38, beside
 | access | at most 8 ns | 5.74 ns | fs, 0 C | extracted core |
 | access_stretch | at most 5 ns | 5.74 ns, missed at ss and fs | fs, 0 C | extracted core |
 | read_errors (own row) | 0 reads | 0 | every corner, 0 C and 70 C | extracted core |
-| read_margin (own row) | at least 60 mV | 81.7 mV | fs, 0 C | extracted core |
+| read_margin (own row) | at least 60 mV | 79.7 mV | ss, 0 C | extracted core |
+| bitline_high (own row) | at most 2 ns | 1.33 ns | ss, 0 C | extracted core |
+| precharge_after_saed (own row) | at least 0 ns | 0.118 ns | ff, 0 C | extracted core |
 | retention | at least 10 us | 959 us | sf | extracted core |
 | retention_stretch | at least 50 us | 959 us | sf | extracted core |
-| margin | at least 60 mV | 92.4 mV | ss | extracted core |
+| margin | at least 60 mV | 91.5 mV | fs | extracted core |
 | offset | at most 12 mV, sigma | 10.12 mV (latch 4.78 mV, cell with replica 7.89 mV) | tt, 30 samples | schematic leaf blocks |
-| model_access | at most 20% | 0.90% | sf, 0 C | model against extracted core |
-| model_retention | at most 20% | **25.3%, failed** in the CI run (model 3,883 us, transistors 3,099 us, fs); with the model's leaf deck back on 15 front-end copies, `signoff sim signoff/phomap.toml retention` at commit 166d648 gave 15.99% at fs (model 3,595 us), 15.74% at ss, 12.08% at tt, 10.45% at ff and 10.39% at sf, all met | fs | model against extracted core |
+| model_access | at most 20% | 1.20% | ss, 70 C | model against extracted core |
+| model_retention | at most 20% | 15.8% (model against transistors, 10.4% at best) | ss | model against extracted core |
 | sequencer_failures | 0 checks | 0 | none | RTL and model in Icarus |
 | sequencer_reset | 0 outputs | 0 unknown outputs after reset | none | RTL in Icarus |
 | flow_violations | 0 | 0 | slow and fast | sequencer routed on sky130hd |
@@ -56,27 +58,31 @@ The figures below come from `.ci/run` on a clean clone of commit af83b38, beside
 | flow_hold | at least 0 ns | 0.198 ns | fast | sequencer routed on sky130hd |
 | access, `signoff/phomap_core.toml` | at most 8 ns | 5.74 ns, SIGNOFF PASS with DRC, LVS and extraction of the core and the dense dummy | fs, 0 C | extracted core |
 | trip (own row), `signoff/phomap_core.toml` | at most 2 mV | 1.56 mV | ff and fs, 0 C | extracted core |
-| gate_nodes (own row), `signoff/phomap_core.toml` | at most 1 fF | 0.37 fF | one extraction | extracted core |
-| dummy_match (own row), `signoff/phomap_core.toml` | at most 2% | 0.83% (VDD edge) | sf | extracted core |
+| gate_nodes (own row), `signoff/phomap_core.toml` | at most 1 fF | 0.36 fF | one extraction | extracted core |
+| dummy_match (own row), `signoff/phomap_core.toml` | at most 2% | 0.90% (VDD edge) | sf | extracted core |
+| rwl_rise (own row), `signoff/rwl_driver.toml` | at most 0.6 ns | 0.106 ns, SIGNOFF PASS with DRC, LVS and extraction | ss | extracted rwl_driver |
+| wwl_settle (own row), `signoff/wwl_driver.toml` | at most 2 ns | 0.878 ns, SIGNOFF PASS | ss | extracted wwl_driver |
+| wbl_settle (own row), `signoff/write_driver.toml` | at most 5 ns | 0.92 ns, SIGNOFF PASS | ss | extracted write_driver |
+| iso_before_sae (own row), `signoff/timing.toml` | at least 50 ps | 103 ps, met on the schematic block and pending until timing is drawn (SIGNOFF OPEN) | ff | schematic timing |
 
-The reads on the extracted core at every corner follow, from the access bench of `signoff/phomap_core.toml` in the same run, which also bisects the amplifier's trip point. A margin is V(REFBL) - V(RBL) in the bit's favour as ISO isolates the inputs. The trip point is the difference at which the amplifier turns from 0 to 1 with both bitlines held, at the common level of a 0's read (40 mV below VDD) and of a 1's (120 mV below), and a margin at the latch is the margin less that trip point. The quiet columns are RBL - REFBL with no cell reading, from two last cycles that select no row: its step across a collapse edge of the ripple with ISO low, its step across the ISO edge of a strobe, and its value as that ISO isolates the inputs.
+The reads on the extracted core at every corner follow, from the access bench of `signoff/phomap_core.toml` in the same run, which also bisects the amplifier's trip point. A margin is V(REFBL) - V(RBL) in the bit's favour as ISO isolates the inputs. The trip point is the difference at which the amplifier turns from 0 to 1 with both bitlines held, at the common level of a 0's read (40 mV below VDD) and of a 1's (120 mV below), and a margin at the latch is the margin less that trip point. The quiet columns are RBL - REFBL with no cell reading, from two last cycles that select no row: its step across a collapse edge of the ripple with ISO low, its step across the ISO edge of a strobe, and its value as that ISO isolates the inputs. The last two columns are the highest level that either bitline reaches above VDD after ISO's midpoint, over the three reads and the quiet strobe (where neither bitline is discharged), and the longest time that one stays more than 50 mV above VDD.
 
-| Corner | Access | Model | Margin, 1 | Margin, 0 | Trip, 0 level | Trip, 1 level | At the latch, 1 | At the latch, 0 | Quiet, collapse | Quiet, ISO edge | Quiet, at ISO |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 0 C | 2.91 ns | 2.92 ns | 109.3 mV | 98.1 mV | 0.31 mV | -0.94 mV | 110.2 mV | 98.4 mV | -3.8 mV | -7.9 mV | 8.5 mV |
-| tt, 70 C | 3.15 ns | 3.16 ns | 118.1 mV | 101.6 mV | 0.94 mV | -0.31 mV | 118.4 mV | 102.5 mV | -4.4 mV | -6.7 mV | 9.0 mV |
-| ss, 0 C | 5.45 ns | 5.43 ns | 85.9 mV | 82.2 mV | -0.31 mV | -0.94 mV | 86.8 mV | 81.9 mV | -4.3 mV | -7.4 mV | 7.0 mV |
-| ss, 70 C | 5.36 ns | 5.33 ns | 96.3 mV | 83.2 mV | 0.31 mV | -0.94 mV | 97.2 mV | 83.5 mV | -4.7 mV | -6.1 mV | 7.7 mV |
-| ff, 0 C | 1.90 ns | 1.91 ns | 134.1 mV | 123.1 mV | -0.94 mV | -1.56 mV | 135.7 mV | 122.2 mV | -3.9 mV | -8.6 mV | 9.6 mV |
-| ff, 70 C | 2.16 ns | 2.17 ns | 148.2 mV | 125.4 mV | 0.31 mV | -0.94 mV | 149.1 mV | 125.7 mV | -4.7 mV | -6.9 mV | 10.6 mV |
-| fs, 0 C | 5.74 ns | 5.77 ns | 82.7 mV | 81.7 mV | -0.31 mV | -1.56 mV | 84.3 mV | 81.4 mV | -3.7 mV | -7.0 mV | 8.0 mV |
-| fs, 70 C | 5.27 ns | 5.29 ns | 90.0 mV | 82.7 mV | 0.31 mV | -0.94 mV | 91.0 mV | 83.0 mV | -4.2 mV | -6.0 mV | 8.2 mV |
-| sf, 0 C | 1.91 ns | 1.89 ns | 138.8 mV | 117.6 mV | -0.31 mV | -0.94 mV | 139.8 mV | 117.3 mV | -4.0 mV | -8.2 mV | 9.1 mV |
-| sf, 70 C | 2.20 ns | 2.19 ns | 149.0 mV | 123.2 mV | 0.94 mV | -0.31 mV | 149.3 mV | 124.2 mV | -4.7 mV | -7.5 mV | 9.7 mV |
+| Corner | Access | Model | Margin, 1 | Margin, 0 | Trip, 0 level | Trip, 1 level | At the latch, 1 | At the latch, 0 | Quiet, collapse | Quiet, ISO edge | Quiet, at ISO | Highest bitline above VDD | Above VDD + 50 mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 C | 2.92 ns | 2.91 ns | 110.9 mV | 100.6 mV | -0.31 mV | -0.94 mV | 111.8 mV | 100.3 mV | -3.4 mV | -11.3 mV | 7.7 mV | 147 mV | 0.91 ns |
+| tt, 70 C | 3.15 ns | 3.16 ns | 119.7 mV | 101.2 mV | 0.31 mV | -0.31 mV | 120.0 mV | 101.6 mV | -4.1 mV | -9.8 mV | 8.1 mV | 150 mV | 0.92 ns |
+| ss, 0 C | 5.49 ns | 5.46 ns | 87.7 mV | 79.7 mV | -0.31 mV | -0.94 mV | 88.6 mV | 79.4 mV | -3.9 mV | -10.5 mV | 6.8 mV | 126 mV | 1.36 ns |
+| ss, 70 C | 5.42 ns | 5.35 ns | 100.5 mV | 83.9 mV | 0.31 mV | -0.94 mV | 101.5 mV | 84.2 mV | -4.3 mV | -9.6 mV | 6.8 mV | 131 mV | 1.32 ns |
+| ff, 0 C | 1.91 ns | 1.91 ns | 132.5 mV | 119.5 mV | -0.94 mV | -1.56 mV | 134.1 mV | 118.5 mV | -3.6 mV | -12.0 mV | 8.3 mV | 170 mV | 0.69 ns |
+| ff, 70 C | 2.16 ns | 2.16 ns | 147.2 mV | 122.4 mV | 0.31 mV | -0.94 mV | 148.1 mV | 122.7 mV | -4.4 mV | -10.1 mV | 9.1 mV | 168 mV | 0.71 ns |
+| fs, 0 C | 5.74 ns | 5.77 ns | 93.0 mV | 83.7 mV | -0.31 mV | -1.56 mV | 94.6 mV | 83.4 mV | -3.4 mV | -9.3 mV | 7.2 mV | 137 mV | 1.14 ns |
+| fs, 70 C | 5.30 ns | 5.30 ns | 92.8 mV | 83.2 mV | -0.31 mV | -0.94 mV | 93.7 mV | 82.9 mV | -3.9 mV | -8.1 mV | 7.5 mV | 135 mV | 1.12 ns |
+| sf, 0 C | 1.90 ns | 1.89 ns | 136.3 mV | 120.5 mV | -0.31 mV | -0.94 mV | 137.2 mV | 120.2 mV | -3.6 mV | -13.5 mV | 8.2 mV | 160 mV | 0.79 ns |
+| sf, 70 C | 2.20 ns | 2.20 ns | 147.1 mV | 122.7 mV | 0.94 mV | -0.31 mV | 147.4 mV | 123.6 mV | -4.4 mV | -11.4 mV | 8.9 mV | 164 mV | 0.81 ns |
 
-The trip bench resolves 0.625 mV and reports the middle of its last bracket, so its figures are odd multiples of 0.3125 mV. Against the clean-clone run at d77b09b, the dense dummy and the replica's 4.4 um storage gate took the worst access from 5.91 ns to 5.74 ns and the worst read margin from 79.5 mV to 81.7 mV, with the two margins at the latch within 4.9 mV of each other at ss, 0 C and 2.9 mV at fs, 0 C. The worst retention fell from 1,022 us to 959 us with the stronger replica. With no cell reading, a collapse edge moves RBL 3.7 to 4.7 mV below REFBL, because REFBL's 15 copies of the front end hold more to VSS than the live inputs that the dense dummy matches, and the ISO edge lifts RBL 6.0 to 8.6 mV less than REFBL once the inputs are isolated, mostly because RBL takes 0.55 fF less coupling from ISO (`doc/failures.md`). With the joined copies the same two steps were -0.4 mV and -2.3 mV at tt, 0 C. The offset's 200-sample run (`doc/offset.md`, replica at 4.8 um) gave 9.22 mV with a 95% upper bound of 10.22 mV.
+The trip bench resolves 0.625 mV and reports the middle of its last bracket, so its figures are odd multiples of 0.3125 mV. Against the clean-clone run at c3a329f, the changes of this run (ISO's driver three times wider with SAE four small stages behind it, PRE_B released from SAED, and the VDD line between the ISO rail and the bitline straps) left the worst access at 5.74 ns (fs, 0 C) and moved the worst read margin of the core's configuration from 81.7 mV (fs, 0 C) to 79.7 mV (ss, 0 C), because ISO's faster edge isolates the inputs sooner (a `signoff sim` run at ss, 0 C with the shield alone gave 94.4 and 85.5 mV at the latch, against 88.6 and 79.4 mV here). The margins at the latch stand 9.2 mV apart at ss, 0 C and 11.2 mV at fs, 0 C, in a fresh 1's favour, against 4.9 and 2.9 mV before. The replica was not rebalanced for it, since the smaller of the two rose at fs and fell 2.5 mV at ss. The bitlines now stand more than 50 mV above VDD for at most 1.36 ns after isolation (ss, 0 C), against the whole rest of the read phase before (48.7 ns at ff, 0 C, `doc/failures.md`), and their highest level is 126 to 170 mV above VDD, against 265 mV at ff, 0 C before the ISO rail was shielded. With no cell reading, a collapse edge moves RBL 3.4 to 4.4 mV below REFBL, because REFBL's 15 copies of the front end hold more to VSS than the live inputs that the dense dummy matches, and the ISO edge lifts RBL 8.1 to 13.5 mV less than REFBL once the inputs are isolated, against 6.0 to 8.6 mV at c3a329f. RBL still takes 0.56 fF less coupling from ISO than REFBL, and why the step grew with the faster ISO edge was not isolated. The offset's 200-sample run (`doc/offset.md`, replica at 4.8 um) gave 9.22 mV with a 95% upper bound of 10.22 mV.
 
-Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. No row of either configuration is on it. It lists, under keys of the project's own, the bit's parts that miss their area budget, the input pair that could not shrink yet, the bitline loads that the macro schematic does not carry yet, and the parts planned past the specification that are not built.
+Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. Of the rows it holds only `iso_before_sae` of `signoff/timing.toml`, which is met on the schematic timing block and waits for its drawing, so that configuration ends SIGNOFF OPEN. Under keys of the project's own it lists the bit's parts that miss their area budget, the input pair that could not shrink yet, the bitline loads that the macro schematic does not carry yet, the drivers' layout keys that the macro and core benches do not use yet, and the parts planned past the specification that are not built.
 
 ![Read of a stored 1 and a stored 0](doc/datasheet_read.png)
 
@@ -130,28 +136,28 @@ The dense dummy (`sa_dummy` in `spice/sa_load.spice`) holds the 15 input devices
 
 | Corner | RBL capacitance | VDD edge | VSS edge | ISO edge | RBL capacitance at 100 mV below VDD, dummy / live |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | +0.41% | +0.23% | +0.30% | -0.01% | 179.7 / 179.3 fF |
-| ss, 1.62 V, 0 C | +0.51% | +0.69% | +0.47% | -0.18% | 183.7 / 182.8 fF |
-| fs, 1.62 V, 0 C | +0.28% | +0.75% | +0.08% | +0.09% | 185.8 / 185.3 fF |
-| ff, 1.98 V, 70 C | -0.82% | -0.49% | -0.37% | +0.29% | 175.3 / 176.1 fF |
-| sf, 1.98 V, 70 C | -0.50% | -0.83% | +0.30% | -0.12% | 174.0 / 174.2 fF |
+| tt, 1.8 V, 27 C | +0.41% | +0.16% | +0.34% | -0.02% | 179.7 / 179.2 fF |
+| ss, 1.62 V, 0 C | +0.51% | +0.62% | +0.51% | -0.20% | 183.7 / 182.8 fF |
+| fs, 1.62 V, 0 C | +0.29% | +0.67% | +0.13% | +0.07% | 185.8 / 185.3 fF |
+| ff, 1.98 V, 70 C | -0.81% | -0.56% | -0.33% | +0.27% | 175.3 / 176.0 fF |
+| sf, 1.98 V, 70 C | -0.49% | -0.90% | +0.34% | -0.14% | 174.0 / 174.2 fF |
 
-The table gives the dense dummy's error against 15 live inputs from the `loads` bench of the clean-clone run at commit af83b38 (the `dummy_match` row, at most 2%), the worst over RBL's levels from 25 to 275 mV below VDD for the capacitance. The joined copies that the element replaced missed by up to 8.2% (`doc/failures.md`). REFBL keeps its 15 copies of the front end, which hold 4.0% more capacitance and 7.6% more to VSS than 15 live inputs at tt (`python3 -m phomap.loads --refbl`, run by hand), so the core's REFBL stands about 7 fF heavier than its RBL, where the macro's would not.
+The table gives the dense dummy's error against 15 live inputs from the `loads` bench of the clean-clone run at commit b61d7f1 (the `dummy_match` row, at most 2%), the worst over RBL's levels from 25 to 275 mV below VDD for the capacitance. The joined copies that the element replaced missed by up to 8.2% (`doc/failures.md`). REFBL keeps its 15 copies of the front end, which hold 4.0% more capacitance and 7.6% more to VSS than 15 live inputs at tt (`python3 -m phomap.loads --refbl`, run by hand), so the core's REFBL stands about 7 fF heavier than its RBL, where the macro's would not.
 
 The sense amplifier is drawn as rows of abutted devices over local straps in li and metal1, with short metal2 risers where a net must cross another. Its right half is drawn once and mirrored for the left, so every complementary net (gp and gn, dp and dn, outp and outn, the output stages, Q and QB) has its mirror's neighbours, and SAE, ISO and PRE_B cross both halves alike. The input pair sits on the axis in A B B A fingering. Because that fingering gives dp two end drain regions and dn one middle region, dn's middle region is drawn wider and its strap runs on past the pair, so both drains carry the same junction and wire (`doc/failures.md`). From the bottom the rows hold the output stage, a tap strip, the input pair with the tail halves, the gate boosts and the latch nfets beside it, and at the top the isolation pfets with both bitline precharges, the latch pfets and the reset pfets. The macro repeats this amplifier 16 times, and only one copy connects its REFBL-side precharge to REFBL, so the macro schematic carries the other 15 as dummies on VDD.
 
 ![Core layout](doc/layout.png)
 
-The extraction (Magic, capacitance only) in the clean-clone run at commit af83b38 gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
+The extraction (Magic, capacitance only) in the clean-clone run at commit b61d7f1 gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
 
 | Gate node | Wire |
 |---|---|
 | Live amplifier, gp (RBL) | 2.42 fF |
 | Live amplifier, gn (REFBL) | 2.50 fF |
-| Each of REFBL's 15 loads | 2.71 to 2.84 fF, mean 2.79 fF |
+| Each of REFBL's 15 loads | 2.69 to 2.82 fF, mean 2.78 fF |
 | RBL's dense dummy, a fifteenth | 2.94 fF |
 
-In the extraction of the clean-clone run at af83b38 the bitlines carry 30.3 fF (RBL) and 30.5 fF (REFBL) of wire, and the gate nodes behind the isolation pfets carry 46.6 fF (RBL) and 44.4 fF (REFBL) more, which a bitline sees while its isolation pfets are on. The dense dummy's gate node carries the trims' wire, which stands for the junction that its shared diffusions lack.
+In the extraction of the clean-clone run at b61d7f1 the bitlines carry 30.1 fF (RBL) and 31.1 fF (REFBL) of wire, against 30.3 fF and 30.5 fF before the VDD line was drawn between the ISO rail and the bitline straps, and in the run at af83b38 the gate nodes behind the isolation pfets carried 46.6 fF (RBL) and 44.4 fF (REFBL) more (not summed again since), which a bitline sees while its isolation pfets are on. The dense dummy's gate node carries the trims' wire, which stands for the junction that its shared diffusions lack.
 
 | Item | Size | Area |
 |---|---|---|
@@ -231,7 +237,7 @@ Each bench feeds every macro input through a kit standard-cell buffer on the sha
 | settle (`signoff/write_driver.toml`) | the extracted write driver onto 16 write drains and 11 fF, five 20 ns cycles writing by D and by Q | 35 s for the whole run, as above | 5 |
 | strobe (`signoff/timing.toml`) | the schematic timing block through a write phase and a read phase, with the macro's 16 sense amplifiers and 16 RBL dummies on ISO and SAE | 250 s for the whole run of five corners, about 50 s a corner | 5 |
 
-The CPU figures of typ, patterns, retention, access, loads and sequencer come from the clean-clone run at commit af83b38, each bench's own `cpu_s`. The offset figure comes from an earlier `signoff sim` run of its 30 samples at tt, and the flow's from an earlier run, because neither bench prints its CPU time. The benches that print their CPU add up to 571 CPU minutes in that run, 32 of them in the faults, and with the offset samples, the flow, the tables, the tests and the layout checks CI takes about 585 CPU minutes, against about 403 in the run at d77b09b. Most of the rise is the machine's: the access bench of `signoff/phomap.toml`, whose decks did not change but for the dense dummy on RBL, took 77 to 158 s a corner against 39 to 53 s, and the pattern runs took 3,617 to 3,925 s against 2,274 to 2,958 s. The benches added here (the load bench, 5 CPU minutes, and the quiet cycles of the core's access bench, about 2) are paid for by the trip bench's own ten runs, about 6 CPU minutes, whose figures the core's access bench already printed at the same places. On a machine of two cores CI would take about five hours, past CI's limit, and no saving reaches that without dropping corners from the pattern rows, which the specification runs at every corner. CI's CPU is therefore kept from growing.
+The CPU figures of typ, patterns, retention, access, loads and sequencer come from the clean-clone run at commit af83b38, each bench's own `cpu_s`; the drivers' and timing's come from `signoff run` of their configurations at 29eb049 and d18b2c9. The offset figure comes from an earlier `signoff sim` run of its 30 samples at tt, and the flow's from an earlier run, because neither bench prints its CPU time. In the clean-clone run at b61d7f1 the benches that print their CPU added up to 581 CPU minutes and the faults to 12, against 481 and 23 at c3a329f: the pattern runs took 3,865 to 4,289 s a corner against 3,255 to 3,625 s, and the retention bench 1,885 to 2,134 s against 1,534 to 1,684 s. The decks of those two benches changed only in the timing block (14 devices more) and the core's VDD line, and the cause of the rise was not isolated; the new configurations' own runs add about 10 CPU minutes at the start. CI took 87.0 minutes, against 76.6 at c3a329f, close to its 90-minute budget, and no saving was found first. With the three drivers' extractions in the macro and core benches, the run at 59bdd83 took 5,388 s and ran the whole-macro runs out of memory (`periphery_layout_keys` in `signoff/pending`). On a machine of two cores CI would take about five hours, past CI's limit, and no saving reaches that without dropping corners from the pattern rows, which the specification runs at every corner. CI's CPU is therefore kept from growing.
 
 The benches start in the order of `signoff/phomap.toml`. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the runs share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once (`phomap/decks.py`). A run's locks go to its ngspice process, so a slot is free the moment the run ends. The retention bench's ten direct holds are the long core runs, about 15 CPU minutes each, and each starts only while the whole-macro runs, counting those that wait for a slot, and the holds together leave one of the eight cores free. The eleven whole-macro runs then go in two waves that keep their cores, and the holds fill what the waves leave. Each bench's `minutes` covers the time it may wait for a slot.
 
