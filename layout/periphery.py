@@ -15,6 +15,9 @@ OUT = ROOT / "build" / "layout"
 # block name -> function that draws it into a cell and returns its ports {net: (layer, x, y)}
 BLOCKS = {}
 
+# the gain cell whose column pitch the write driver and whose row pitch the wordline drivers take
+CELL = core.CellPlan(*(core.leaf("gc3t")[name] for name in ("xwrite", "xstore", "xread")))
+
 
 def block(function):
     """Register a drawing function under the block name that follows its draw_ prefix."""
@@ -142,8 +145,7 @@ def one_chain(x, parts, what):
 @block
 def draw_write_driver(cell):
     d = core.leaf("write_driver")
-    plan = core.CellPlan(*(core.leaf("gc3t")[name] for name in ("xwrite", "xstore", "xread")))
-    width = core.snap(plan.width + 0.27)
+    width = core.snap(CELL.width + 0.27)
     wiring = core.Wiring(cell)
     board = wiring.board
     placed = set()
@@ -236,7 +238,7 @@ def draw_write_driver(cell):
     lowest = lat_x + core.RISER_PITCH - 0.145
     if highest < EDGE:
         sys.exit(f"the write driver's {len(stages)} buffer stages do not fit across the {width:.2f} um pitch")
-    wanted = EDGE + plan.wbl_x - buffer_p[-1].x_of(output)
+    wanted = EDGE + CELL.wbl_x - buffer_p[-1].x_of(output)
     x0 = min(max(wanted, lowest, EDGE), highest)
     buffer_p, buffer_n = buffer_chains(core.snap(x0))
     levels = [1 - index % 2 for index in range(len(stages))]
@@ -350,7 +352,7 @@ def draw_write_driver(cell):
 
 # Wordline drivers
 
-ROW_PITCH = core.CellPlan(*(core.leaf("gc3t")[name] for name in ("xwrite", "xstore", "xread"))).pitch
+ROW_PITCH = CELL.pitch
 SUPPLY_EDGE = 0.255     # supply strap from the top or bottom edge: li of stacked drivers 0.18 apart
 NDIFF_FLOOR = 0.34      # ndiff above the bottom edge, clear of the n-well of the driver below
 WELL = 0.18             # n-well past pdiff and the n-tap
