@@ -226,4 +226,4 @@ The timing block's own bench (`benches/timing.sp`, on the schematic block with t
 
 ## The drivers' extractions did not fit CI
 
-With the three drawn drivers' layout keys in `signoff/phomap.toml` and `signoff/phomap_core.toml`, the clean-clone run at commit 59bdd83 exited 2 after 5,388 s. Every bench that held the drivers simulated their extractions, in which each finger is a device of its own: the extracted rwl_driver holds 22 transistors against its schematic's 11, and the core fixture holds 35 wordline drivers. The core runs of the access bench took 62 to 85 s of CPU against 42 to 48 s at c3a329f, the retention bench's direct holds 1,339 to 1,469 s against 703 to 818 s, and every whole-macro run grew to 2.2 GB, so the kernel killed typ and the pattern runs for want of memory (ngspice exit -9) and their rows gave no value. Every other row was met, and the three faults were caught. The layout keys are out of the two configurations again, the drivers stay judged in their own, and `periphery_layout_keys` in `signoff/pending` holds the step. Fewer and wider fingers on a taller pitch are not possible in the row pitch, so the keys wait for a saving elsewhere or for the extracted netlist's parallel fingers to be merged before simulation.
+With the three drawn drivers' layout keys in `signoff/phomap.toml` and `signoff/phomap_core.toml`, the clean-clone run at commit 59bdd83 exited 2 after 5,388 s. Every bench that held the drivers simulated their extractions, in which each finger is a device of its own: the extracted rwl_driver holds 22 transistors against its schematic's 11, and the core fixture holds 35 wordline drivers. The core runs of the access bench took 62 to 85 s of CPU against 42 to 48 s at c3a329f, the retention bench's direct holds 1,339 to 1,469 s against 703 to 818 s, and every whole-macro run grew to 2.2 GB, so the kernel killed typ and the pattern runs for want of memory (ngspice exit -9) and their rows gave no value. Every other row was met, and the three faults were caught. The layout keys are out of the two configurations again, the drivers stay judged in their own, and `periphery_layout_keys` in `signoff/pending` holds the step. Wider fingers do not fit the wordline drivers' 2.84 um row pitch, so the keys wait for a saving elsewhere or for the extracted netlist's parallel fingers to be merged before simulation.
