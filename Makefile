@@ -33,6 +33,7 @@ check:
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/phomap_core.py
 	$(PYTHON) layout/periphery.py
+	$(PYTHON) -m phomap.kit_rules
 	@# run the configurations side by side, the macro's first, each into its own log
 	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
@@ -52,6 +53,7 @@ core:
 	@test -n "$(PYTHON_EXE)" || { echo "core: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON) layout/phomap_core.py
 	$(PYTHON_EXE) layout/phomap_core.py --png doc/layout.png
+	$(PYTHON) -m phomap.kit_rules build/layout/phomap_core.gds build/layout/sa_dummy.gds
 	signoff run signoff/phomap_core.toml
 
 PERIPHERY := rwl_driver wwl_driver write_driver
@@ -60,6 +62,7 @@ periphery:
 	@test -n "$(PYTHON_EXE)" || { echo "periphery: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON) layout/periphery.py
 	$(PYTHON_EXE) layout/periphery.py --png doc/periphery.png
+	$(PYTHON) -m phomap.kit_rules $(PERIPHERY:%=build/layout/%.gds)
 	@for leaf in $(PERIPHERY); do signoff run signoff/$$leaf.toml || exit 1; done
 
 model:

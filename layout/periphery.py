@@ -262,9 +262,10 @@ def draw_write_driver(cell):
         band.draw(board, wiring)
     top = taps[-1] + RAIL_END
 
-    # draw the tap strips and their rails across the cell; n-taps stop short of the sides, inside the well
+    # draw the tap strips and their rails across the cell; the taps stop short of the sides, inside
+    # their implant (psd.5a, nsd.5a) and the well, 0.36 um from the next column's
     for y, net in zip(taps, supplies):
-        inset = 0 if net == vss else 0.18
+        inset = 0.18
         core.tap(board, inset, width - inset, y)
         board.rect("li", inset, y - 0.085, width - inset, y + 0.085)
         board.rect("met1", 0, y - core.STRAP / 2, width, y + core.STRAP / 2)

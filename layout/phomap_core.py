@@ -392,9 +392,10 @@ def draw_column(top, plan, axis, base, side, replica, wires):
     while y < high_tap - 0.45:
         canvas.square("licon", edge + 0.205, y, CUT)
         y += 0.5
+    # the implants meet 0.125 um short of the strip (psd.5a) and 0.175 um past the cells' n-diffusion
     canvas.rect("psdm", -0.2, low_tap - 0.33, edge + 0.535, low_tap + 0.355)
-    canvas.rect("nsdm", -0.2, low_tap + 0.355, plan.width + 0.2, high_tap - 0.355)
-    canvas.rect("psdm", plan.width + 0.2, low_tap + 0.355, edge + 0.535, high_tap - 0.355)
+    canvas.rect("nsdm", -0.2, low_tap + 0.355, edge - 0.125, high_tap - 0.355)
+    canvas.rect("psdm", edge - 0.125, low_tap + 0.355, edge + 0.535, high_tap - 0.355)
     canvas.rect("psdm", -0.2, high_tap - 0.355, edge + 0.535, high_tap + 0.33)
 
     # vertical wires
@@ -693,8 +694,9 @@ def draw_loads(canvas, unit, bus_y, top_y, length, dummy=None):
         for y in (unit.source_y, unit.gate_y, unit.drain_y):
             for origin in origins:
                 canvas.rect("met2", origin + 0.25, y - TRUNK / 2, origin + unit.width - 0.25, y + TRUNK / 2)
+        # the first load's gate pad contact lies 0.06 um past LOAD_START, and npc must clear it by 0.1 um
         for y in (unit.pad_y, unit.gate_y, unit.iso_y):
-            canvas.rect("npc", LOAD_START, y - 0.185, end, y + 0.185)
+            canvas.rect("npc", LOAD_START - 0.05, y - 0.185, end, y + 0.185)
 
     # taps, rails and lines along the row
     tap(canvas, LOAD_START, end, unit.tap_y)

@@ -192,6 +192,17 @@ The figures come from `signoff run` of each leaf's configuration at commit 29eb0
 
 ![Periphery leaves](doc/periphery.png)
 
+### Kit rules outside the sign-off deck
+
+The KLayout deck that `signoff` runs on sky130A (`sky130A_mr.drc`) leaves out three of the kit's rules, so `phomap/kit_rules.drc` checks them on every drawn cell (phomap_core, sa_dummy, rwl_driver, wwl_driver and write_driver), and `make check` stops on any marker before the sign-off runs:
+
+| Rule | Bar |
+|---|---|
+| psd.5a, nsd.5a | psdm (nsdm) encloses every diffusion and tap under it by 0.125 um, except at an edge where diffusion butts on tap |
+| licon.15 | npc encloses every poly contact by 0.1 um |
+
+Two drawing rules follow from them. The write driver's tap strips, VSS and VDD alike, end 0.18 um inside the column's sides, so each is enclosed by its own implant and neighbouring columns' taps stand 0.36 um apart. Where a tap strip of the core runs beside an implant of the other type, the two implants meet at least 0.125 um from the strip. `python3 -m phomap.kit_rules` checks the five drawn cells under `build/layout/`, or the GDS files given, each with the top cell of the file's name, writes KLayout's reports to `build/kit_rules/`, and takes about 10 s for the five cells.
+
 ## Commands
 
 You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the machine. The project does not wrap or test `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -199,9 +210,9 @@ You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts und
 | Command | What it does |
 |---|---|
 | `make typ` | Writes and reads the whole macro at typical with ngspice, and prints errors, bits checked and power |
-| `make check` | Installs the Python test packages, runs the tests, draws the core and the periphery leaves, runs `signoff run` on every configuration in `signoff/` side by side (logs in `build/check/`) and prints `signoff/pending` |
-| `make core` | Draws the core into `build/layout/phomap_core.gds`, renders `doc/layout.png` with KLayout's Python (`$PYTHON_EXE`), and runs `signoff run signoff/phomap_core.toml`: DRC (KLayout and Magic), LVS (Magic and netgen) and extraction of the core and of the dense dummy alone, and the access, trip, gate-node and dummy rows on the extraction |
-| `make periphery` | Draws the periphery leaves into `build/layout/`, renders them side by side into `doc/periphery.png` with KLayout's Python, and runs `signoff run` on each leaf's configuration: DRC, LVS, extraction and its row |
+| `make check` | Installs the Python test packages, runs the tests, draws the core and the periphery leaves, checks the kit rules outside the sign-off deck on them, runs `signoff run` on every configuration in `signoff/` side by side (logs in `build/check/`) and prints `signoff/pending` |
+| `make core` | Draws the core into `build/layout/phomap_core.gds`, renders `doc/layout.png` with KLayout's Python (`$PYTHON_EXE`), checks the kit rules outside the sign-off deck on the core and the dense dummy, and runs `signoff run signoff/phomap_core.toml`: DRC (KLayout and Magic), LVS (Magic and netgen) and extraction of the core and of the dense dummy alone, and the access, trip, gate-node and dummy rows on the extraction |
+| `make periphery` | Draws the periphery leaves into `build/layout/`, renders them side by side into `doc/periphery.png` with KLayout's Python, checks the kit rules outside the sign-off deck on them, and runs `signoff run` on each leaf's configuration: DRC, LVS, extraction and its row |
 | `make tables` | Sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the five corners into gm/ID and inverter delay tables under `build/tables`, and prints each corner's thresholds and the stored-1 overdrive |
 | `make retention T=70` | Runs the retention bench at every corner at T and prints the hold time and margin |
 | `make levels` | Rewrites the level netlists (`spice/bitcolumn.spice`, `refcolumn.spice`, `phomap_core.spice`, `phomap.spice`) from `spice/levels.py` |
@@ -251,7 +262,7 @@ The retention bench takes the leakage into the storage node from DC operating po
 |---|---|
 | `spice/` | One leaf block a file, and the levels written by `spice/levels.py` (devices only; the wire loads are placed by the level above) |
 | `layout/` | The core's layout script and the periphery leaves' (`periphery.py`) |
-| `phomap/` | Tables, stimulus, wire loads, benches and their measurements (product code) |
+| `phomap/` | Tables, stimulus, wire loads, benches and their measurements (product code), and the deck of kit rules outside the sign-off deck (`kit_rules.drc`) |
 | `benches/` | Plain ngspice decks: the sense amplifier's speed and each drawn periphery leaf's row |
 | `signoff/` | The configurations of the macro, the core and each drawn periphery leaf, the locked limits (copies of the lock, never edited) and the pending list |
 | `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
