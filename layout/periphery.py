@@ -264,8 +264,8 @@ def draw_write_driver(cell):
 
     # draw the tap strips and their rails across the cell; the taps stop short of the sides, inside
     # their implant (psd.5a, nsd.5a) and the well, 0.36 um from the next column's
+    inset = 0.18
     for y, net in zip(taps, supplies):
-        inset = 0.18
         core.tap(board, inset, width - inset, y)
         board.rect("li", inset, y - 0.085, width - inset, y + 0.085)
         board.rect("met1", 0, y - core.STRAP / 2, width, y + core.STRAP / 2)
