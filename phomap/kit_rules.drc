@@ -25,6 +25,13 @@ difftap = diff + tap
   near.output(name, "#{name} : min. enclosure of diffusion or tap by #{name[0]}sdm : 0.125um")
 end
 
+# flag every contact cut that is not exactly 0.17 by 0.17 um once merged: two cuts drawn a few nm
+# apart merge into one wider cut. Poly resistors' contacts, which the kit lets be longer, are not
+# exempted, as none of the checked cells holds a poly resistor.
+cuts = licon.merged
+squares = cuts.rectangles.with_bbox_width(0.17).with_bbox_height(0.17)
+cuts.not(squares).output("licon.1", "licon.1 : licon must be exactly 0.17 x 0.17um")
+
 # flag poly contacts closer than 0.1 um to the npc outline, or outside it
 poly_licon = licon.and(poly)
 poly_licon.not(npc.sized(-0.1)).output("licon.15", "licon.15 : min. npc enclosure of poly licon : 0.1um")

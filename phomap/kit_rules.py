@@ -10,7 +10,7 @@ import xml.etree.ElementTree as ElementTree
 from phomap.decks import BenchError, progress, require
 
 DECK = pathlib.Path(__file__).resolve().with_name("kit_rules.drc")
-RULES = ("psd.5a", "nsd.5a", "licon.15")
+RULES = ("psd.5a", "nsd.5a", "licon.1", "licon.15")
 CELLS = ("phomap_core", "sa_dummy", "rwl_driver", "wwl_driver", "write_driver")
 POINT = re.compile(r"(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)")
 

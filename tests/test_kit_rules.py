@@ -30,6 +30,11 @@ def tap_in(implant, left):
     return [("tap", 0, 0, 0.41, 2.0), (implant, -left, -0.2, 0.61, 2.2)]
 
 
+def cuts_on_tap(*cuts):
+    """Contact cuts (x0, y0, x1, y1) on a 1 x 0.5 um tap well inside its psdm."""
+    return [("tap", 0, 0, 1.0, 0.5), ("psdm", -0.2, -0.2, 1.2, 0.7)] + [("licon",) + cut for cut in cuts]
+
+
 def contact_in_npc(left):
     """A poly contact, its npc 0.2 um past it but for 'left' um on its left side."""
     return [("poly", 0, 0, 0.5, 0.5), ("licon", 0.165, 0.165, 0.335, 0.335), ("npc", 0.165 - left, -0.2, 0.7, 0.7)]
@@ -54,6 +59,11 @@ BOARD = {
     "no_npc": contact_in_npc(0.1)[:2],
     "diffusion_contact": [("tap", 0, 0, 0.5, 0.5), ("psdm", -0.2, -0.2, 0.7, 0.7),
                           ("licon", 0.165, 0.165, 0.335, 0.335)],
+    "cuts_merged": cuts_on_tap((0.1, 0.165, 0.27, 0.335), (0.105, 0.165, 0.275, 0.335)),
+    "cuts_apart": cuts_on_tap((0.1, 0.165, 0.27, 0.335), (0.44, 0.165, 0.61, 0.335)),
+    "cut_tall": cuts_on_tap((0.1, 0.165, 0.27, 0.34)),
+    "cut_small": cuts_on_tap((0.1, 0.17, 0.26, 0.33)),
+    "cut_wide_beside_square": cuts_on_tap((0.1, 0.165, 0.27, 0.335), (0.27, 0.335, 0.79, 0.505)),
 }
 
 
@@ -123,6 +133,27 @@ def test_contact_without_npc_is_flagged(board):
 
 def test_diffusion_contact_needs_no_npc(board):
     assert counts(board["diffusion_contact"]) == {}
+
+
+# Contact cut size
+
+def test_cuts_drawn_5_nm_apart_are_one_wide_cut(board):
+    assert counts(board["cuts_merged"]) == {"licon.1": 1}
+    assert board["cuts_merged"]["licon.1"][0] == (pytest.approx(0.1875, abs=1e-3), pytest.approx(0.25, abs=1e-3))
+
+
+def test_lone_cuts_of_0_17_um_pass(board):
+    assert counts(board["cuts_apart"]) == {}
+
+
+@pytest.mark.parametrize("case", ["cut_tall", "cut_small"])
+def test_cut_must_be_exactly_0_17_um_each_way(board, case):
+    assert counts(board[case]) == {"licon.1": 1}
+
+
+def test_cuts_touching_at_a_corner_are_flagged_as_one_shape(board):
+    # merging joins them, so a square touching a wide cut is not passed as a square
+    assert board["cut_wide_beside_square"]["licon.1"] == [(pytest.approx(0.445, abs=1e-3), pytest.approx(0.335, abs=1e-3))]
 
 
 # Inputs that must fail
