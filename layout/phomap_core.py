@@ -639,11 +639,16 @@ class LoadUnit:
 
 
 def load_origins(unit):
-    """Return each load's x along the row; every second load is mirrored onto its neighbour's end contact."""
+    """Return each load's x along the row; every second load is mirrored onto its neighbour's end contact.
+
+    The strip's end contact stands 0.145 um in from the diffusion's end, so the two strips overlap
+    by twice that and both draw their cuts on one 0.17 um square.
+    """
+    shared = 2 * unit.strip[0].region_x()[0]
     x, origins = LOAD_START, []
     for index in range(LOADS):
         origins.append(x)
-        x += unit.width + GAP if index % 2 == 0 else unit.width - END
+        x += unit.width + GAP if index % 2 == 0 else unit.width - shared
     return origins
 
 
@@ -699,8 +704,10 @@ def draw_loads(canvas, unit, bus_y, top_y, length, dummy=None):
             canvas.rect("npc", LOAD_START - 0.05, y - 0.185, end, y + 0.185)
 
     # taps, rails and lines along the row
-    tap(canvas, LOAD_START, end, unit.tap_y)
-    tap(canvas, LOAD_START, end, unit.ntap_y)
+    # the taps' li runs the row's whole length, so the end loads' drops land on it whatever the cut count
+    for y in (unit.tap_y, unit.ntap_y):
+        tap(canvas, LOAD_START, end, y)
+        canvas.rect("li", LOAD_START + 0.06, y - 0.085, end - 0.06, y + 0.085)
     for net, y in rails.items():
         canvas.rect("met1", LOAD_DROPS[net] - 0.17, y - STRAP / 2, end, y + STRAP / 2)
         via1(canvas, LOAD_DROPS[net], y)

@@ -163,9 +163,9 @@ In the extraction of the clean-clone run at b61d7f1 the bitlines carry 30.1 fF (
 |---|---|---|
 | Data cell (gc3t) | 3.26 x 2.84 um | 9.3 um2 |
 | Sense amplifier with both precharges | 9.70 x 11.18 um | 108.4 um2 |
-| REFBL's row of 15 sense-input loads | 51.38 x 9.46 um | 486 um2 |
+| REFBL's row of 15 sense-input loads | 51.35 x 9.46 um | 486 um2 |
 | Dense RBL dummy (sa_dummy) | 13.81 x 10.59 um | 146 um2 |
-| Core (phomap_core) | 113.29 x 68.08 um | 7,712 um2 |
+| Core (phomap_core) | 113.22 x 68.08 um | 7,707 um2 |
 
 The bit's parts against the budget, from the drawn core (`python3 layout/phomap_core.py`, which also writes them to `build/layout/phomap_core_area.csv` for the datasheet):
 

@@ -227,3 +227,7 @@ The timing block's own bench (`benches/timing.sp`, on the schematic block with t
 ## The drivers' extractions did not fit CI
 
 With the three drawn drivers' layout keys in `signoff/phomap.toml` and `signoff/phomap_core.toml`, the clean-clone run at commit 59bdd83 exited 2 after 5,388 s. Every bench that held the drivers simulated their extractions, in which each finger is a device of its own: the extracted rwl_driver holds 22 transistors against its schematic's 11, and the core fixture holds 35 wordline drivers. The core runs of the access bench took 62 to 85 s of CPU against 42 to 48 s at c3a329f, the retention bench's direct holds 1,339 to 1,469 s against 703 to 818 s, and every whole-macro run grew to 2.2 GB, so the kernel killed typ and the pattern runs for want of memory (ngspice exit -9) and their rows gave no value. Every other row was met, and the three faults were caught. The layout keys are out of the two configurations again, the drivers stay judged in their own, and `periphery_layout_keys` in `signoff/pending` holds the step. Wider fingers do not fit the wordline drivers' 2.84 um row pitch, so the keys wait for a saving elsewhere or for the extracted netlist's parallel fingers to be merged before simulation.
+
+## REFBL's loads shared their end contacts as 0.175 um cuts
+
+Every second load of REFBL's row is mirrored onto its neighbour's end contact. The two strips overlapped by END (0.285 um), but each strip's end contact stands 0.145 um from the diffusion's end, so the two loads drew their cuts 5 nm apart, and each pair merged into one cut of 0.175 by 0.17 um: 84 cuts at the row's 7 shared ends, against licon.1's exact 0.17 um. The sign-off deck checks licon.1 only as a rectangle and licon.3 as a least width, so it passed them; the kit's older deck (sky130A.lydrc) flagged them. The strips now overlap by 0.29 um, twice the contact's inset, so both loads draw one cut, and the region between the two gates is 0.28 um, as between any two fingers. The row is 35 nm shorter. With it, the taps' contacts, which are centred on the row, lost one of their count, and the li over them no longer reached the end loads' drops: LVS left the first load's tail and the last load's reset pfet off the rails, and li.3 was broken at both ends. The taps' li now runs the row's whole length. The own deck (`phomap/kit_rules.drc`) checks licon.1's exact size since, and found 84 cuts before the fix and none after.
