@@ -194,14 +194,15 @@ The figures come from `signoff run` of each leaf's configuration at commit 29eb0
 
 ### Kit rules outside the sign-off deck
 
-The KLayout deck that `signoff` runs on sky130A (`sky130A_mr.drc`) leaves out three of the kit's rules, so `phomap/kit_rules.drc` checks them on every drawn cell (phomap_core, sa_dummy, rwl_driver, wwl_driver and write_driver), and `make check` stops on any marker before the sign-off runs:
+The KLayout deck that `signoff` runs on sky130A (`sky130A_mr.drc`) leaves out, among others, the kit's rules in the table below, so `phomap/kit_rules.drc` checks them on every drawn cell (phomap_core, sa_dummy, rwl_driver, wwl_driver and write_driver), and `make check` stops on any marker before the sign-off runs:
 
 | Rule | Bar |
 |---|---|
 | psd.5a, nsd.5a | psdm (nsdm) encloses every diffusion and tap under it by 0.125 um, except at an edge where diffusion butts on tap |
+| licon.1 | every contact cut is exactly 0.17 by 0.17 um |
 | licon.15 | npc encloses every poly contact by 0.1 um |
 
-Two drawing rules follow from them. The write driver's tap strips, VSS and VDD alike, end 0.18 um inside the column's sides, so each is enclosed by its own implant and neighbouring columns' taps stand 0.36 um apart. Where a tap strip of the core runs beside an implant of the other type, the two implants meet at least 0.125 um from the strip. `python3 -m phomap.kit_rules` checks the five drawn cells under `build/layout/`, or the GDS files given, each with the top cell of the file's name, writes KLayout's reports to `build/kit_rules/`, and takes about 10 s for the five cells.
+Three drawing rules follow from them. The write driver's tap strips, VSS and VDD alike, end 0.18 um inside the column's sides, so each is enclosed by its own implant and neighbouring columns' taps stand 0.36 um apart. Where a tap strip of the core runs beside an implant of the other type, the two implants meet at least 0.125 um from the strip. Where a mirrored load of REFBL's row shares its neighbour's end contact, the two diffusions overlap by twice the contact's 0.145 um inset from the diffusion's end, so both draw it on one 0.17 um cut. The sign-off deck checks licon.1 only as a rectangle and licon.3 as a width of at least 0.17 um; the own deck checks the exact size after merging, and judges poly resistors' contacts by the same size, as no drawn cell holds a poly resistor. `python3 -m phomap.kit_rules` checks the five drawn cells under `build/layout/`, or the GDS files given, each with the top cell of the file's name, writes KLayout's reports to `build/kit_rules/`, and takes about 10 s for the five cells.
 
 ## Commands
 
