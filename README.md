@@ -28,7 +28,7 @@ Every operation is row-parallel. The high half of each 100 ns clock cycle reads 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b61d7f1, beside `../shared` and with an empty HOME, which ran `signoff run` on every configuration side by side. It took 5,218 s (87.0 min) of wall time and exited 0. `signoff/phomap.toml` and `signoff/phomap_core.toml` ended SIGNOFF PASS with every planted fault caught (three and one), the three drivers' configurations ended SIGNOFF PASS, and `signoff/timing.toml` ended SIGNOFF OPEN on its one row, which is met on the schematic block and waits for the drawing. The commits after it change documents, the datasheet and one label of the core's area table. The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table in `signoff/phomap.toml` calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
+The figures below come from `.ci/run` on a clean clone of commit 30be507, beside `../shared` and with an empty HOME, which ran `signoff run` on every configuration side by side. It took 2,384 s (39.7 min) of wall time and exited 0. `signoff/phomap.toml` and `signoff/phomap_core.toml` ended SIGNOFF PASS with every planted fault caught (three and one), the three drivers' configurations ended SIGNOFF PASS, and `signoff/timing.toml` ended SIGNOFF OPEN on its one row, which is met on the schematic block and waits for the drawing. The commits after it change documents and the datasheet. The core rows simulate the extracted core (Magic, capacitance only) inside schematic timing, wordline and write drivers; signoff's own table in `signoff/phomap.toml` calls those runs schematic because the drivers are. The macro rows simulate the whole schematic macro, whose bitline wire loads are taken from the first drawing's extraction (`phomap/wires.py`). The model rows run the model in Icarus on parameters from schematic leaf-block runs at the same corner. Worst means worst over the five corners of the limits file, and over 0 C and 70 C where a row asks for both.
 
 | Row | Limit | Worst value | Corner | From |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below come from `.ci/run` on a clean clone of commit b61d7f1, beside
 | retention_stretch | at least 50 us | 959 us | sf | extracted core |
 | margin | at least 60 mV | 91.5 mV | fs | extracted core |
 | offset | at most 12 mV, sigma | 10.12 mV (latch 4.78 mV, cell with replica 7.89 mV) | tt, 30 samples | schematic leaf blocks |
-| model_access | at most 20% | 1.20% | ss, 70 C | model against extracted core |
+| model_access | at most 20% | 1.28% | ss, 70 C | model against extracted core |
 | model_retention | at most 20% | 15.8% (model against transistors, 10.4% at best) | ss | model against extracted core |
 | sequencer_failures | 0 checks | 0 | none | RTL and model in Icarus |
 | sequencer_reset | 0 outputs | 0 unknown outputs after reset | none | RTL in Icarus |
@@ -59,7 +59,7 @@ The figures below come from `.ci/run` on a clean clone of commit b61d7f1, beside
 | access, `signoff/phomap_core.toml` | at most 8 ns | 5.74 ns, SIGNOFF PASS with DRC, LVS and extraction of the core and the dense dummy | fs, 0 C | extracted core |
 | trip (own row), `signoff/phomap_core.toml` | at most 2 mV | 1.56 mV | ff and fs, 0 C | extracted core |
 | gate_nodes (own row), `signoff/phomap_core.toml` | at most 1 fF | 0.36 fF | one extraction | extracted core |
-| dummy_match (own row), `signoff/phomap_core.toml` | at most 2% | 0.90% (VDD edge) | sf | extracted core |
+| dummy_match (own row), `signoff/phomap_core.toml` | at most 2% | 0.91% (VDD edge) | sf | extracted core |
 | rwl_rise (own row), `signoff/rwl_driver.toml` | at most 0.6 ns | 0.106 ns, SIGNOFF PASS with DRC, LVS and extraction | ss | extracted rwl_driver |
 | wwl_settle (own row), `signoff/wwl_driver.toml` | at most 2 ns | 0.878 ns, SIGNOFF PASS | ss | extracted wwl_driver |
 | wbl_settle (own row), `signoff/write_driver.toml` | at most 5 ns | 0.92 ns, SIGNOFF PASS | ss | extracted write_driver |
@@ -70,17 +70,17 @@ The reads on the extracted core at every corner follow, from the access bench of
 | Corner | Access | Model | Margin, 1 | Margin, 0 | Trip, 0 level | Trip, 1 level | At the latch, 1 | At the latch, 0 | Quiet, collapse | Quiet, ISO edge | Quiet, at ISO | Highest bitline above VDD | Above VDD + 50 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 0 C | 2.92 ns | 2.91 ns | 110.9 mV | 100.6 mV | -0.31 mV | -0.94 mV | 111.8 mV | 100.3 mV | -3.4 mV | -11.3 mV | 7.7 mV | 147 mV | 0.91 ns |
-| tt, 70 C | 3.15 ns | 3.16 ns | 119.7 mV | 101.2 mV | 0.31 mV | -0.31 mV | 120.0 mV | 101.6 mV | -4.1 mV | -9.8 mV | 8.1 mV | 150 mV | 0.92 ns |
-| ss, 0 C | 5.49 ns | 5.46 ns | 87.7 mV | 79.7 mV | -0.31 mV | -0.94 mV | 88.6 mV | 79.4 mV | -3.9 mV | -10.5 mV | 6.8 mV | 126 mV | 1.36 ns |
-| ss, 70 C | 5.42 ns | 5.35 ns | 100.5 mV | 83.9 mV | 0.31 mV | -0.94 mV | 101.5 mV | 84.2 mV | -4.3 mV | -9.6 mV | 6.8 mV | 131 mV | 1.32 ns |
+| tt, 70 C | 3.15 ns | 3.16 ns | 119.7 mV | 101.2 mV | 0.31 mV | -0.31 mV | 120.0 mV | 101.6 mV | -4.0 mV | -9.8 mV | 8.1 mV | 150 mV | 0.92 ns |
+| ss, 0 C | 5.49 ns | 5.46 ns | 87.5 mV | 79.7 mV | -0.31 mV | -0.94 mV | 88.4 mV | 79.4 mV | -3.9 mV | -10.5 mV | 6.8 mV | 126 mV | 1.36 ns |
+| ss, 70 C | 5.42 ns | 5.35 ns | 100.3 mV | 83.9 mV | 0.31 mV | -0.94 mV | 101.2 mV | 84.2 mV | -4.3 mV | -9.6 mV | 6.8 mV | 131 mV | 1.32 ns |
 | ff, 0 C | 1.91 ns | 1.91 ns | 132.5 mV | 119.5 mV | -0.94 mV | -1.56 mV | 134.1 mV | 118.5 mV | -3.6 mV | -12.0 mV | 8.3 mV | 170 mV | 0.69 ns |
 | ff, 70 C | 2.16 ns | 2.16 ns | 147.2 mV | 122.4 mV | 0.31 mV | -0.94 mV | 148.1 mV | 122.7 mV | -4.4 mV | -10.1 mV | 9.1 mV | 168 mV | 0.71 ns |
-| fs, 0 C | 5.74 ns | 5.77 ns | 93.0 mV | 83.7 mV | -0.31 mV | -1.56 mV | 94.6 mV | 83.4 mV | -3.4 mV | -9.3 mV | 7.2 mV | 137 mV | 1.14 ns |
-| fs, 70 C | 5.30 ns | 5.30 ns | 92.8 mV | 83.2 mV | -0.31 mV | -0.94 mV | 93.7 mV | 82.9 mV | -3.9 mV | -8.1 mV | 7.5 mV | 135 mV | 1.12 ns |
+| fs, 0 C | 5.74 ns | 5.77 ns | 92.8 mV | 83.5 mV | -0.31 mV | -1.56 mV | 94.3 mV | 83.2 mV | -3.4 mV | -9.3 mV | 7.2 mV | 137 mV | 1.14 ns |
+| fs, 70 C | 5.30 ns | 5.30 ns | 92.8 mV | 83.3 mV | -0.31 mV | -0.94 mV | 93.7 mV | 82.9 mV | -3.9 mV | -8.1 mV | 7.5 mV | 135 mV | 1.12 ns |
 | sf, 0 C | 1.90 ns | 1.89 ns | 136.3 mV | 120.5 mV | -0.31 mV | -0.94 mV | 137.2 mV | 120.2 mV | -3.6 mV | -13.5 mV | 8.2 mV | 160 mV | 0.79 ns |
 | sf, 70 C | 2.20 ns | 2.20 ns | 147.1 mV | 122.7 mV | 0.94 mV | -0.31 mV | 147.4 mV | 123.6 mV | -4.4 mV | -11.4 mV | 8.9 mV | 164 mV | 0.81 ns |
 
-The trip bench resolves 0.625 mV and reports the middle of its last bracket, so its figures are odd multiples of 0.3125 mV. Against the clean-clone run at c3a329f, the changes of this run (ISO's driver three times wider with SAE four small stages behind it, PRE_B released from SAED, and the VDD line between the ISO rail and the bitline straps) left the worst access at 5.74 ns (fs, 0 C) and moved the worst read margin of the core's configuration from 81.7 mV (fs, 0 C) to 79.7 mV (ss, 0 C), because ISO's faster edge isolates the inputs sooner (a `signoff sim` run at ss, 0 C with the shield alone gave 94.4 and 85.5 mV at the latch, against 88.6 and 79.4 mV here). The margins at the latch stand 9.2 mV apart at ss, 0 C and 11.2 mV at fs, 0 C, in a fresh 1's favour, against 4.9 and 2.9 mV before. The replica was not rebalanced for it, since the smaller of the two rose at fs and fell 2.5 mV at ss. The bitlines now stand more than 50 mV above VDD for at most 1.36 ns after isolation (ss, 0 C), against the whole rest of the read phase before (48.7 ns at ff, 0 C, `doc/failures.md`), and their highest level is 126 to 170 mV above VDD, against 265 mV at ff, 0 C before the ISO rail was shielded. With no cell reading, a collapse edge moves RBL 3.4 to 4.4 mV below REFBL, because REFBL's 15 copies of the front end hold more to VSS than the live inputs that the dense dummy matches, and the ISO edge lifts RBL 8.1 to 13.5 mV less than REFBL once the inputs are isolated, against 6.0 to 8.6 mV at c3a329f. RBL still takes 0.56 fF less coupling from ISO than REFBL, and why the step grew with the faster ISO edge was not isolated. The offset's 200-sample run (`doc/offset.md`, replica at 4.8 um) gave 9.22 mV with a 95% upper bound of 10.22 mV.
+The trip bench resolves 0.625 mV and reports the middle of its last bracket, so its figures are odd multiples of 0.3125 mV. Against the clean-clone run at c3a329f, the changes since (ISO's driver three times wider with SAE four small stages behind it, PRE_B released from SAED, and the VDD line between the ISO rail and the bitline straps; after the clean-clone run at b61d7f1, the implants beside the tap strips and REFBL's shared end contacts were redrawn, which moved no margin by more than 0.3 mV) left the worst access at 5.74 ns (fs, 0 C) and moved the worst read margin of the core's configuration from 81.7 mV (fs, 0 C) to 79.7 mV (ss, 0 C), because ISO's faster edge isolates the inputs sooner (a `signoff sim` run at ss, 0 C with the shield alone gave 94.4 and 85.5 mV at the latch, against 88.4 and 79.4 mV here). The margins at the latch stand 9.0 mV apart at ss, 0 C and 11.1 mV at fs, 0 C, in a fresh 1's favour, against 4.9 and 2.9 mV before. The replica was not rebalanced for it, since the smaller of the two rose at fs and fell 2.5 mV at ss. The bitlines now stand more than 50 mV above VDD for at most 1.36 ns after isolation (ss, 0 C), against the whole rest of the read phase before (48.7 ns at ff, 0 C, `doc/failures.md`), and their highest level is 126 to 170 mV above VDD, against 265 mV at ff, 0 C before the ISO rail was shielded. With no cell reading, a collapse edge moves RBL 3.4 to 4.4 mV below REFBL, because REFBL's 15 copies of the front end hold more to VSS than the live inputs that the dense dummy matches, and the ISO edge lifts RBL 8.1 to 13.5 mV less than REFBL once the inputs are isolated, against 6.0 to 8.6 mV at c3a329f. RBL still takes 0.56 fF less coupling from ISO than REFBL, and why the step grew with the faster ISO edge was not isolated. The offset's 200-sample run (`doc/offset.md`, replica at 4.8 um) gave 9.22 mV with a 95% upper bound of 10.22 mV.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make check` prints. Of the rows it holds only `iso_before_sae` of `signoff/timing.toml`, which is met on the schematic timing block and waits for its drawing, so that configuration ends SIGNOFF OPEN. Under keys of the project's own it lists the bit's parts that miss their area budget, the input pair that could not shrink yet, the bitline loads that the macro schematic does not carry yet, the drivers' layout keys that the macro and core benches do not use yet, and the parts planned past the specification that are not built.
 
@@ -136,19 +136,19 @@ The dense dummy (`sa_dummy` in `spice/sa_load.spice`) holds the 15 input devices
 
 | Corner | RBL capacitance | VDD edge | VSS edge | ISO edge | RBL capacitance at 100 mV below VDD, dummy / live |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | +0.41% | +0.16% | +0.34% | -0.02% | 179.7 / 179.2 fF |
-| ss, 1.62 V, 0 C | +0.51% | +0.62% | +0.51% | -0.20% | 183.7 / 182.8 fF |
-| fs, 1.62 V, 0 C | +0.29% | +0.67% | +0.13% | +0.07% | 185.8 / 185.3 fF |
-| ff, 1.98 V, 70 C | -0.81% | -0.56% | -0.33% | +0.27% | 175.3 / 176.0 fF |
-| sf, 1.98 V, 70 C | -0.49% | -0.90% | +0.34% | -0.14% | 174.0 / 174.2 fF |
+| tt, 1.8 V, 27 C | +0.41% | +0.15% | +0.34% | -0.02% | 179.7 / 179.3 fF |
+| ss, 1.62 V, 0 C | +0.51% | +0.61% | +0.51% | -0.20% | 183.7 / 182.8 fF |
+| fs, 1.62 V, 0 C | +0.29% | +0.66% | +0.13% | +0.07% | 185.8 / 185.3 fF |
+| ff, 1.98 V, 70 C | -0.82% | -0.57% | -0.33% | +0.27% | 175.3 / 176.1 fF |
+| sf, 1.98 V, 70 C | -0.49% | -0.91% | +0.34% | -0.14% | 174.0 / 174.2 fF |
 
-The table gives the dense dummy's error against 15 live inputs from the `loads` bench of the clean-clone run at commit b61d7f1 (the `dummy_match` row, at most 2%), the worst over RBL's levels from 25 to 275 mV below VDD for the capacitance. The joined copies that the element replaced missed by up to 8.2% (`doc/failures.md`). REFBL keeps its 15 copies of the front end, which hold 4.0% more capacitance and 7.6% more to VSS than 15 live inputs at tt (`python3 -m phomap.loads --refbl`, run by hand), so the core's REFBL stands about 7 fF heavier than its RBL, where the macro's would not.
+The table gives the dense dummy's error against 15 live inputs from the `loads` bench of the clean-clone run at commit 30be507 (the `dummy_match` row, at most 2%), the worst over RBL's levels from 25 to 275 mV below VDD for the capacitance. The joined copies that the element replaced missed by up to 8.2% (`doc/failures.md`). REFBL keeps its 15 copies of the front end, which hold 4.0% more capacitance and 7.6% more to VSS than 15 live inputs at tt (`python3 -m phomap.loads --refbl`, run by hand), so the core's REFBL stands about 7 fF heavier than its RBL, where the macro's would not.
 
 The sense amplifier is drawn as rows of abutted devices over local straps in li and metal1, with short metal2 risers where a net must cross another. Its right half is drawn once and mirrored for the left, so every complementary net (gp and gn, dp and dn, outp and outn, the output stages, Q and QB) has its mirror's neighbours, and SAE, ISO and PRE_B cross both halves alike. The input pair sits on the axis in A B B A fingering. Because that fingering gives dp two end drain regions and dn one middle region, dn's middle region is drawn wider and its strap runs on past the pair, so both drains carry the same junction and wire (`doc/failures.md`). From the bottom the rows hold the output stage, a tap strip, the input pair with the tail halves, the gate boosts and the latch nfets beside it, and at the top the isolation pfets with both bitline precharges, the latch pfets and the reset pfets. The macro repeats this amplifier 16 times, and only one copy connects its REFBL-side precharge to REFBL, so the macro schematic carries the other 15 as dummies on VDD.
 
 ![Core layout](doc/layout.png)
 
-The extraction (Magic, capacitance only) in the clean-clone run at commit b61d7f1 gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
+The extraction (Magic, capacitance only) in the clean-clone run at commit 30be507 gives the wire on each sampled gate node below. `python3 -m phomap.gate_nodes` prints it from `build/signoff/phomap_core/netlists/phomap_core.spice`, and the `gate_nodes` row of `signoff/phomap_core.toml` holds the live nodes within 1 fF of a load's. The compact drawing carried 10.0 fF on gp and 9.4 fF on gn.
 
 | Gate node | Wire |
 |---|---|
@@ -157,7 +157,7 @@ The extraction (Magic, capacitance only) in the clean-clone run at commit b61d7f
 | Each of REFBL's 15 loads | 2.69 to 2.82 fF, mean 2.78 fF |
 | RBL's dense dummy, a fifteenth | 2.94 fF |
 
-In the extraction of the clean-clone run at b61d7f1 the bitlines carry 30.1 fF (RBL) and 31.1 fF (REFBL) of wire, against 30.3 fF and 30.5 fF before the VDD line was drawn between the ISO rail and the bitline straps, and in the run at af83b38 the gate nodes behind the isolation pfets carried 46.6 fF (RBL) and 44.4 fF (REFBL) more (not summed again since), which a bitline sees while its isolation pfets are on. The dense dummy's gate node carries the trims' wire, which stands for the junction that its shared diffusions lack.
+In the extraction of the clean-clone run at 30be507 the bitlines carry 30.1 fF (RBL) and 31.1 fF (REFBL) of wire, against 30.3 fF and 30.5 fF before the VDD line was drawn between the ISO rail and the bitline straps, and in the run at af83b38 the gate nodes behind the isolation pfets carried 46.6 fF (RBL) and 44.4 fF (REFBL) more (not summed again since), which a bitline sees while its isolation pfets are on. The dense dummy's gate node carries the trims' wire, which stands for the junction that its shared diffusions lack.
 
 | Item | Size | Area |
 |---|---|---|
@@ -249,7 +249,7 @@ Each bench feeds every macro input through a kit standard-cell buffer on the sha
 | settle (`signoff/write_driver.toml`) | the extracted write driver onto 16 write drains and 11 fF, five 20 ns cycles writing by D and by Q | 35 s for the whole run, as above | 5 |
 | strobe (`signoff/timing.toml`) | the schematic timing block through a write phase and a read phase, with the macro's 16 sense amplifiers and 16 RBL dummies on ISO and SAE | 250 s for the whole run of five corners, about 50 s a corner | 5 |
 
-The CPU figures of typ, patterns, retention, access, loads and sequencer come from the clean-clone run at commit af83b38, each bench's own `cpu_s`; the drivers' and timing's come from `signoff run` of their configurations at 29eb049 and d18b2c9. The offset figure comes from an earlier `signoff sim` run of its 30 samples at tt, and the flow's from an earlier run, because neither bench prints its CPU time. In the clean-clone run at b61d7f1 the benches that print their CPU added up to 581 CPU minutes and the faults to 12, against 481 and 23 at c3a329f: the pattern runs took 3,865 to 4,289 s a corner against 3,255 to 3,625 s, and the retention bench 1,885 to 2,134 s against 1,534 to 1,684 s. The decks of those two benches changed only in the timing block (14 devices more) and the core's VDD line, and the cause of the rise was not isolated; the new configurations' own runs add about 10 CPU minutes at the start. CI took 87.0 minutes, against 76.6 at c3a329f, close to its 90-minute budget, and no saving was found first. With the three drivers' extractions in the macro and core benches, the run at 59bdd83 took 5,388 s and ran the whole-macro runs out of memory (`periphery_layout_keys` in `signoff/pending`). On a machine of two cores CI would take about five hours, past CI's limit, and no saving reaches that without dropping corners from the pattern rows, which the specification runs at every corner. CI's CPU is therefore kept from growing.
+The CPU figures of typ, patterns, retention, access, loads and sequencer come from the clean-clone run at commit af83b38, each bench's own `cpu_s`; the drivers' and timing's come from `signoff run` of their configurations at 29eb049 and d18b2c9. The offset figure comes from an earlier `signoff sim` run of its 30 samples at tt, and the flow's from an earlier run, because neither bench prints its CPU time. In the clean-clone run at b61d7f1 the benches that print their CPU added up to 581 CPU minutes and the faults to 12, against 481 and 23 at c3a329f: the pattern runs took 3,865 to 4,289 s a corner against 3,255 to 3,625 s, and the retention bench 1,885 to 2,134 s against 1,534 to 1,684 s. The decks of those two benches changed only in the timing block (14 devices more) and the core's VDD line, and the cause of the rise was not isolated; the new configurations' own runs add about 10 CPU minutes at the start. CI took 87.0 minutes, against 76.6 at c3a329f, close to its 90-minute budget, and no saving was found first. In the clean-clone run at 30be507 the same benches added up to 246 CPU minutes and the faults to 11, the pattern runs took 1,662 to 2,001 s a corner and the retention bench 614 to 731 s, and CI took 39.7 minutes. The pattern runs simulate the schematic macro, whose decks are the same as at b61d7f1, so the fall is taken to be the machine's, not the design's; no deck of b61d7f1 was rerun on this machine to show it, and the table above keeps the figures of af83b38. With the three drivers' extractions in the macro and core benches, the run at 59bdd83 took 5,388 s and ran the whole-macro runs out of memory (`periphery_layout_keys` in `signoff/pending`). On a machine of two cores CI would take about five hours, past CI's limit, and no saving reaches that without dropping corners from the pattern rows, which the specification runs at every corner. CI's CPU is therefore kept from growing.
 
 The benches start in the order of `signoff/phomap.toml`. typ comes first, because it is one whole-macro run and would otherwise wait behind the ten pattern runs and finish last. The two configurations run side by side. The whole-macro runs hold 1.9 GB each, so the runs share numbered lock files: six whole-macro runs, eight core runs and six leaf decks at once (`phomap/decks.py`). A run's locks go to its ngspice process, so a slot is free the moment the run ends. The retention bench's ten direct holds are the long core runs, about 15 CPU minutes each, and each starts only while the whole-macro runs, counting those that wait for a slot, and the holds together leave one of the eight cores free. The eleven whole-macro runs then go in two waves that keep their cores, and the holds fill what the waves leave. Each bench's `minutes` covers the time it may wait for a slot.
 
